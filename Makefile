@@ -1,0 +1,47 @@
+# metsdd: build, benches and checks
+SIGNOFF   ?= signoff
+PYTHON    ?= python3
+CONFIG    := signoff/metsdd.toml
+COSIM     := build/cosim/metsdd_seq_cosim.so
+RTL       := rtl/metsdd_seq.sv rtl/metsdd_seq_cosim.v
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cosim typ enc wakeup test check layout model sweep-tau clean
+
+all: cosim
+
+# sequencer for d_cosim, built from source by Verilator
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cp $(RTL) build/cosim/
+	cd build/cosim && ngspice vlnggen -- -Wall -Wno-DECLFILENAME metsdd_seq_cosim.v metsdd_seq.sv > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	test -f $(COSIM) || { cat build/cosim/vlnggen.log; exit 1; }
+
+# whole channel at typical: 1 fC at 10 pA, gain, peaking time and power
+typ: cosim
+	$(SIGNOFF) sim $(CONFIG) channel --corner typ
+
+enc: cosim
+	$(SIGNOFF) sim $(CONFIG) enc --corner typ | grep -E "enc_e|noise|row enc"
+
+wakeup: cosim
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner typ
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# everything from source, the unit tests, then every configuration whole
+check: cosim test
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+layout model sweep-tau:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,6 @@
+* steady supplies
+.param iref_value = 2u
+.param iref_start = 1
+.param t_ramp = 1n
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}

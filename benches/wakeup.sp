@@ -1,0 +1,47 @@
+* metsdd wake-up: from the DC power-down state to ready, sequencer in d_cosim, 100 pA
+.param ileak = 100p
+.param t_inject = 1
+.param vinj = 0
+.param t_start = 10u
+.include benches/supplies.inc
+.include benches/fixture.inc
+.include benches/sequencer.inc
+.include circuits/metsdd_channel.spice
+.option method=gear reltol=1e-4
+.save v(out) v(ready) v(in) v(xch.pre_out)
+
+* reset is released by the system at 0.5 us; pd falls at t_start
+Vrst_n rst_n_source 0 pwl(0 0 0.5u 0 0.52u {vddd})
+Rrst_n rst_n_source rst_n 1k
+Vpd pd_source 0 pwl(0 {vddd} {t_start} {vddd} {t_start + 20n} 0)
+Rpd pd_source pd 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* settled output from a separate operating point of the awake channel
+alter rbias_en_drive = 1e12
+alter rreset_drive = 1e12
+alter rbias_en_force = 1
+alter rreset_force = 1
+op
+let settled = v(out)
+echo "out_settled_v = $&settled" > figures.txt
+alter rbias_en_drive = 1k
+alter rreset_drive = 1k
+alter rbias_en_force = 1e12
+alter rreset_force = 1e12
+
+* The d_cosim model is not evaluated in the operating point, so the transient starts with reset
+* open; the 10 us of power-down before pd falls restore the power-down state.
+tran 10n 90u 0 20n
+wrdata wake.txt v(out) v(ready)
+let t_start = 10u
+let vddd_v = @vddd[dc]
+echo "t_start = $&t_start" >> figures.txt
+echo "vddd_v = $&vddd_v" >> figures.txt
+meas tran pd_in_v find v(in) at=9.9u
+meas tran pd_pre_out_v find v(xch.pre_out) at=9.9u
+.endc
+.end

@@ -1,0 +1,16 @@
+* metsdd channel top level
+.subckt metsdd_channel in out iref bias_en reset vdda vddd vss
+
+* control level shifters
+xshift_bias  bias_en en  en_b  vddd vdda vss level_shift
+xshift_reset reset   rst rst_b vddd vdda vss level_shift
+
+* bias
+xbias iref ib_core ib_mf ib_ota vref_sh en en_b vdda vss bias_dist
+
+* signal path
+xcore   in pre_out ib_core ib_mf en en_b rst vdda vss csa_core
+xreset  in pre_out rst rst_b vdda vss reset_sw
+xshaper pre_out out ib_ota vref_sh en en_b vdda vss shaper
+
+.ends metsdd_channel

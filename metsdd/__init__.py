@@ -1,0 +1,1 @@
+"""Measurements of the metsdd channel, computed from ngspice output."""

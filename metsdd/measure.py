@@ -1,0 +1,220 @@
+"""Channel measurements: charge, pulse peaks, ENC, decay, I0, INL, loop gain and wake-up time."""
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+ELECTRON = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
+
+
+class MeasureError(ValueError):
+    """A waveform does not hold what the measurement looks for."""
+
+
+def _check_xy(x, y, what):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 3:
+        raise MeasureError(f"{what}: need two equal 1-D arrays of at least 3 points")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{what}: the scale must rise strictly")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{what}: a value is not finite")
+    return x, y
+
+
+def delivered_charge(t, current, t_start=None, t_stop=None):
+    """Charge carried by a current waveform between two times (trapezoidal rule)."""
+    t, current = _check_xy(t, current, "delivered_charge")
+    window = np.ones_like(t, dtype=bool)
+    if t_start is not None:
+        window &= t >= t_start
+    if t_stop is not None:
+        window &= t <= t_stop
+    if window.sum() < 2:
+        raise MeasureError("delivered_charge: fewer than two samples in the window")
+    return float(np.trapezoid(current[window], t[window]))
+
+
+def pulse_peak(t, v, t_edge, polarity=-1, baseline_span=0.5e-6):
+    """Peak of a pulse that starts at t_edge, against the mean level just before it.
+
+    polarity -1 looks for a minimum (the shaper's negative-going pulse), +1 for a maximum. Returns the
+    amplitude (always positive for a pulse of the given polarity) and the time of the peak after t_edge,
+    both refined by a parabola through the three samples around the extreme.
+    """
+    t, v = _check_xy(t, v, "pulse_peak")
+    before = (t >= t_edge - baseline_span) & (t < t_edge)
+    if before.sum() < 2:
+        raise MeasureError("pulse_peak: no baseline samples before the edge")
+    baseline = float(np.mean(v[before]))
+    after = np.nonzero(t > t_edge)[0]
+    if after.size < 3:
+        raise MeasureError("pulse_peak: no samples after the edge")
+    excursion = polarity * (v[after] - baseline)
+    k = after[int(np.argmax(excursion))]
+    if k == after[0] or k == t.size - 1:
+        raise MeasureError("pulse_peak: the extreme lies at the edge of the record")
+    t0, t1, t2 = t[k - 1], t[k], t[k + 1]
+    y0, y1, y2 = (polarity * (v[j] - baseline) for j in (k - 1, k, k + 1))
+    denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+    a = (t2 * (y1 - y0) + t1 * (y0 - y2) + t0 * (y2 - y1)) / denominator
+    b = (t2 * t2 * (y0 - y1) + t1 * t1 * (y2 - y0) + t0 * t0 * (y1 - y2)) / denominator
+    if a < 0:
+        t_peak = -b / (2 * a)
+        t_peak = min(max(t_peak, t0), t2)
+        c = y1 - a * t1 * t1 - b * t1
+        amplitude = a * t_peak * t_peak + b * t_peak + c
+    else:
+        t_peak, amplitude = t1, y1
+    if amplitude <= 0:
+        raise MeasureError("pulse_peak: no pulse of the expected polarity")
+    return float(amplitude), float(t_peak - t_edge), baseline
+
+
+def edge_time(t, v, level, rising=True, after=None):
+    """First time a waveform crosses a level, linearly interpolated."""
+    t, v = _check_xy(t, v, "edge_time")
+    start = 0 if after is None else int(np.searchsorted(t, after))
+    above = v[start:] > level
+    if rising:
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    if hits.size == 0:
+        raise MeasureError(f"edge_time: no {'rising' if rising else 'falling'} crossing of {level}")
+    k = start + int(hits[0])
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def rms_from_density(f, density):
+    """rms of a noise density (V/sqrt(Hz)) over its frequency grid, integrated in ln f."""
+    f, density = _check_xy(f, density, "rms_from_density")
+    if np.any(f <= 0) or np.any(density < 0):
+        raise MeasureError("rms_from_density: frequencies must be positive and densities not negative")
+    return float(math.sqrt(np.trapezoid(density**2 * f, np.log(f))))
+
+
+def enc_electrons(f, density, peak_per_electron):
+    """ENC: output rms noise over the shaper peak for one electron."""
+    if not peak_per_electron > 0:
+        raise MeasureError("enc_electrons: the peak for one electron must be positive")
+    return rms_from_density(f, density) / peak_per_electron
+
+
+def fit_decay(t, v, baseline, step, t_after, high=0.2, low=0.02):
+    """Time constant of the small-signal part of a tail.
+
+    Only samples after t_after whose excess over the baseline lies between low and high times the step
+    are fitted, with a straight line through ln(excess). Returns (tau, samples used).
+    """
+    t, v = _check_xy(t, v, "fit_decay")
+    if step == 0:
+        raise MeasureError("fit_decay: zero step")
+    excess = (v - baseline) / step
+    use = (t > t_after) & (excess < high) & (excess > low)
+    peak_index = int(np.argmax(np.where(t > t_after, excess, -np.inf)))
+    use &= np.arange(t.size) > peak_index
+    if use.sum() < 5:
+        raise MeasureError("fit_decay: fewer than 5 samples in the small-signal part of the tail")
+    slope, _ = np.polyfit(t[use], np.log(excess[use]), 1)
+    if slope >= 0:
+        raise MeasureError("fit_decay: the tail does not decay")
+    return float(-1.0 / slope), int(use.sum())
+
+
+def i0_from_levels(leakage_1, shift_1, leakage_2, shift_2):
+    """I0 from the DC shift of pre_out at two leakages, shift = N*Ut*ln(1 + I_L/I0).
+
+    Both shifts are taken from the level at zero leakage, so the replica offset drops out, and the ratio
+    of the two removes N*Ut. Returns (I0, N*Ut).
+    """
+    if not (0 < leakage_1 < leakage_2) or not (0 < shift_1 < shift_2):
+        raise MeasureError("i0_from_levels: need 0 < I1 < I2 and 0 < shift1 < shift2")
+    ratio = shift_2 / shift_1
+    if ratio >= leakage_2 / leakage_1:
+        raise MeasureError("i0_from_levels: shifts grow faster than linear, no weak-inversion law")
+
+    def residual(log_i0):
+        i0 = math.exp(log_i0)
+        return math.log1p(leakage_2 / i0) / math.log1p(leakage_1 / i0) - ratio
+
+    low, high = math.log(leakage_1 * 1e-6), math.log(leakage_2 * 1e6)
+    if residual(low) * residual(high) > 0:
+        raise MeasureError("i0_from_levels: no I0 fits the two shifts")
+    i0 = math.exp(brentq(residual, low, high, xtol=1e-12))
+    return i0, shift_1 / math.log1p(leakage_1 / i0)
+
+
+def inl_percent(charge, peaks):
+    """Largest deviation from the least-squares straight line, in % of the largest peak."""
+    charge = np.asarray(charge, dtype=float)
+    peaks = np.asarray(peaks, dtype=float)
+    if charge.shape != peaks.shape or charge.size < 3:
+        raise MeasureError("inl_percent: need at least three charge and peak pairs")
+    if not (np.all(np.isfinite(charge)) and np.all(np.isfinite(peaks))):
+        raise MeasureError("inl_percent: a value is not finite")
+    slope, offset = np.polyfit(charge, peaks, 1)
+    residual = peaks - (slope * charge + offset)
+    return float(100 * np.max(np.abs(residual)) / np.max(np.abs(peaks)))
+
+
+def tian_loop_gain(a, b, c, d):
+    """Loop gain from Tian's two injections at a series probe (0 V source from x to y).
+
+    a, b: the probe's current and V(x) with the probe's voltage injection; c, d: the same with a unit
+    current injected into x. Positive real at low frequency for negative feedback.
+    """
+    a, b, c, d = (np.asarray(z, dtype=complex) for z in (a, b, c, d))
+    return -1.0 / (1.0 - 1.0 / (2.0 * (a * d - b * c) + b + c))
+
+
+def phase_margin(f, loop_gain):
+    """Phase margin (deg) and unity-gain frequency of a loop gain that falls through 1 once or more.
+
+    The phase is unwrapped from the lowest frequency; the first crossing of |T| = 1 from above counts.
+    """
+    f = np.asarray(f, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if f.shape != loop_gain.shape or f.size < 3:
+        raise MeasureError("phase_margin: need equal arrays of at least 3 points")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("phase_margin: the loop gain is below 1 at the lowest frequency")
+    crossings = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if crossings.size == 0:
+        raise MeasureError("phase_margin: the loop gain never falls through 1")
+    k = int(crossings[0])
+    phase = np.unwrap(np.angle(loop_gain))
+    x0, x1 = math.log(f[k]), math.log(f[k + 1])
+    y0, y1 = math.log(magnitude[k]), math.log(magnitude[k + 1])
+    share = y0 / (y0 - y1)
+    f_unity = math.exp(x0 + share * (x1 - x0))
+    phase_unity = phase[k] + share * (phase[k + 1] - phase[k])
+    return float(180.0 + math.degrees(phase_unity)), float(f_unity)
+
+
+def wake_time(t, v, settled, t_start, t_ready, tolerance=5e-3, tail=10e-6, tail_tolerance=0.5e-3):
+    """Wake-up time and the largest error at or after ready.
+
+    The figure is the later of ready and the last time the output lies outside the tolerance of its
+    settled value, counted from t_start. The settled value comes from a separate operating point, and
+    the record must show it: the last `tail` seconds must lie within tail_tolerance of it.
+    """
+    t, v = _check_xy(t, v, "wake_time")
+    if t[-1] - t[0] < tail:
+        raise MeasureError("wake_time: the record is shorter than its settled tail")
+    if t_ready < t_start or t_ready > t[-1]:
+        raise MeasureError("wake_time: ready lies outside the record")
+    error = np.abs(v - settled)
+    tail_error = float(np.max(error[t >= t[-1] - tail]))
+    if tail_error > tail_tolerance:
+        raise MeasureError(
+            f"wake_time: the last {tail * 1e6:g} us lie {tail_error * 1e3:.2f} mV from the settled value"
+        )
+    outside = np.nonzero((error > tolerance) & (t >= t_start))[0]
+    t_settle = t_start if outside.size == 0 else float(t[min(outside[-1] + 1, t.size - 1)])
+    after_ready = float(np.max(error[t >= t_ready]))
+    return max(t_settle, t_ready) - t_start, after_ready

@@ -1,0 +1,208 @@
+"""Figures of the channel's benches, computed from what each deck wrote in its run folder.
+
+Run from the project root as `python3 -m metsdd.post BENCH`; the folder comes from SIGNOFF_DIR
+(or a second argument). Each figure is printed as 'name = value' in the unit its name ends with.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from metsdd.measure import (
+    ELECTRON,
+    MeasureError,
+    delivered_charge,
+    edge_time,
+    enc_electrons,
+    fit_decay,
+    i0_from_levels,
+    inl_percent,
+    phase_margin,
+    pulse_peak,
+    tian_loop_gain,
+    wake_time,
+)
+from metsdd.spicedata import DataError, read_columns, read_complex, read_figures
+
+INJECTION_START = "t_inject"
+
+
+def worst(values, lower_is_worse):
+    """The worst of several named figures, as (name, value)."""
+    if not values:
+        raise MeasureError("worst: no values")
+    pick = min if lower_is_worse else max
+    name = pick(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def injected_pulse(folder, stem, figures):
+    """Delivered charge, shaper peak and peaking time of one injection run."""
+    data = read_columns(folder / f"{stem}.txt", ["v(out)", "i(vsense)", "v(pulse)"])
+    t = data["scale"]
+    t_inject = figures[INJECTION_START]
+    swing = data["v(pulse)"]
+    middle = 0.5 * (swing[0] + swing.min())
+    t_half = edge_time(t, swing, middle, rising=False, after=t_inject - 1e-9)
+    # charge into the input is negative for electrons; report its size
+    charge = -delivered_charge(t, data["i(vsense)"], t_start=t_inject - 5e-9)
+    amplitude, t_peak, baseline = pulse_peak(t, data["v(out)"], t_half, polarity=-1)
+    if charge <= 0:
+        raise MeasureError(f"{stem}: the injection delivered no negative charge")
+    return charge, amplitude, t_peak, baseline, t
+
+
+def channel(folder):
+    figures = read_figures(folder / "figures.txt")
+    charge, amplitude, t_peak, _, _ = injected_pulse(folder, "pulse", figures)
+    supplies = read_columns(folder / "supply.txt", ["i(vdda)", "i(vddd)"])
+    t = supplies["scale"]
+    idle = (t > figures["t_idle_start"]) & (t < figures["t_idle_stop"])
+    if idle.sum() < 3:
+        raise MeasureError("channel: no idle samples")
+    # Sources return negative current when they deliver power. vdda also feeds the bench's reference
+    # branch, which is not the channel's; the mirror's output into the iref pin is.
+    vdda, vddd = figures["vdda_v"], figures["vddd_v"]
+    power = vdda * (-np.mean(supplies["i(vdda)"][idle]) - figures["iref_source_a"])
+    power += vddd * -np.mean(supplies["i(vddd)"][idle])
+    pulse = read_columns(folder / "pulse.txt", ["v(out)"])
+    quiet = (pulse["scale"] > figures["t_idle_start"]) & (pulse["scale"] < figures["t_idle_stop"])
+    drift = np.ptp(pulse["v(out)"][quiet])
+    if drift > 2e-3:
+        raise MeasureError(f"channel: the output moves {drift * 1e3:.2f} mV before the injection")
+    emit("charge_fc", charge * 1e15)
+    emit("gain_mv_fc", amplitude * 1e3 / (charge * 1e15))
+    emit("tpeak_us", t_peak * 1e6)
+    emit("power_mw", power * 1e3)
+
+
+def enc(folder):
+    figures = read_figures(folder / "figures.txt")
+    charge, amplitude, t_peak, _, _ = injected_pulse(folder, "pulse", figures)
+    spectrum = read_columns(folder / "noise.txt", ["onoise_spectrum"])
+    peak_per_electron = amplitude / charge * ELECTRON
+    value = enc_electrons(spectrum["scale"], spectrum["onoise_spectrum"], peak_per_electron)
+    emit("charge_fc", charge * 1e15)
+    emit("tpeak_us", t_peak * 1e6)
+    emit("peak_uv_per_e", peak_per_electron * 1e6)
+    emit("enc_e", value)
+    contributors = noise_contributors(folder / "noise_parts.txt", peak_per_electron)
+    for name, electrons in contributors[:8]:
+        print(f"noise share {name}: {electrons:.2f} e-")
+    print("enc_e is a .noise result: output rms noise from 10 Hz to 100 MHz over the peak for one electron")
+
+
+def noise_contributors(path, peak_per_electron):
+    """Integrated output noise of each generator, in electrons, largest first."""
+    parts = []
+    for name, value in read_figures(path).items():
+        if name.startswith("onoise_") and name != "onoise_total" and value > 0:
+            parts.append((name[len("onoise_"):], value / peak_per_electron))
+    return sorted(parts, key=lambda part: -part[1])
+
+
+def inl(folder):
+    figures = read_figures(folder / "figures.txt")
+    count = int(figures["points"])
+    charges, peaks = [], []
+    for index in range(count):
+        figures[INJECTION_START] = figures[f"t_inject_{index}"]
+        charge, amplitude, _, _, _ = injected_pulse(folder, f"pulse_{index}", figures)
+        charges.append(charge * 1e15)
+        peaks.append(amplitude * 1e3)
+        print(f"point {index}: {charge * 1e15:.4f} fC delivered, peak {amplitude * 1e3:.3f} mV")
+    emit("charge_min_fc", min(charges))
+    emit("charge_max_fc", max(charges))
+    emit("inl_pct", inl_percent(charges, peaks))
+
+
+def decay(folder):
+    figures = read_figures(folder / "figures.txt")
+    data = read_columns(folder / "tail.txt", ["v(pre_out)", "i(vsense)"])
+    t, v = data["scale"], data["v(pre_out)"]
+    t_inject = figures[INJECTION_START]
+    before = (t > t_inject - 1e-6) & (t < t_inject)
+    if before.sum() < 2:
+        raise MeasureError("decay: no baseline before the injection")
+    baseline = float(np.mean(v[before]))
+    step = float(np.max(v[t > t_inject]) - baseline)
+    tau, used = fit_decay(t, v, baseline, step, t_after=t_inject)
+    i0, n_ut = i0_from_levels(
+        figures["leak_1_a"],
+        figures["pre_out_1_v"] - figures["pre_out_0_v"],
+        figures["leak_2_a"],
+        figures["pre_out_2_v"] - figures["pre_out_0_v"],
+    )
+    emit("step_mv", step * 1e3)
+    emit("fit_samples", used)
+    emit("tau_us", tau * 1e6)
+    emit("i0_pa", i0 * 1e12)
+    emit("n_ut_mv", n_ut * 1e3)
+
+
+def wakeup(folder):
+    figures = read_figures(folder / "figures.txt")
+    data = read_columns(folder / "wake.txt", ["v(out)", "v(ready)"])
+    t = data["scale"]
+    t_start = figures["t_start"]
+    t_ready = edge_time(t, data["v(ready)"], 0.5 * figures["vddd_v"], rising=True, after=t_start)
+    wake, after_ready = wake_time(t, data["v(out)"], figures["out_settled_v"], t_start, t_ready)
+    emit("ready_us", (t_ready - t_start) * 1e6)
+    emit("wake_us", wake * 1e6)
+    emit("after_ready_mv", after_ready * 1e3)
+
+
+def stability(folder):
+    states = {}
+    for state in ("awake", "reset"):
+        voltage = read_complex(folder / f"loop_{state}_v.txt", ["probe_i", "probe_v"])
+        current = read_complex(folder / f"loop_{state}_i.txt", ["probe_i", "probe_v"])
+        loop = tian_loop_gain(
+            voltage["probe_i"], voltage["probe_v"], current["probe_i"], current["probe_v"]
+        )
+        margin, f_unity = phase_margin(voltage["scale"], loop)
+        emit(f"pm_{state}_deg", margin)
+        emit(f"funity_{state}_mhz", f_unity * 1e-6)
+        emit(f"dc_loop_gain_{state}_db", 20 * math.log10(abs(loop[0])))
+        states[state] = margin
+    _, margin = worst(states, lower_is_worse=True)
+    emit("pm_deg", margin)
+
+
+BENCHES = {
+    "channel": channel,
+    "enc": enc,
+    "inl": inl,
+    "decay": decay,
+    "wakeup": wakeup,
+    "powerup": wakeup,
+    "stab_csa": stability,
+    "stab_shaper": stability,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m metsdd.post {{{','.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir():
+        print(f"post: no run folder '{folder}'", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder)
+    except (MeasureError, DataError, KeyError) as error:
+        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,234 @@
+import math
+
+import numpy as np
+import pytest
+
+from metsdd.measure import (
+    ELECTRON,
+    MeasureError,
+    delivered_charge,
+    edge_time,
+    enc_electrons,
+    fit_decay,
+    i0_from_levels,
+    inl_percent,
+    phase_margin,
+    pulse_peak,
+    rms_from_density,
+    tian_loop_gain,
+    wake_time,
+)
+from metsdd.post import worst
+
+
+# ENC of white noise through an ideal CR-RC
+
+def cr_rc_gain(f, gain, tau):
+    s = 2j * np.pi * f * tau
+    return np.abs(gain * s / (1 + s) ** 2)
+
+
+def test_enc_white_density_through_cr_rc():
+    tau, gain, cf, white = 1e-6, 2.0, 15e-15, 10e-9
+    f = np.logspace(1, 8, 20 * 7 + 1)
+    density = white * cr_rc_gain(f, gain, tau)
+    # a step of q/Cf peaks at gain/e after a time tau
+    peak_per_electron = gain * ELECTRON / cf / math.e
+    expected = white * cf * math.e / (ELECTRON * math.sqrt(8 * tau))
+    assert enc_electrons(f, density, peak_per_electron) == pytest.approx(expected, rel=0.01)
+
+
+def test_enc_catches_a_doubled_density():
+    f = np.logspace(1, 8, 141)
+    density = 10e-9 * cr_rc_gain(f, 2.0, 1e-6)
+    single = enc_electrons(f, density, 1e-6)
+    assert enc_electrons(f, 2 * density, 1e-6) == pytest.approx(2 * single, rel=1e-9)
+
+
+def test_rms_rejects_bad_spectra():
+    with pytest.raises(MeasureError):
+        rms_from_density([1, 2, 3], [1, 2])
+    with pytest.raises(MeasureError):
+        rms_from_density([1, 3, 2], [1, 2, 3])
+    with pytest.raises(MeasureError):
+        enc_electrons([1, 2, 3], [1, 2, 3], 0)
+
+
+# decay fit
+
+def test_fit_decay_exponential():
+    tau = 80e-6
+    t = np.linspace(0, 800e-6, 8001)
+    v = 2.4 + 0.0667 * np.exp(-t / tau)
+    fitted, used = fit_decay(t, v, 2.4, 0.0667, t_after=0.0)
+    assert fitted == pytest.approx(tau, rel=1e-6)
+    assert used > 100
+
+
+def test_fit_decay_large_signal_mf_tail():
+    # Mf in weak inversion: d(delta)/dt = -(I_L + I0)/Cf * (exp(delta/(N*Ut)) - 1), solved exactly.
+    # The fit over 2 % to 20 % of a 1 fC step reads 2.3 % short of the small-signal constant (N = 4, 27 C).
+    n_ut, tau, step = 4 * 0.025852, 100e-6, 1e-15 / 15e-15
+    t = np.linspace(0, 1e-3, 20001)
+    start = 1 - math.exp(-step / n_ut)
+    delta = -n_ut * np.log(1 - start * np.exp(-t / tau))
+    fitted, _ = fit_decay(t, 1.0 + delta, 1.0, step, t_after=0.0)
+    assert fitted / tau - 1 == pytest.approx(-0.023, abs=0.002)
+
+
+def test_fit_decay_sign_and_shape():
+    t = np.linspace(0, 1e-3, 1001)
+    rising = 1.0 + 0.05 * (1 - np.exp(-t / 1e-4))
+    with pytest.raises(MeasureError):
+        fit_decay(t, rising, 1.0, 0.05, t_after=0.0)
+    with pytest.raises(MeasureError):
+        fit_decay(t, np.ones_like(t), 1.0, 0.05, t_after=0.0)
+
+
+# delivered charge
+
+def test_delivered_charge_into_known_capacitor():
+    capacitance, swing, edge = 10e-15, -0.1, 20e-9
+    t = np.linspace(0, 200e-9, 2001)
+    slope = np.where((t > 50e-9) & (t < 50e-9 + edge), swing / edge, 0.0)
+    current = capacitance * slope
+    assert delivered_charge(t, current) == pytest.approx(capacitance * swing, rel=1e-3)
+    assert delivered_charge(t, current, t_start=0, t_stop=60e-9) == pytest.approx(
+        capacitance * swing / 2, rel=2e-2
+    )
+    with pytest.raises(MeasureError):
+        delivered_charge(t, current, t_start=1.0)
+
+
+# pulse peak and edges
+
+def test_pulse_peak_of_cr_rc_step_response():
+    tau, gain, height, t_edge = 1e-6, 2.0, 0.0667, 2e-6
+    t = np.linspace(0, 10e-6, 10001)
+    x = np.clip(t - t_edge, 0, None) / tau
+    v = 1.2 - gain * height * x * np.exp(-x)
+    amplitude, t_peak, baseline = pulse_peak(t, v, t_edge, polarity=-1)
+    assert amplitude == pytest.approx(gain * height / math.e, rel=1e-5)
+    assert t_peak == pytest.approx(tau, rel=1e-3)
+    assert baseline == pytest.approx(1.2)
+    with pytest.raises(MeasureError):
+        pulse_peak(t, v, t_edge, polarity=+1)
+
+
+def test_edge_time_direction():
+    t = np.linspace(0, 1, 101)
+    v = np.sin(2 * np.pi * t)
+    assert edge_time(t, v, 0.5, rising=True) == pytest.approx(1 / 12, abs=2e-3)
+    assert edge_time(t, v, 0.5, rising=False) == pytest.approx(5 / 12, abs=2e-3)
+
+
+# I0 from DC levels
+
+def test_i0_from_levels():
+    i0, n_ut = 6e-12, 0.1034
+    shift = lambda current: n_ut * math.log1p(current / i0)
+    found, found_n_ut = i0_from_levels(1e-12, shift(1e-12), 10e-12, shift(10e-12))
+    assert found == pytest.approx(i0, rel=1e-6)
+    assert found_n_ut == pytest.approx(n_ut, rel=1e-6)
+    with pytest.raises(MeasureError):
+        i0_from_levels(10e-12, shift(10e-12), 1e-12, shift(1e-12))
+
+
+# INL
+
+def test_inl_of_known_bow():
+    charge = np.linspace(0.2, 1.8, 9)
+    peaks = 50 * charge * (1 - 0.01 * charge)
+    slope, offset = np.polyfit(charge, peaks, 1)
+    expected = 100 * np.max(np.abs(peaks - slope * charge - offset)) / peaks.max()
+    assert inl_percent(charge, peaks) == pytest.approx(expected)
+    assert inl_percent(charge, 50 * charge) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        inl_percent([1, 2], [1, 2])
+
+
+# loop gain
+
+def loop_two_poles(f, dc_gain, first, second):
+    s = 1j * f
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_two_pole_loop():
+    f = np.logspace(0, 9, 901)
+    dc_gain, first, second = 1e4, 1e3, 1e7
+    margin, f_unity = phase_margin(f, loop_two_poles(f, dc_gain, first, second))
+    # unity where |T| = 1, solved exactly
+    w = f_unity
+    assert abs(loop_two_poles(np.array([w]), dc_gain, first, second))[0] == pytest.approx(1, rel=1e-3)
+    expected = 180 - math.degrees(math.atan(w / first) + math.atan(w / second))
+    assert margin == pytest.approx(expected, abs=0.2)
+    with pytest.raises(MeasureError):
+        phase_margin(f, loop_two_poles(f, 0.5, first, second))
+
+
+def test_tian_on_a_known_loop():
+    # A VCVS of gain -A drives x through R; the probe sits between x and y, where the loop returns.
+    # With the voltage injection, I = (V(x) - A*beta*V(y) ...) solved by hand for a resistive loop.
+    gain, beta, r_out, r_load = 1000.0, 0.5, 1e3, 20e3
+    # voltage injection: V(x) - V(y) = 1, V(x) = -gain*beta*V(y) + r_out*(-I) with I = V(y)/r_load
+    # current injection: 1 A into x, V(x) = V(y)
+    def solve(voltage_injection):
+        if voltage_injection:
+            vy = 1.0 / (-gain * beta - r_out / r_load - 1.0) * 1.0
+            vx = vy + 1.0
+            current = vy / r_load
+        else:
+            # 1 A into x: (V(x) + gain*beta*V(x))/r_out + V(x)/r_load = 1
+            vx = 1.0 / ((1 + gain * beta) / r_out + 1 / r_load)
+            current = vx / r_load
+        return current, vx
+
+    a, b = solve(True)
+    c, d = solve(False)
+    expected = gain * beta * r_load / (r_out + r_load)
+    assert tian_loop_gain(a, b, c, d).real == pytest.approx(expected, rel=1e-9)
+
+
+# wake-up time
+
+def approach(t, final, start, tau, t0):
+    return final + (start - final) * np.exp(-np.clip(t - t0, 0, None) / tau)
+
+
+def test_wake_time_known_answer():
+    t = np.linspace(0, 100e-6, 100001)
+    v = approach(t, 1.2, 1.5, 5e-6, 10e-6)
+    # outside 5 mV until 5 us * ln(300/5) after 10 us
+    expected_settle = 5e-6 * math.log(300 / 5) + 10e-6
+    wake, after = wake_time(t, v, 1.2, t_start=2e-6, t_ready=40e-6)
+    assert wake == pytest.approx(40e-6 - 2e-6)
+    assert after < 5e-3
+    wake, after = wake_time(t, v, 1.2, t_start=2e-6, t_ready=20e-6)
+    assert wake == pytest.approx(expected_settle - 2e-6, abs=2e-9)
+    assert after > 5e-3
+
+
+def test_wake_time_final_value_beyond_record():
+    # The record ends while still moving: taking its last sample as settled would read early.
+    t = np.linspace(0, 60e-6, 60001)
+    v = approach(t, 1.2, 1.5, 15e-6, 10e-6)
+    with pytest.raises(MeasureError):
+        wake_time(t, v, 1.2, t_start=2e-6, t_ready=40e-6)
+
+
+def test_wake_time_ready_outside_record():
+    t = np.linspace(0, 60e-6, 601)
+    with pytest.raises(MeasureError):
+        wake_time(t, np.full_like(t, 1.2), 1.2, t_start=2e-6, t_ready=80e-6)
+
+
+# worst of several states
+
+def test_worst_picks_lowest_margin_in_either_order():
+    assert worst({"awake": 62.0, "reset": 48.0}, lower_is_worse=True) == ("reset", 48.0)
+    assert worst({"reset": 48.0, "awake": 62.0}, lower_is_worse=True) == ("reset", 48.0)
+    assert worst({"a": 0.3, "b": 0.6}, lower_is_worse=False) == ("b", 0.6)
+    assert worst({"b": 0.6, "a": 0.3}, lower_is_worse=False) == ("b", 0.6)
+    with pytest.raises(MeasureError):
+        worst({}, lower_is_worse=True)
