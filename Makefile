@@ -34,10 +34,15 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # everything from source, the unit tests, then every configuration whole
+# Only PASS or OPEN (every failure listed in signoff/pending) lets the check through.
 check: cosim test
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "check: $$config ended with '$$verdict'"; exit 1;; esac; \
 	done
 
 layout model sweep-tau:

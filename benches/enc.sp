@@ -7,13 +7,13 @@
 .include benches/static_controls.inc
 .include circuits/metsdd_channel.spice
 .option method=gear reltol=1e-4
-.save v(out) v(pulse) i(vsense)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * output noise with every generator's share
+alter vpulse acmag = 1
 noise v(out) vpulse dec 20 10 100meg 1
 setplot noise1
 wrdata noise.txt onoise_spectrum

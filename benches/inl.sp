@@ -12,7 +12,6 @@
 .control
 set wr_singlescale
 set wr_vecnames
-let t_inject = 1u
 echo "points = 9" > figures.txt
 
 * calibrate the injection capacitor at this corner, so each point delivers its nominal charge
@@ -20,18 +19,15 @@ tran 5n 1.2u 0 5n
 let charge_cal = integ(i(vsense))
 let farad = charge_cal[length(charge_cal) - 1] / -0.096
 echo "injection_ff = $&farad" >> figures.txt
+set farad_text = "$&farad"
 
-let index = 0
-while index < 9
-  let target = (0.2 + 0.2 * index) * 1e-15
-  let amplitude = target / farad
+foreach point 0 1 2 3 4 5 6 7 8
+  let amplitude = (0.2 + 0.2 * $point) * 1e-15 / $farad_text
   alterparam vinj = $&amplitude
   reset
   tran 5n 4u 0 5n
-  set point = "$&index"
   wrdata pulse_{$point}.txt v(out) i(vsense) v(pulse)
-  echo "t_inject_{$point} = $&t_inject" >> figures.txt
-  let index = index + 1
+  echo "t_inject_{$point} = 1e-6" >> figures.txt
 end
 .endc
 .end

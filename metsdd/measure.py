@@ -125,27 +125,31 @@ def fit_decay(t, v, baseline, step, t_after, high=0.2, low=0.02):
     return float(-1.0 / slope), int(use.sum())
 
 
-def i0_from_levels(leakage_1, shift_1, leakage_2, shift_2):
-    """I0 from the DC shift of pre_out at two leakages, shift = N*Ut*ln(1 + I_L/I0).
+def i0_from_levels(leakages, levels):
+    """I0 and N*Ut from the DC level of pre_out at three leakages.
 
-    Both shifts are taken from the level at zero leakage, so the replica offset drops out, and the ratio
-    of the two removes N*Ut. Returns (I0, N*Ut).
+    In weak inversion level = V0 + N*Ut*ln(1 + I_L/I0). Differences of the three levels remove V0
+    (and with it the replica offset), and their ratio removes N*Ut. Returns (I0, N*Ut).
     """
-    if not (0 < leakage_1 < leakage_2) or not (0 < shift_1 < shift_2):
-        raise MeasureError("i0_from_levels: need 0 < I1 < I2 and 0 < shift1 < shift2")
-    ratio = shift_2 / shift_1
-    if ratio >= leakage_2 / leakage_1:
-        raise MeasureError("i0_from_levels: shifts grow faster than linear, no weak-inversion law")
+    if len(leakages) != 3 or len(levels) != 3:
+        raise MeasureError("i0_from_levels: need three leakages and three levels")
+    i1, i2, i3 = (float(value) for value in leakages)
+    v1, v2, v3 = (float(value) for value in levels)
+    if not (0 < i1 < i2 < i3) or not (v1 < v2 < v3):
+        raise MeasureError("i0_from_levels: leakages and levels must both rise")
+    ratio = (v3 - v2) / (v2 - v1)
 
-    def residual(log_i0):
+    def model_ratio(log_i0):
         i0 = math.exp(log_i0)
-        return math.log1p(leakage_2 / i0) / math.log1p(leakage_1 / i0) - ratio
+        a, b, c = (math.log1p(current / i0) for current in (i1, i2, i3))
+        return (c - b) / (b - a)
 
-    low, high = math.log(leakage_1 * 1e-6), math.log(leakage_2 * 1e6)
-    if residual(low) * residual(high) > 0:
-        raise MeasureError("i0_from_levels: no I0 fits the two shifts")
-    i0 = math.exp(brentq(residual, low, high, xtol=1e-12))
-    return i0, shift_1 / math.log1p(leakage_1 / i0)
+    low, high = math.log(i1 * 1e-6), math.log(i3 * 1e6)
+    if (model_ratio(low) - ratio) * (model_ratio(high) - ratio) > 0:
+        raise MeasureError(f"i0_from_levels: no I0 fits a level ratio of {ratio:.4g}")
+    i0 = math.exp(brentq(lambda x: model_ratio(x) - ratio, low, high, xtol=1e-12))
+    n_ut = (v3 - v1) / (math.log1p(i3 / i0) - math.log1p(i1 / i0))
+    return i0, n_ut
 
 
 def inl_percent(charge, peaks):

@@ -100,11 +100,34 @@ def enc(folder):
 
 
 def noise_contributors(path, peak_per_electron):
-    """Integrated output noise of each generator, in electrons, largest first."""
+    """Integrated output noise of each device, in electrons, largest first.
+
+    ngspice lists each generator as onoise_total_<instance>[_<source>]. A device's bare entry is not
+    the sum of its sources for OSDI models, so the sources are added in quadrature instead, and the
+    bare entry is used only for a device that lists no sources.
+    """
+    groups = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name.startswith("onoise_total_"):
+            continue
+        try:
+            number = float(value.split()[0])
+        except (ValueError, IndexError):
+            raise DataError(f"{path}: '{line.strip()}' has no number") from None
+        entry = name[len("onoise_total_"):]
+        head, dot, last = entry.rpartition(".")
+        instance = head if dot else entry.split("_")[0]
+        groups.setdefault(instance, []).append((entry, number))
+    if not groups:
+        raise DataError(f"{path}: no per-generator noise totals")
     parts = []
-    for name, value in read_figures(path).items():
-        if name.startswith("onoise_") and name != "onoise_total" and value > 0:
-            parts.append((name[len("onoise_"):], value / peak_per_electron))
+    for instance, entries in groups.items():
+        bare = min(entries, key=lambda item: len(item[0]))
+        sources = [number for entry, number in entries if len(entry) > len(bare[0])]
+        rms = math.sqrt(sum(number**2 for number in sources)) if sources else bare[1]
+        parts.append((instance, rms / peak_per_electron))
     return sorted(parts, key=lambda part: -part[1])
 
 
@@ -125,20 +148,18 @@ def inl(folder):
 
 def decay(folder):
     figures = read_figures(folder / "figures.txt")
-    data = read_columns(folder / "tail.txt", ["v(pre_out)", "i(vsense)"])
-    t, v = data["scale"], data["v(pre_out)"]
+    data = read_columns(folder / "tail.txt", ["v(xch.pre_out)"])
+    t, v = data["scale"], data["v(xch.pre_out)"]
     t_inject = figures[INJECTION_START]
-    before = (t > t_inject - 1e-6) & (t < t_inject)
+    before = (t > t_inject - 10e-6) & (t < t_inject)
     if before.sum() < 2:
         raise MeasureError("decay: no baseline before the injection")
     baseline = float(np.mean(v[before]))
     step = float(np.max(v[t > t_inject]) - baseline)
     tau, used = fit_decay(t, v, baseline, step, t_after=t_inject)
     i0, n_ut = i0_from_levels(
-        figures["leak_1_a"],
-        figures["pre_out_1_v"] - figures["pre_out_0_v"],
-        figures["leak_2_a"],
-        figures["pre_out_2_v"] - figures["pre_out_0_v"],
+        [figures[f"leak_{index}_a"] for index in range(3)],
+        [figures[f"pre_out_{index}_v"] for index in range(3)],
     )
     emit("step_mv", step * 1e3)
     emit("fit_samples", used)

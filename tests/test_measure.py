@@ -125,13 +125,19 @@ def test_edge_time_direction():
 # I0 from DC levels
 
 def test_i0_from_levels():
-    i0, n_ut = 6e-12, 0.1034
-    shift = lambda current: n_ut * math.log1p(current / i0)
-    found, found_n_ut = i0_from_levels(1e-12, shift(1e-12), 10e-12, shift(10e-12))
+    i0, n_ut, offset = 6e-12, 0.1034, 2.37
+    leakages = [10e-12, 30e-12, 100e-12]
+    levels = [offset + n_ut * math.log1p(current / i0) for current in leakages]
+    found, found_n_ut = i0_from_levels(leakages, levels)
     assert found == pytest.approx(i0, rel=1e-6)
     assert found_n_ut == pytest.approx(n_ut, rel=1e-6)
+    # a factor of 2 in I0 must show
+    doubled = [offset + n_ut * math.log1p(current / (2 * i0)) for current in leakages]
+    assert i0_from_levels(leakages, doubled)[0] == pytest.approx(2 * i0, rel=1e-6)
     with pytest.raises(MeasureError):
-        i0_from_levels(10e-12, shift(10e-12), 1e-12, shift(1e-12))
+        i0_from_levels(leakages[::-1], levels[::-1])
+    with pytest.raises(MeasureError):
+        i0_from_levels(leakages[:2], levels[:2])
 
 
 # INL
@@ -232,3 +238,29 @@ def test_worst_picks_lowest_margin_in_either_order():
     assert worst({"b": 0.6, "a": 0.3}, lower_is_worse=False) == ("b", 0.6)
     with pytest.raises(MeasureError):
         worst({}, lower_is_worse=True)
+
+
+# noise shares
+
+def test_noise_contributors_sum_sources_not_the_bare_entry(tmp_path):
+    from pathlib import Path
+
+    from metsdd.post import noise_contributors
+    from metsdd.spicedata import DataError
+
+    case = Path(__file__).parent / "cases" / "noise_parts.txt"
+    shares = dict(noise_contributors(case, 1e-4))
+    assert shares["n.xch.xcore.xm1"] == pytest.approx(5.0)  # 3 and 4 in quadrature, not the bare 9
+    assert shares["n.xch.xshaper.xr1s"] == pytest.approx(1.0)
+    assert shares["rshot"] == pytest.approx(2.0)
+    assert shares["vpulse"] == pytest.approx(0.6)
+    order = [name for name, _ in noise_contributors(case, 1e-4)]
+    assert order[:2] == ["n.xch.xcore.xm1", "rshot"]
+    garbled = tmp_path / "parts.txt"
+    garbled.write_text("onoise_total_rshot = lots\n")
+    with pytest.raises(DataError):
+        noise_contributors(garbled, 1e-4)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("onoise_total = 1e-4\n")
+    with pytest.raises(DataError):
+        noise_contributors(empty, 1e-4)
