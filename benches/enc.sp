@@ -6,7 +6,7 @@
 .include benches/fixture.inc
 .include benches/static_controls.inc
 .include circuits/metsdd_channel.spice
-.option method=gear reltol=1e-4
+.option method=gear
 
 .control
 set wr_singlescale

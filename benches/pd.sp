@@ -6,7 +6,7 @@
 .include benches/fixture.inc
 .include benches/sequencer.inc
 .include circuits/metsdd_channel.spice
-.option method=gear reltol=1e-4
+.option method=gear
 .save i(vdda) i(vddd) i(viref)
 
 Vrst_n rst_n_source 0 pwl(0 0 0.5u 0 0.52u {vddd})

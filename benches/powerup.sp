@@ -8,7 +8,7 @@
 .include benches/fixture.inc
 .include benches/sequencer.inc
 .include circuits/metsdd_channel.spice
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(out) v(ready)
 
 * Supplies and the reference ramp up together over 2 us. The operating point takes the dc values,

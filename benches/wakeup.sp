@@ -7,7 +7,7 @@
 .include benches/fixture.inc
 .include benches/sequencer.inc
 .include circuits/metsdd_channel.spice
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(out) v(ready) v(in) v(xch.pre_out)
 
 * reset is released by the system at 0.5 us; pd falls at t_start

@@ -1,0 +1,195 @@
+* csa_core: charge-sensitive preamplifier core with self-adaptive Mf feedback
+
+.subckt csa_core in pre_out ib_core ib_mf en en_b reset vdda vss
+
+* input device
+* 110/0.6 gives about 200 fF of gate capacitance, matched to the anode for flicker noise
+XM1 fold in vdda vdda sg13_hv_pmos w=110u l=0.6u ng=10
+
+* folding sink, 28 times the reference, long channel for low flicker noise
+XMsink fold sink_gate vss vss sg13_hv_nmos w=112u l=4u ng=14
+* cascode sized for a folding-node pole well above the reset-state crossover
+XMcasn high_z casn_gate fold vss sg13_hv_nmos w=20u l=0.6u ng=2
+
+* cascoded load
+* 30 uA from the 10/2 pin diode, same length so the ratio holds
+XMload load_mid load_gate vdda vdda sg13_hv_pmos w=30u l=2u ng=6
+* wide enough to leave the load 0.5 V at 30 uA
+XMcasp high_z casp_gate load_mid vdda sg13_hv_pmos w=20u l=1u ng=2
+
+* output follower
+* body tied to the source to save the body-effect headroom at pre_out
+XMfol vss high_z fo fo sg13_hv_pmos w=20u l=0.5u ng=2
+* 25 uA, 2.5 times the pin diode
+XMfolsrc fo ib_core vdda vdda sg13_hv_pmos w=25u l=2u ng=5
+Vloop fo pre_out 0
+
+* compensation
+* 1.5 pF sets the awake crossover near 4 MHz, for a 10-90 % rise below 100 ns
+XCcomp high_z vss cap_cmim w=31.5u l=31.5u
+* Extra 13 pF is switched in while reset is high, because the loop is then
+* about 30 times stronger and would cross over near the pole of the reset
+* switch (20 kohm with the 430 fF input, 18 MHz).
+* The switch is wide enough that its resistance stays below 1/gm of M1.
+XMcompn high_z reset comp_sw vss sg13_hv_nmos w=10u l=0.45u ng=2
+XMcompp high_z reset_b comp_sw vdda sg13_hv_pmos w=20u l=0.4u ng=4
+* MOS capacitor in inversion, short fingers to keep its channel resistance low
+XCreset vss comp_sw vss vss sg13_hv_nmos w=560u l=5u ng=56
+
+* feedback capacitor
+* 3.06 um square gives 14.05 fF of area and 0.49 fF of edge. The remaining
+* 0.43 fF is the stray coupling seen in the closed-loop transimpedance at 100 kHz.
+XCf in pre_out cap_cmim w=3.06u l=3.06u
+
+* DC feedback
+* 0.3 um wide rather than 0.15 um to keep sigma(ln I0) near 0.2 at -20 C
+XMf in vfp tap vdda sg13_hv_pmos w=0.3u l=2u
+
+* output divider, N = 4
+* four equal 250 kohm units, three of them in Rd1, so the ratio holds over corners
+XRd1a pre_out div_a vss rhigh w=0.5u l=84.6u
+XRd1b div_a div_b vss rhigh w=0.5u l=84.6u
+XRd1c div_b tap vss rhigh w=0.5u l=84.6u
+XRd2 tap vrep vss rhigh w=0.5u l=84.6u
+
+* input replica
+* 18/0.6 at 40 uA: same length and current density as M1, 10.8 um2 of gate for matching.
+* The sink width is trimmed so that in and vrep agree within 0.1 mV at 10 pA.
+XMN1 vrep vrep vdda vdda sg13_hv_pmos w=18u l=0.6u ng=2
+XMN1sink vrep rep_gate vss vss sg13_hv_nmos w=15.03u l=4u ng=2
+
+* Mf replica bank
+* 32 copies of Mf carry ib_mf, so I0 = 0.2 nA / 32 = 6.25 pA
+XMNF1 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF2 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF3 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF4 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF5 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF6 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF7 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF8 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF9 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF10 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF11 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF12 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF13 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF14 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF15 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF16 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF17 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF18 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF19 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF20 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF21 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF22 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF23 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF24 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF25 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF26 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF27 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF28 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF29 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF30 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF31 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF32 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+
+* vfp servo
+* The follower drives vfp at low impedance and turns MNF hard on after power-down.
+* Body at the source, and 0.35 V across Rshift, keep ib_mf above 0.5 V at the slow corner.
+* Small follower, because its gate capacitance sets the settling time of ib_mf.
+XMservo servo_drain ib_mf servo_src servo_src sg13_hv_pmos w=2u l=0.5u
+* 4 uA pull-up, 2 uA through Rshift (175 kohm) and 2 uA left for the follower
+XMservosrc servo_src ib_core vdda vdda sg13_hv_pmos w=4u l=2u
+XRshift servo_src vfp vss rhigh w=0.5u l=59u
+XMshift vfp rep_gate vss vss sg13_hv_nmos w=0.8u l=4u
+* 5 uA limit on the follower, so vfp falls slowly after power-down
+XMservolim servo_drain rep_gate vss vss sg13_hv_nmos w=2u l=4u
+
+* vfp floor for start-up
+* ib_mf can only fall at 0.2 nA over its own capacitance, so it must never
+* overshoot. The floor keeps vfp above est, which is the gate voltage of the
+* whole replica width at 200 nA, about 0.24 V below the operating vfp. MNF then
+* charges ib_mf with at most about 1000 times ib_mf and the follower keeps up.
+* 9.6/2 is the width of the whole bank at Mf's length, 0.3/15 sinks about 200 nA
+XMest est est vrep vdda sg13_hv_pmos w=9.6u l=2u
+XMestsink est rep_gate vss vss sg13_hv_nmos w=0.3u l=15u
+* 6 uA pair, more than the 3 uA the follower can pull down
+XMfloortail floor_tail ib_core vdda vdda sg13_hv_pmos w=6u l=2u
+XMfloorref vss est floor_tail floor_tail sg13_hv_pmos w=4u l=1u
+XMfloorin servo_src vfp floor_tail floor_tail sg13_hv_pmos w=4u l=1u
+
+* bias input and references
+* 10/2 diode puts the pin about 1 V below vdda at 10 uA
+XMbias ib_core ib_core vdda vdda sg13_hv_pmos w=10u l=2u ng=2
+* 10 uA into the sink reference, same length as the sink
+XMsinkref sink_raw ib_core vdda vdda sg13_hv_pmos w=10u l=2u ng=2
+XMsinkdio sink_raw sink_raw vss vss sg13_hv_nmos w=4u l=4u
+* Separate 5 uA line for the replica and the servo, at the density of the sink
+* line, so that vrep settles before vfp falls and is not slowed by the sink filter.
+XMrepref rep_gate ib_core vdda vdda sg13_hv_pmos w=5u l=2u
+XMrepdio rep_gate rep_gate vss vss sg13_hv_nmos w=2u l=4u
+XMcasnref casn_raw ib_core vdda vdda sg13_hv_pmos w=5u l=2u
+* weak diode sets the folding node near 0.5 V
+XMcasndio casn_raw casn_raw vss vss sg13_hv_nmos w=0.5u l=3u
+* 5 uA, half the sink reference
+XMcaspref casp_gate sink_raw vss vss sg13_hv_nmos w=2u l=4u
+* weak diode leaves about 0.5 V across the load
+XMcaspdio casp_gate casp_gate vdda vdda sg13_hv_pmos w=1u l=3u
+
+* gate-line filters
+* Narrow long PMOS in triode as the resistors: about 54 Mohm with 8 pF on the
+* sink line (360 Hz) and 34 Mohm with 1.7 pF on the load line (3 kHz). They are
+* bypassed while reset is high so the lines settle within the wake-up time.
+* Their gates sit on the rail because a weakly biased gate let leakage pull the
+* filtered line away from its diode at the slow corner.
+XMsinkfilt sink_gate vss sink_raw sink_raw sg13_hv_pmos w=0.15u l=200u
+XCsinkfilt vss sink_gate vss vss sg13_hv_nmos w=200u l=10u ng=20
+XMsinkbyp sink_raw reset sink_gate vss sg13_hv_nmos w=1u l=0.45u
+* The small cascode diode is noisy enough to matter through M1's output
+* conductance, so its line is filtered as well (16 Mohm, 1.7 pF, 6 kHz).
+XMcasnfilt casn_gate vss casn_raw casn_raw sg13_hv_pmos w=0.15u l=100u
+XCcasnfilt vss casn_gate vss vss sg13_hv_nmos w=20u l=20u ng=2
+XMcasnbyp casn_raw reset casn_gate vss sg13_hv_nmos w=1u l=0.45u
+XMloadfilt load_gate vss ib_core vdda sg13_hv_pmos w=0.15u l=300u
+XCloadfilt vdda load_gate vdda vdda sg13_hv_pmos w=40u l=10u ng=4
+XMloadbyp ib_core reset_b load_gate vdda sg13_hv_pmos w=1u l=0.4u
+
+* reset inverter, minimum size
+XMinvp reset_b reset vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMinvn reset_b reset vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* power-down clamps, small because they only hold DC levels
+XMpdbias ib_core en vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMpdload load_gate en vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMpdcasp casp_gate en vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMpdmid load_mid en vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMpdhigh high_z en vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMpdout pre_out en vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMpdrep vrep en vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMpdvfp vfp en vdda vdda sg13_hv_pmos w=0.3u l=1u
+XMpdest est en vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMpdfloor floor_tail en vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMpdsink sink_raw en_b vss vss sg13_hv_nmos w=1u l=0.45u
+XMpdrepg rep_gate en_b vss vss sg13_hv_nmos w=1u l=0.45u
+XMpdsinkf sink_gate en_b vss vss sg13_hv_nmos w=1u l=0.45u
+XMpdcasn casn_gate en_b vss vss sg13_hv_nmos w=1u l=0.45u
+XMpdcasnr casn_raw en_b vss vss sg13_hv_nmos w=1u l=0.45u
+XMpdfold fold en_b vss vss sg13_hv_nmos w=1u l=0.45u
+* long channel keeps its leakage well below ib_mf when awake
+XMpdmf ib_mf en_b vss vss sg13_hv_nmos w=0.3u l=2u
+
+* wiring estimates
+* input net across M1, Cf, Mf and the reset switch, about 80 um
+Cw_in in vss 8f
+* output net to the shaper, about 150 um
+Cw_pre_out pre_out vss 15f
+* amplifier output to the follower, about 30 um
+Cw_high_z high_z vss 3f
+* Mf gate line from the replica bank, about 50 um
+Cw_vfp vfp vss 5f
+* replica drains to the servo, about 30 um
+Cw_ib_mf ib_mf vss 3f
+* folding node across M1 and the sink, about 30 um
+Cw_fold fold vss 3f
+
+.ends csa_core
