@@ -1,4 +1,5 @@
-* metsdd power-down: currents into vdda, vddd and iref with the clock running
+* metsdd power-down: currents into the channel's vdda, vddd and iref pins with the clock running
+* The sequencer runs in d_cosim here and draws nothing, so the sum is the analog part alone.
 .param ileak = 100p
 .param t_inject = 1
 .param vinj = 0
@@ -26,7 +27,7 @@ let total = vdda_pin + vddd_pin + iref_pin
 let idd_vdda_ua = vdda_pin * 1e6
 let idd_vddd_ua = vddd_pin * 1e6
 let idd_iref_ua = iref_pin * 1e6
-let idd_ua = total * 1e6
-print idd_vdda_ua idd_vddd_ua idd_iref_ua idd_ua
+let idd_analog_ua = total * 1e6
+print idd_vdda_ua idd_vddd_ua idd_iref_ua idd_analog_ua
 .endc
 .end

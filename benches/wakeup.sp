@@ -3,6 +3,10 @@
 .param t_inject = 1
 .param vinj = 0
 .param t_start = 10u
+* The Mf tail after the release is slower at low leakage, so the record is longer there, for the
+* settled check at its end.
+.param t_run = {t_start + 80u + max(0, 2e-15 / ileak - 20u)}
+Vt_run t_run 0 {t_run}
 .include benches/supplies.inc
 .include benches/fixture.inc
 .include benches/sequencer.inc
@@ -35,7 +39,8 @@ alter rreset_force = 1e12
 
 * The d_cosim model is not evaluated in the operating point, so the transient starts with reset
 * open; the 10 us of power-down before pd falls restore the power-down state.
-tran 10n 90u 0 20n
+let t_run = @vt_run[dc]
+tran 10n $&t_run 0 20n
 wrdata wake.txt v(out) v(ready)
 let t_start = 10u
 let vddd_v = @vddd[dc]
