@@ -24,11 +24,15 @@ $(COSIM): $(RTL)
 typ: cosim
 	$(SIGNOFF) sim $(CONFIG) channel --corner typ
 
+# ENC at typical from .noise, over the shaper peak for one delivered electron
 enc: cosim
-	$(SIGNOFF) sim $(CONFIG) enc --corner typ | grep -E "enc_e|noise|row enc"
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) enc --corner typ --samples 0 | tee build/enc.log
+	@grep -o "enc_e=[0-9.]*" build/enc.log | sed -e 's/enc_e=/ENC = /' -e 's/$$/ e- rms (.noise result, typ, schematic)/'
 
+# power-down to ready at 100 pA, sequencer in d_cosim
 wakeup: cosim
-	$(SIGNOFF) sim $(CONFIG) wakeup --corner typ
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner typ --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -28,8 +28,8 @@ First review
        charge (+0.8 to +1.2 fC) works against the preset; the net is -5.8 to -6.2 fC and pre_out
        settles from above.
      - ``wakeup`` at every corner at 100 pA; the project's rows ``wakeup_leakage`` and
-       ``wakeup_after_ready`` add 1 and 10 pA in CI. The lowest- and highest-I0 mismatch samples
-       outside CI are not run yet.
+       ``wakeup_after_ready_leakage`` add 10 pA in CI. The 1 pA case and the lowest- and
+       highest-I0 mismatch samples outside CI are not run yet.
    * - DR2
      - At fast_cold, 10 pA, N = 3 and I0 = 20 pA the fitted decay reads 26 us and INL is 0.68 %.
      - serious
@@ -108,13 +108,19 @@ Second review
    * - R2
      - INL grows with leakage; at slow_cold, 100 pA it reaches about 0.9 %.
      - serious
-     - None yet. N stays 4 in this cut; raising it changes the pre_out range, the preset and the
-       decay, which is a change of the plan.
-     - ``inl`` at 10 pA and the project's row ``inl_leakage`` at 1 and 100 pA, every corner.
+     - None yet. The case holds: at 100 pA INL is 0.72 % at slow_cold and 0.65 % at fast_cold
+       (0.44 % at typ). N stays 4 in this cut, because raising it changes the pre_out range, the
+       preset and the decay, which is a change of the plan.
+     - ``inl`` at 10 pA and the project's row ``inl_leakage`` at 1 and 100 pA, every corner;
+       listed in ``signoff/pending``.
    * - R3
      - At 1 pA the Mf tail still falls 2.5 mV/us when ready rises, so the shaper output is 7 to 8 mV
        off at ready while the figure, the later of ready and settling, passes.
      - serious
-     - The project's row ``wakeup_after_ready`` fails when the output is outside 5 mV at or after
-       ready, at 1, 10 and 100 pA. The preset and ready are not changed in this cut.
-     - ``wakeup`` at 100 pA and the project's rows ``wakeup_leakage`` and ``wakeup_after_ready``.
+     - The case holds at 10 pA: the output is 5.63 mV off at ready at slow_cold (3.92 mV at typ),
+       while 100 pA stays within 1.54 mV. Delaying ready by 4 us gave 4.91 mV at slow_cold, too
+       little margin to adopt; the preset is already the smallest MIM. At 1 pA the awake operating
+       point does not converge and the tail needs about 2 ms of record, so that case is not run.
+     - ``wakeup`` at 100 pA and the project's rows ``wakeup_after_ready`` (100 pA),
+       ``wakeup_leakage`` and ``wakeup_after_ready_leakage`` (10 pA); listed in
+       ``signoff/pending``.

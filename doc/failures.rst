@@ -122,7 +122,16 @@ The sequencer started with ``reset`` low in the operating point
 Operating points at low leakage do not converge
    With 1 or 5 pA drawn from the input, ngspice's operating point fails at the typical corner (gmin
    and source stepping both give up) while 10 pA converges. The I0 measurement therefore takes its
-   three DC levels at 100, 30 and 10 pA, each starting from the one before.
+   three DC levels at 100, 30 and 10 pA, each starting from the one before. This is still open:
+   a smaller gmin, a tighter or looser abstol, more iterations and a DC sweep down from 10 pA all
+   fail, while the 1 pA point converges when the vfp floor's reference device (XMest in csa_core) is
+   removed or has its body on its source. Neither is a fix, because the floor is needed at start-up
+   and its reference must share MNF's body bias.
+
+The output is 5.6 mV off at ready at slow_cold with 10 pA
+   At low leakage the Mf tail after the release falls roughly as N*Ut/t, so the shaper still sees a
+   ramp when ready rises. Delaying ready by 4 us (T_SETTLE of 74 cycles) gave 4.91 mV, too little
+   margin to adopt, and the preset is already the smallest MIM. The row stays pending.
 
 Per-device noise shares read too high
    For the kit's OSDI models the bare onoise_total entry of a device is not the sum of its sources.

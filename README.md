@@ -44,7 +44,9 @@ Every figure below is from the schematic netlists (no layout is drawn yet), meas
 | ENC, stretch (enc_stretch) | at most 35 e- at typ | 28.3 e- | |
 | INL, stretch (inl_stretch) | at most 0.1 % at typ | 0.083 % | |
 | INL at 100 pA (the project's inl_leakage) | at most 0.5 % | 0.44 % | 0.72 (slow_cold), missed and pending |
+| Wake-up at 10 pA (the project's wakeup_leakage) | at most 50 us | 39.5 us | 43.0 (slow_cold) |
 | Baseline error at or after ready, 100 pA (the project's wakeup_after_ready) | at most 5 mV | 0.98 mV | 1.54 (slow_cold) |
+| Baseline error at or after ready, 10 pA (the project's wakeup_after_ready_leakage) | at most 5 mV | 3.92 mV | 5.63 (slow_cold), missed and pending |
 
 I0, the current of Mf in each direction at zero leakage, is fitted from the DC level of pre_out at
 10, 30 and 100 pA: 6.5 pA at typ and 5.8 to 7.4 pA over the corners. The behavioural model, the
