@@ -100,8 +100,8 @@ XMNF32 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
 XMservo servo_drain ib_mf servo_src servo_src sg13_hv_pmos w=2u l=0.5u
 * 4 uA pull-up, 2 uA through Rshift (175 kohm) and 2 uA left for the follower
 XMservosrc servo_src ib_core vdda vdda sg13_hv_pmos w=4u l=2u
-XRshift servo_src vfp vss rhigh w=0.5u l=59u
-XMshift vfp rep_gate vss vss sg13_hv_nmos w=0.8u l=4u
+XRshift servo_src vfp vss rhigh w=0.5u l=59u $ 175 kohm, 0.35 V at 2 uA
+XMshift vfp rep_gate vss vss sg13_hv_nmos w=0.8u l=4u $ 2 uA through Rshift
 * 5 uA limit on the follower, so vfp falls slowly after power-down
 XMservolim servo_drain rep_gate vss vss sg13_hv_nmos w=2u l=4u
 
@@ -123,12 +123,12 @@ XMfloorin servo_src vfp floor_tail floor_tail sg13_hv_pmos w=4u l=1u
 XMbias ib_core ib_core vdda vdda sg13_hv_pmos w=10u l=2u ng=2
 * 10 uA into the sink reference, same length as the sink
 XMsinkref sink_raw ib_core vdda vdda sg13_hv_pmos w=10u l=2u ng=2
-XMsinkdio sink_raw sink_raw vss vss sg13_hv_nmos w=4u l=4u
+XMsinkdio sink_raw sink_raw vss vss sg13_hv_nmos w=4u l=4u $ 4/4 against the 112/4 sink sets the ratio of 28
 * Separate 5 uA line for the replica and the servo, at the density of the sink
 * line, so that vrep settles before vfp falls and is not slowed by the sink filter.
 XMrepref rep_gate ib_core vdda vdda sg13_hv_pmos w=5u l=2u
-XMrepdio rep_gate rep_gate vss vss sg13_hv_nmos w=2u l=4u
-XMcasnref casn_raw ib_core vdda vdda sg13_hv_pmos w=5u l=2u
+XMrepdio rep_gate rep_gate vss vss sg13_hv_nmos w=2u l=4u $ against the 15.03/4 sink of MN1, about 40 uA
+XMcasnref casn_raw ib_core vdda vdda sg13_hv_pmos w=5u l=2u $ 5 uA, half the pin current
 * weak diode sets the folding node near 0.5 V
 XMcasndio casn_raw casn_raw vss vss sg13_hv_nmos w=0.5u l=3u
 * 5 uA, half the sink reference
@@ -143,16 +143,16 @@ XMcaspdio casp_gate casp_gate vdda vdda sg13_hv_pmos w=1u l=3u
 * Their gates sit on the rail because a weakly biased gate let leakage pull the
 * filtered line away from its diode at the slow corner.
 XMsinkfilt sink_gate vss sink_raw sink_raw sg13_hv_pmos w=0.15u l=200u
-XCsinkfilt vss sink_gate vss vss sg13_hv_nmos w=200u l=10u ng=20
-XMsinkbyp sink_raw reset sink_gate vss sg13_hv_nmos w=1u l=0.45u
+XCsinkfilt vss sink_gate vss vss sg13_hv_nmos w=200u l=10u ng=20 $ 8 pF
+XMsinkbyp sink_raw reset sink_gate vss sg13_hv_nmos w=1u l=0.45u $ settles 8 pF within T_BIAS
 * The small cascode diode is noisy enough to matter through M1's output
 * conductance, so its line is filtered as well (16 Mohm, 1.7 pF, 6 kHz).
 XMcasnfilt casn_gate vss casn_raw casn_raw sg13_hv_pmos w=0.15u l=100u
-XCcasnfilt vss casn_gate vss vss sg13_hv_nmos w=20u l=20u ng=2
-XMcasnbyp casn_raw reset casn_gate vss sg13_hv_nmos w=1u l=0.45u
+XCcasnfilt vss casn_gate vss vss sg13_hv_nmos w=20u l=20u ng=2 $ 1.7 pF
+XMcasnbyp casn_raw reset casn_gate vss sg13_hv_nmos w=1u l=0.45u $ as for the sink line
 XMloadfilt load_gate vss ib_core vdda sg13_hv_pmos w=0.15u l=300u
-XCloadfilt vdda load_gate vdda vdda sg13_hv_pmos w=40u l=10u ng=4
-XMloadbyp ib_core reset_b load_gate vdda sg13_hv_pmos w=1u l=0.4u
+XCloadfilt vdda load_gate vdda vdda sg13_hv_pmos w=40u l=10u ng=4 $ 1.7 pF
+XMloadbyp ib_core reset_b load_gate vdda sg13_hv_pmos w=1u l=0.4u $ as for the sink line
 
 * reset inverter, minimum size
 XMinvp reset_b reset vdda vdda sg13_hv_pmos w=1u l=0.4u

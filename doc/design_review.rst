@@ -5,7 +5,8 @@ The plan was reviewed twice before design work, by reviewers who saw only the sp
 plan. Each finding below is a failing case that they worked through by hand or with a numerical model
 of the Mf law and an ideal CR-RC; none was simulated at review time. The table keeps the case, its
 severity, what the design does about it and the test or run that covers it now. A run named here is
-a bench of ``signoff/metsdd.toml``; "every corner" means the five locked corners.
+a bench of ``signoff/metsdd.toml``; "every corner" means the five locked corners. Figures quoted
+here are from ``signoff run signoff/metsdd.toml`` on the schematic netlists.
 
 First review
 ------------

@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each failure met while the channel was built, with its cause and the fix. Figures are from the
-schematic at the typical corner unless a corner is named.
+schematic at the typical corner unless a corner is named. Those of the blocks come from each block's
+own testbench as it was designed (those decks are not kept in the repository); those under
+"Sequencer and benches" and the open items come from the channel benches, run with ``signoff sim``
+or ``signoff run`` on ``signoff/metsdd.toml``.
 
 Bias distribution
 -----------------
