@@ -15,14 +15,13 @@ set wr_vecnames
 tran 5n 8u 0 5n
 wrdata pulse.txt v(out) i(vsense) v(pulse)
 wrdata supply.txt i(vdda) i(vddd) i(viref)
-let t_inject = 4u
 let vdda_v = v(vdda)[0]
 let vddd_v = v(vddd)[0]
-echo "t_inject = $&t_inject" > figures.txt
-echo "t_idle_start = 1e-6" >> figures.txt
+echo "t_idle_start = 1e-6" > figures.txt
 echo "t_idle_stop = 3.9e-6" >> figures.txt
 echo "vdda_v = $&vdda_v" >> figures.txt
 echo "vddd_v = $&vddd_v" >> figures.txt
-echo "iref_source_a = 2e-6" >> figures.txt
+let iref_source = @iref_core[dc]
+echo "iref_source_a = $&iref_source" >> figures.txt
 .endc
 .end

@@ -7,7 +7,7 @@
 .include benches/static_controls.inc
 .include circuits/metsdd_channel.spice
 .option method=gear
-.save v(xch.pre_out) i(vsense)
+.save v(xch.pre_out) i(vsense) v(pulse)
 
 .control
 set wr_singlescale
@@ -34,8 +34,6 @@ echo "pre_out_0_v = $&level" >> figures.txt
 
 * tail after 1 fC
 tran 0.2u 1m 0 2u
-wrdata tail.txt v(xch.pre_out) i(vsense)
-let t_inject = 20u
-echo "t_inject = $&t_inject" >> figures.txt
+wrdata tail.txt v(xch.pre_out) i(vsense) v(pulse)
 .endc
 .end

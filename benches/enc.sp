@@ -23,7 +23,5 @@ print all > noise_parts.txt
 * peak for the delivered charge
 tran 5n 6u 0 5n
 wrdata pulse.txt v(out) i(vsense) v(pulse)
-let t_inject = 2u
-echo "t_inject = $&t_inject" > figures.txt
 .endc
 .end

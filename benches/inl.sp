@@ -17,7 +17,8 @@ echo "points = 9" > figures.txt
 * calibrate the injection capacitor at this corner, so each point delivers its nominal charge
 tran 5n 1.2u 0 5n
 let charge_cal = integ(i(vsense))
-let farad = charge_cal[length(charge_cal) - 1] / -0.096
+let swing = v(pulse)
+let farad = charge_cal[length(charge_cal) - 1] / swing[length(swing) - 1]
 echo "injection_ff = $&farad" >> figures.txt
 set farad_text = "$&farad"
 
@@ -27,7 +28,6 @@ foreach point 0 1 2 3 4 5 6 7 8
   reset
   tran 5n 4u 0 5n
   wrdata pulse_{$point}.txt v(out) i(vsense) v(pulse)
-  echo "t_inject_{$point} = 1e-6" >> figures.txt
 end
 .endc
 .end

@@ -136,6 +136,11 @@ The output is 5.6 mV off at ready at slow_cold with 10 pA
    ramp when ready rises. Delaying ready by 4 us (T_SETTLE of 74 cycles) gave 4.91 mV, too little
    margin to adopt, and the preset is already the smallest MIM. The row stays pending.
 
+The decay fit moved 4 % with the baseline window
+   When the injection time was taken from the pulse's 50 % point, the pre-pulse baseline took in two
+   samples on the edge and rose by 0.17 mV, which moved the fitted constant from 93.2 to 89.2 us,
+   because the fit reaches down to 2 % of the step. The baseline now ends 50 ns before the edge.
+
 Per-device noise shares read too high
    For the kit's OSDI models the bare onoise_total entry of a device is not the sum of its sources.
    The ENC bench sums each device's sources in quadrature.

@@ -27,9 +27,6 @@ from metsdd.measure import (
 )
 from metsdd.spicedata import DataError, read_columns, read_complex, read_figures
 
-INJECTION_START = "t_inject"
-
-
 def worst(values, lower_is_worse):
     """The worst of several named figures, as (name, value)."""
     if not values:
@@ -43,16 +40,21 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def injected_pulse(folder, stem, figures):
+def injection_edge(t, swing):
+    """Time of the injection pulse's falling 50 % point, found in its own waveform."""
+    middle = 0.5 * (swing[0] + swing.min())
+    if not swing[0] - swing.min() > 0:
+        raise MeasureError("injection_edge: the pulse never falls")
+    return edge_time(t, swing, middle, rising=False)
+
+
+def injected_pulse(folder, stem):
     """Delivered charge, shaper peak and peaking time of one injection run."""
     data = read_columns(folder / f"{stem}.txt", ["v(out)", "i(vsense)", "v(pulse)"])
     t = data["scale"]
-    t_inject = figures[INJECTION_START]
-    swing = data["v(pulse)"]
-    middle = 0.5 * (swing[0] + swing.min())
-    t_half = edge_time(t, swing, middle, rising=False, after=t_inject - 1e-9)
+    t_half = injection_edge(t, data["v(pulse)"])
     # charge into the input is negative for electrons; report its size
-    charge = -delivered_charge(t, data["i(vsense)"], t_start=t_inject - 5e-9)
+    charge = -delivered_charge(t, data["i(vsense)"], t_start=t_half - 100e-9)
     amplitude, t_peak, baseline = pulse_peak(t, data["v(out)"], t_half, polarity=-1)
     if charge <= 0:
         raise MeasureError(f"{stem}: the injection delivered no negative charge")
@@ -61,7 +63,7 @@ def injected_pulse(folder, stem, figures):
 
 def channel(folder):
     figures = read_figures(folder / "figures.txt")
-    charge, amplitude, t_peak, _, _ = injected_pulse(folder, "pulse", figures)
+    charge, amplitude, t_peak, _, _ = injected_pulse(folder, "pulse")
     supplies = read_columns(folder / "supply.txt", ["i(vdda)", "i(vddd)"])
     t = supplies["scale"]
     idle = (t > figures["t_idle_start"]) & (t < figures["t_idle_stop"])
@@ -84,8 +86,7 @@ def channel(folder):
 
 
 def enc(folder):
-    figures = read_figures(folder / "figures.txt")
-    charge, amplitude, t_peak, _, _ = injected_pulse(folder, "pulse", figures)
+    charge, amplitude, t_peak, _, _ = injected_pulse(folder, "pulse")
     spectrum = read_columns(folder / "noise.txt", ["onoise_spectrum"])
     peak_per_electron = amplitude / charge * ELECTRON
     value = enc_electrons(spectrum["scale"], spectrum["onoise_spectrum"], peak_per_electron)
@@ -136,8 +137,7 @@ def inl(folder):
     count = int(figures["points"])
     charges, peaks = [], []
     for index in range(count):
-        figures[INJECTION_START] = figures[f"t_inject_{index}"]
-        charge, amplitude, _, _, _ = injected_pulse(folder, f"pulse_{index}", figures)
+        charge, amplitude, _, _, _ = injected_pulse(folder, f"pulse_{index}")
         charges.append(charge * 1e15)
         peaks.append(amplitude * 1e3)
         print(f"point {index}: {charge * 1e15:.4f} fC delivered, peak {amplitude * 1e3:.3f} mV")
@@ -148,10 +148,13 @@ def inl(folder):
 
 def decay(folder):
     figures = read_figures(folder / "figures.txt")
-    data = read_columns(folder / "tail.txt", ["v(xch.pre_out)"])
+    data = read_columns(folder / "tail.txt", ["v(xch.pre_out)", "i(vsense)", "v(pulse)"])
     t, v = data["scale"], data["v(xch.pre_out)"]
-    t_inject = figures[INJECTION_START]
-    before = (t > t_inject - 10e-6) & (t < t_inject)
+    t_inject = injection_edge(t, data["v(pulse)"])
+    charge = -delivered_charge(t, data["i(vsense)"], t_start=t_inject - 100e-9)
+    # The baseline must end before the edge starts: a sample on the edge shifts it by a tenth of a
+    # millivolt, which moves the fitted constant by several per cent.
+    before = (t > t_inject - 10e-6) & (t < t_inject - 50e-9)
     if before.sum() < 2:
         raise MeasureError("decay: no baseline before the injection")
     baseline = float(np.mean(v[before]))
@@ -161,6 +164,7 @@ def decay(folder):
         [figures[f"leak_{index}_a"] for index in range(3)],
         [figures[f"pre_out_{index}_v"] for index in range(3)],
     )
+    emit("charge_fc", charge * 1e15)
     emit("step_mv", step * 1e3)
     emit("fit_samples", used)
     emit("tau_us", tau * 1e6)

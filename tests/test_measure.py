@@ -122,6 +122,16 @@ def test_edge_time_direction():
     assert edge_time(t, v, 0.5, rising=False) == pytest.approx(5 / 12, abs=2e-3)
 
 
+def test_injection_edge_from_the_pulse_itself():
+    from metsdd.post import injection_edge
+
+    t = np.linspace(0, 4e-6, 4001)
+    swing = -0.096 * np.clip((t - 2e-6) / 20e-9, 0, 1)
+    assert injection_edge(t, swing) == pytest.approx(2e-6 + 10e-9, abs=1e-9)
+    with pytest.raises(MeasureError):
+        injection_edge(t, -swing)
+
+
 # I0 from DC levels
 
 def test_i0_from_levels():
