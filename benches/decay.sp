@@ -4,10 +4,11 @@
 .param vinj = 0.096
 .include benches/supplies.inc
 .include benches/fixture.inc
+.include benches/channel_closed.inc
 .include benches/static_controls.inc
 .include circuits/metsdd_channel.spice
 .option method=gear
-.save v(xch.pre_out) i(vsense) v(pulse)
+.save v(pre_out) i(vsense) v(pulse)
 
 .control
 set wr_singlescale
@@ -18,22 +19,22 @@ set wr_vecnames
 * ones do not converge, because the input is then nearly floating.
 alter ileak dc = 100e-12
 op
-let level = v(xch.pre_out)
+let level = v(pre_out)
 echo "leak_2_a = 100e-12" > figures.txt
 echo "pre_out_2_v = $&level" >> figures.txt
 alter ileak dc = 30e-12
 op
-let level = v(xch.pre_out)
+let level = v(pre_out)
 echo "leak_1_a = 30e-12" >> figures.txt
 echo "pre_out_1_v = $&level" >> figures.txt
 alter ileak dc = 10e-12
 op
-let level = v(xch.pre_out)
+let level = v(pre_out)
 echo "leak_0_a = 10e-12" >> figures.txt
 echo "pre_out_0_v = $&level" >> figures.txt
 
 * tail after 1 fC
 tran 0.2u 1m 0 2u
-wrdata tail.txt v(xch.pre_out) i(vsense) v(pulse)
+wrdata tail.txt v(pre_out) i(vsense) v(pulse)
 .endc
 .end

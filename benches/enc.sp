@@ -4,6 +4,7 @@
 .param vinj = 0.096
 .include benches/supplies.inc
 .include benches/fixture.inc
+.include benches/channel_closed.inc
 .include benches/static_controls.inc
 .include circuits/metsdd_channel.spice
 .option method=gear

@@ -5,6 +5,7 @@
 .param vinj = 0
 .include benches/supplies.inc
 .include benches/fixture.inc
+.include benches/channel_closed.inc
 .include benches/sequencer.inc
 .include circuits/metsdd_channel.spice
 .option method=gear

@@ -6,6 +6,7 @@
 .param iref_start = 0
 .param t_ramp = 2u
 .include benches/fixture.inc
+.include benches/channel_closed.inc
 .include benches/sequencer.inc
 .include circuits/metsdd_channel.spice
 .option method=gear

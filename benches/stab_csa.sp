@@ -1,4 +1,4 @@
-* metsdd charge amplifier loop gain, awake and in reset, broken at the follower output probe
+* metsdd charge amplifier loop gain, awake and in reset, probed between pre_out and pre_fb
 .param ileak = 10p
 .param t_inject = 1
 .param vinj = 0
@@ -7,31 +7,10 @@
 .include benches/static_controls.inc
 .include circuits/metsdd_channel.spice
 
-Iprobe 0 xch.xcore.fo dc 0 ac 0
+* probe_x is pre_out, the follower output; the shaper loop stays closed
+xch in out out probe_x pre_fb iref bias_en reset vdda vddd 0 metsdd_channel
+Vprobe probe_x pre_fb dc 0 ac 0
+Iprobe 0 probe_x dc 0 ac 0
 
-.control
-set wr_singlescale
-set wr_vecnames
-foreach level 0 1
-  if $level = 1
-    let high = @vddd[dc]
-    alter vreset dc = $&high
-    set name = reset
-  else
-    set name = awake
-  end
-  alter v.xch.xcore.vloop acmag = 1
-  alter iprobe acmag = 0
-  ac dec 20 1k 10g
-  let probe_i = i(v.xch.xcore.vloop)
-  let probe_v = v(xch.xcore.fo)
-  wrdata loop_{$name}_v.txt real(probe_i) imag(probe_i) real(probe_v) imag(probe_v)
-  alter v.xch.xcore.vloop acmag = 0
-  alter iprobe acmag = 1
-  ac dec 20 1k 10g
-  let probe_i = i(v.xch.xcore.vloop)
-  let probe_v = v(xch.xcore.fo)
-  wrdata loop_{$name}_i.txt real(probe_i) imag(probe_i) real(probe_v) imag(probe_v)
-end
-.endc
+.include benches/loop_gain.inc
 .end

@@ -1,4 +1,4 @@
-* metsdd shaper amplifier loop gain, awake and in input reset, broken at the OTA output probe
+* metsdd shaper amplifier loop gain, awake and in input reset, probed between out and out_fb
 .param ileak = 10p
 .param t_inject = 1
 .param vinj = 0
@@ -7,31 +7,11 @@
 .include benches/static_controls.inc
 .include circuits/metsdd_channel.spice
 
-Iprobe 0 xch.xshaper.oo dc 0 ac 0
+* probe_x is the OTA output; the 1 pF load stays on it
+xch in probe_x out_fb pre_out pre_out iref bias_en reset vdda vddd 0 metsdd_channel
+Vprobe probe_x out_fb dc 0 ac 0
+Iprobe 0 probe_x dc 0 ac 0
+Vout probe_x out 0
 
-.control
-set wr_singlescale
-set wr_vecnames
-foreach level 0 1
-  if $level = 1
-    let high = @vddd[dc]
-    alter vreset dc = $&high
-    set name = reset
-  else
-    set name = awake
-  end
-  alter v.xch.xshaper.vloop acmag = 1
-  alter iprobe acmag = 0
-  ac dec 20 1k 10g
-  let probe_i = i(v.xch.xshaper.vloop)
-  let probe_v = v(xch.xshaper.oo)
-  wrdata loop_{$name}_v.txt real(probe_i) imag(probe_i) real(probe_v) imag(probe_v)
-  alter v.xch.xshaper.vloop acmag = 0
-  alter iprobe acmag = 1
-  ac dec 20 1k 10g
-  let probe_i = i(v.xch.xshaper.vloop)
-  let probe_v = v(xch.xshaper.oo)
-  wrdata loop_{$name}_i.txt real(probe_i) imag(probe_i) real(probe_v) imag(probe_v)
-end
-.endc
+.include benches/loop_gain.inc
 .end

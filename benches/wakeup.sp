@@ -9,10 +9,11 @@
 Vt_run t_run 0 {t_run}
 .include benches/supplies.inc
 .include benches/fixture.inc
+.include benches/channel_closed.inc
 .include benches/sequencer.inc
 .include circuits/metsdd_channel.spice
 .option method=gear
-.save v(out) v(ready) v(in) v(xch.pre_out)
+.save v(out) v(ready) v(in) v(pre_out)
 
 * reset is released by the system at 0.5 us; pd falls at t_start
 Vrst_n rst_n_source 0 pwl(0 0 0.5u 0 0.52u {vddd})
@@ -23,6 +24,13 @@ Rpd pd_source pd 1k
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Below a few pA the operating point fails on ngspice's relative current test, because only about
+* 16 nA then flows in the output divider. abstol=1e-10 finds it, and gave the same peaks at 10 pA.
+let leak_a = @ileak[dc]
+if leak_a < 3e-12
+  option abstol=1e-10
+end
 
 * settled output from a separate operating point of the awake channel
 alter rbias_en_drive = 1e12
@@ -47,6 +55,6 @@ let vddd_v = @vddd[dc]
 echo "t_start = $&t_start" >> figures.txt
 echo "vddd_v = $&vddd_v" >> figures.txt
 meas tran pd_in_v find v(in) at=9.9u
-meas tran pd_pre_out_v find v(xch.pre_out) at=9.9u
+meas tran pd_pre_out_v find v(pre_out) at=9.9u
 .endc
 .end

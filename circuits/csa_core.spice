@@ -1,6 +1,6 @@
 * csa_core: charge-sensitive preamplifier core with self-adaptive Mf feedback
 
-.subckt csa_core in pre_out ib_core ib_mf en en_b reset vdda vss
+.subckt csa_core in pre_out pre_fb ib_core ib_mf en en_b reset vdda vss
 
 * input device
 * 110/0.6 gives about 200 fF of gate capacitance, matched to the anode for flicker noise
@@ -19,10 +19,9 @@ XMcasp high_z casp_gate load_mid vdda sg13_hv_pmos w=20u l=1u ng=2
 
 * output follower
 * body tied to the source to save the body-effect headroom at pre_out
-XMfol vss high_z fo fo sg13_hv_pmos w=20u l=0.5u ng=2
+XMfol vss high_z pre_out pre_out sg13_hv_pmos w=20u l=0.5u ng=2
 * 25 uA, 2.5 times the pin diode
-XMfolsrc fo ib_core vdda vdda sg13_hv_pmos w=25u l=2u ng=5
-Vloop fo pre_out 0
+XMfolsrc pre_out ib_core vdda vdda sg13_hv_pmos w=25u l=2u ng=5
 
 * compensation
 * 1.5 pF sets the awake crossover near 4 MHz, for a 10-90 % rise below 100 ns
@@ -39,17 +38,19 @@ XCreset vss comp_sw vss vss sg13_hv_nmos w=560u l=5u ng=56
 * feedback capacitor
 * 3.06 um square gives 14.05 fF of area and 0.49 fF of edge. The remaining
 * 0.43 fF is the stray coupling seen in the closed-loop transimpedance at 100 kHz.
-XCf in pre_out cap_cmim w=3.06u l=3.06u
+XCf in pre_fb cap_cmim w=3.06u l=3.06u
 
 * DC feedback
 * 0.3 um wide rather than 0.15 um to keep sigma(ln I0) near 0.2 at -20 C
 XMf in vfp tap vdda sg13_hv_pmos w=0.3u l=2u
 
-* output divider, N = 4
-* four equal 250 kohm units, three of them in Rd1, so the ratio holds over corners
-XRd1a pre_out div_a vss rhigh w=0.5u l=84.6u
+* output divider, N = 5
+* Five equal 250 kohm units, four of them in Rd1, so the ratio holds over corners.
+* N = 4 left INL at 100 pA at 0.72 % at slow_cold; N above 5 runs out of follower headroom.
+XRd1a pre_fb div_a vss rhigh w=0.5u l=84.6u
 XRd1b div_a div_b vss rhigh w=0.5u l=84.6u
-XRd1c div_b tap vss rhigh w=0.5u l=84.6u
+XRd1c div_b div_c vss rhigh w=0.5u l=84.6u
+XRd1d div_c tap vss rhigh w=0.5u l=84.6u
 XRd2 tap vrep vss rhigh w=0.5u l=84.6u
 
 * input replica

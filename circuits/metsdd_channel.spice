@@ -1,5 +1,7 @@
 * metsdd channel top level
-.subckt metsdd_channel in out iref bias_en reset vdda vddd vss
+* Both amplifier loops leave the macro at a port pair (pre_out and pre_fb, out and out_fb), which
+* the level above joins; the stability testbenches put their probe between them.
+.subckt metsdd_channel in out out_fb pre_out pre_fb iref bias_en reset vdda vddd vss
 
 * control level shifters
 xshift_bias  bias_en en  en_b  vddd vdda vss level_shift
@@ -9,8 +11,8 @@ xshift_reset reset   rst rst_b vddd vdda vss level_shift
 xbias iref ib_core ib_mf ib_ota vref_sh en en_b vdda vss bias_dist
 
 * signal path
-xcore   in pre_out ib_core ib_mf en en_b rst vdda vss csa_core
-xreset  in pre_out rst rst_b vdda vss reset_sw
-xshaper pre_out out ib_ota vref_sh en en_b vdda vss shaper
+xcore   in pre_out pre_fb ib_core ib_mf en en_b rst vdda vss csa_core
+xreset  in pre_fb rst rst_b vdda vss reset_sw
+xshaper pre_out out out_fb ib_ota vref_sh en en_b vdda vss shaper
 
 .ends metsdd_channel

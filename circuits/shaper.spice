@@ -1,6 +1,6 @@
 * shaper: CR-RC shaper on a two-stage Miller OTA
 
-.subckt shaper pre_out out ib_ota vref_sh en en_b vdda vss
+.subckt shaper pre_out out out_fb ib_ota vref_sh en en_b vdda vss
 
 * input network
 XR1s pre_out series vss rhigh w=1u l=113.5u b=0 $ 168k, R1s*C1 = 0.84 us, the OTA loop adds the rest of the 1 us peaking time
@@ -8,9 +8,9 @@ XC1a series summing cap_cmim w=40.77u l=40.77u $ C1 = 2 units of C2 for the gain
 XC1b series summing cap_cmim w=40.77u l=40.77u $ second unit of C1
 
 * feedback network
-XR2sa out feedback_mid vss rhigh w=1u l=113.5u b=0 $ R2s = 2 units of R1s, so R2s*C2 tracks R1s*C1
+XR2sa out_fb feedback_mid vss rhigh w=1u l=113.5u b=0 $ R2s = 2 units of R1s, so R2s*C2 tracks R1s*C1
 XR2sb feedback_mid summing vss rhigh w=1u l=113.5u b=0 $ second unit of R2s
-XC2 out summing cap_cmim w=40.77u l=40.77u $ 2.5 pF unit
+XC2 out_fb summing cap_cmim w=40.77u l=40.77u $ 2.5 pF unit
 
 * bias and its filter
 * Msource is ten units of Mbias, so the bias line is filtered to keep Mbias noise off out above the loop bandwidth.
@@ -18,7 +18,7 @@ XMbias ib_ota ib_ota vdda vdda sg13_hv_pmos w=6u l=2u ng=1 $ 5 uA unit, about 0.
 XRfilter ib_ota pbias vss rhigh w=0.5u l=42.3u b=1 $ 276k, about 200 kHz with Cfilter and the mirror gates, settles in about 1 us at wake-up
 XCfilter pbias vdda cap_cmim w=36.5u l=36.5u $ 2 pF MIM, because a MOS gate capacitor adds induced gate noise
 XMtail tail pbias vdda vdda sg13_hv_pmos w=29u l=2u ng=5 $ 24 uA, 4.8 units of Mbias
-XMsource oo pbias vdda vdda sg13_hv_pmos w=60u l=2u ng=10 $ 50 uA, 10 units of Mbias
+XMsource out pbias vdda vdda sg13_hv_pmos w=60u l=2u ng=10 $ 50 uA, 10 units of Mbias
 
 * input pair
 XMinm mirror summing tail tail sg13_hv_pmos w=80u l=1u ng=8 $ gm/Id about 14/V at 12 uA, 80 um2 of gate for 1/f
@@ -29,17 +29,14 @@ XMload_diode mirror mirror vss vss sg13_hv_nmos w=10u l=2u ng=1 $ gm about half 
 XMload stage1 mirror vss vss sg13_hv_nmos w=10u l=2u ng=1 $ matches Mload_diode
 
 * second stage
-XMsink oo stage1 vss vss sg13_hv_nmos w=42u l=2u ng=4 $ 4.2 times Mload for 50 uA at zero systematic offset
+XMsink out stage1 vss vss sg13_hv_nmos w=42u l=2u ng=4 $ 4.2 times Mload for 50 uA at zero systematic offset
 
 * compensation
 * Cc and Cout are large because out is integrated to 100 MHz for ENC, and above the loop bandwidth they set the OTA's noise.
 XRz stage1 miller vss rhigh w=1u l=1.5u b=0 $ 2.4k, about 1/gm of Msink, removes the right-half-plane zero
-XCca miller oo cap_cmim w=57.7u l=57.7u $ Cc = 10 pF in two halves of 5 pF (the MIM cell stops at 8 pF), unity gain near 2.4 MHz
-XCcb miller oo cap_cmim w=57.7u l=57.7u $ second half of Cc
-XCout oo vss cap_cmim w=63.2u l=63.2u $ 6 pF, still 80 degrees of phase margin with the 1 pF load
-
-* loop-gain probe
-Vloop oo out 0
+XCca miller out cap_cmim w=57.7u l=57.7u $ Cc = 10 pF in two halves of 5 pF (the MIM cell stops at 8 pF), unity gain near 2.4 MHz
+XCcb miller out cap_cmim w=57.7u l=57.7u $ second half of Cc
+XCout out vss cap_cmim w=63.2u l=63.2u $ 6 pF, still 80 degrees of phase margin with the 1 pF load
 
 * power-down
 XMoff_bias ib_ota en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 $ pulls the bias line to vdda, every mirror off
@@ -53,8 +50,8 @@ Cw_pre_out pre_out vss 10f $ about 100 um from csa_core
 Cw_ib_ota ib_ota vss 10f $ about 100 um from bias_dist
 Cw_vref_sh vref_sh vss 10f $ about 100 um from bias_dist
 Cw_summing summing vss 8f $ C1, C2, R2s and Minm gate
-Cw_out out vss 10f $ about 100 um to the output pin
-Cw_oo oo vss 6f $ Cc, Cout and the second stage
+Cw_out out vss 16f $ about 100 um to the output pin, with Cc, Cout and the second stage
+Cw_out_fb out_fb vss 2f $ strap from out to C2 and R2s
 Cw_pbias pbias vss 8f $ across the PMOS mirror row
 Cw_stage1 stage1 vss 4f $ first stage to Msink and Rz
 

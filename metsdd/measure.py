@@ -38,17 +38,21 @@ def delivered_charge(t, current, t_start=None, t_stop=None):
     return float(np.trapezoid(current[window], t[window]))
 
 
-def pulse_peak(t, v, t_edge, polarity=-1, baseline_span=0.5e-6):
+def pulse_peak(t, v, t_edge, polarity=-1, baseline_span=0.5e-6, baseline_drift=50e-6):
     """Peak of a pulse that starts at t_edge, against the mean level just before it.
 
     polarity -1 looks for a minimum (the shaper's negative-going pulse), +1 for a maximum. Returns the
     amplitude (always positive for a pulse of the given polarity) and the time of the peak after t_edge,
-    both refined by a parabola through the three samples around the extreme.
+    both refined by a parabola through the three samples around the extreme. A baseline that moves by
+    more than baseline_drift before the edge means the circuit was not settled, and fails.
     """
     t, v = _check_xy(t, v, "pulse_peak")
     before = (t >= t_edge - baseline_span) & (t < t_edge)
     if before.sum() < 2:
         raise MeasureError("pulse_peak: no baseline samples before the edge")
+    drift = float(np.ptp(v[before]))
+    if drift > baseline_drift:
+        raise MeasureError(f"pulse_peak: the baseline moves {drift * 1e3:.3g} mV before the edge")
     baseline = float(np.mean(v[before]))
     after = np.nonzero(t > t_edge)[0]
     if after.size < 3:
@@ -152,17 +156,38 @@ def i0_from_levels(leakages, levels):
     return i0, n_ut
 
 
-def inl_percent(charge, peaks):
-    """Largest deviation from the least-squares straight line, in % of the largest peak."""
+def inl_percent(charge, peaks, gain_range=None):
+    """Largest deviation from the least-squares straight line, in % of the largest peak.
+
+    The peaks must rise with the charge, and with gain_range (low, high) the fitted slope must lie
+    inside it, so that a run whose channel never responded cannot read as linear.
+    """
     charge = np.asarray(charge, dtype=float)
     peaks = np.asarray(peaks, dtype=float)
     if charge.shape != peaks.shape or charge.size < 3:
         raise MeasureError("inl_percent: need at least three charge and peak pairs")
     if not (np.all(np.isfinite(charge)) and np.all(np.isfinite(peaks))):
         raise MeasureError("inl_percent: a value is not finite")
+    order = np.argsort(charge)
+    if np.any(np.diff(charge[order]) <= 0) or np.any(np.diff(peaks[order]) <= 0):
+        raise MeasureError("inl_percent: the peaks do not rise with the charge")
     slope, offset = np.polyfit(charge, peaks, 1)
+    if gain_range is not None and not gain_range[0] <= slope <= gain_range[1]:
+        raise MeasureError(f"inl_percent: slope {slope:.4g} lies outside {gain_range[0]:g} to {gain_range[1]:g}")
     residual = peaks - (slope * charge + offset)
     return float(100 * np.max(np.abs(residual)) / np.max(np.abs(peaks)))
+
+
+def operating_point_fallback(log_text):
+    """The line of an ngspice log that shows a failed operating point, or None.
+
+    When every operating-point method fails, ngspice falls back to a transient operating point and
+    reports success from what may be an unsettled state.
+    """
+    for line in log_text.splitlines():
+        if "Transient op started" in line:
+            return line.strip()
+    return None
 
 
 def tian_loop_gain(a, b, c, d):

@@ -20,12 +20,27 @@ from metsdd.measure import (
     fit_decay,
     i0_from_levels,
     inl_percent,
+    operating_point_fallback,
     phase_margin,
     pulse_peak,
     tian_loop_gain,
     wake_time,
 )
 from metsdd.spicedata import DataError, read_columns, read_complex, read_figures
+
+# The channel's gain lies near 50 mV/fC at every corner; an INL run far from it measured something else.
+INL_GAIN_RANGE_MV_FC = (35.0, 65.0)
+
+
+def check_run_log(folder):
+    """Fail a run whose log is missing or shows an operating point that fell back to a transient one."""
+    path = folder / "run.log"
+    if not path.is_file():
+        raise DataError(f"{path}: no run log")
+    line = operating_point_fallback(path.read_text(errors="replace"))
+    if line is not None:
+        raise MeasureError(f"the operating point was not found (the log says '{line}')")
+
 
 def worst(values, lower_is_worse):
     """The worst of several named figures, as (name, value)."""
@@ -143,7 +158,7 @@ def inl(folder):
         print(f"point {index}: {charge * 1e15:.4f} fC delivered, peak {amplitude * 1e3:.3f} mV")
     emit("charge_min_fc", min(charges))
     emit("charge_max_fc", max(charges))
-    emit("inl_pct", inl_percent(charges, peaks))
+    emit("inl_pct", inl_percent(charges, peaks, gain_range=INL_GAIN_RANGE_MV_FC))
 
 
 def decay(folder):
@@ -222,6 +237,7 @@ def main(argv):
         print(f"post: no run folder '{folder}'", file=sys.stderr)
         return 2
     try:
+        check_run_log(folder)
         BENCHES[argv[1]](folder)
     except (MeasureError, DataError, KeyError) as error:
         print(f"post {argv[1]}: {error}", file=sys.stderr)

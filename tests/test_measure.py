@@ -12,6 +12,7 @@ from metsdd.measure import (
     fit_decay,
     i0_from_levels,
     inl_percent,
+    operating_point_fallback,
     phase_margin,
     pulse_peak,
     rms_from_density,
@@ -115,6 +116,16 @@ def test_pulse_peak_of_cr_rc_step_response():
         pulse_peak(t, v, t_edge, polarity=+1)
 
 
+def test_pulse_peak_on_an_unsettled_baseline_fails():
+    tau, t_edge = 1e-6, 2e-6
+    t = np.linspace(0, 10e-6, 10001)
+    x = np.clip(t - t_edge, 0, None) / tau
+    # a baseline still recovering with 20 us, 5 mV away at the edge
+    v = 1.2 + 5e-3 * np.exp(-(t - t_edge) / 20e-6) - 0.13 * x * np.exp(-x)
+    with pytest.raises(MeasureError):
+        pulse_peak(t, v, t_edge, polarity=-1)
+
+
 def test_edge_time_direction():
     t = np.linspace(0, 1, 101)
     v = np.sin(2 * np.pi * t)
@@ -161,6 +172,43 @@ def test_inl_of_known_bow():
     assert inl_percent(charge, 50 * charge) == pytest.approx(0, abs=1e-9)
     with pytest.raises(MeasureError):
         inl_percent([1, 2], [1, 2])
+
+
+def test_inl_equal_peaks_for_unequal_charges_fail():
+    # a channel stuck in a wrong state gives the same peak whatever the charge
+    charge = np.linspace(0.39, 1.85, 9)
+    with pytest.raises(MeasureError):
+        inl_percent(charge, np.full(9, 48.011))
+    with pytest.raises(MeasureError):
+        inl_percent(charge, np.full(9, 48.011), gain_range=(35, 65))
+
+
+def test_inl_peaks_must_rise_in_either_order():
+    charge = np.linspace(0.2, 1.8, 9)
+    peaks = 50 * charge
+    peaks[4], peaks[5] = peaks[5], peaks[4]
+    with pytest.raises(MeasureError):
+        inl_percent(charge, peaks)
+    with pytest.raises(MeasureError):
+        inl_percent(charge[::-1], peaks[::-1])
+    assert inl_percent(charge[::-1], 50 * charge[::-1]) == pytest.approx(0, abs=1e-9)
+
+
+def test_inl_gain_far_from_the_channel_fails():
+    charge = np.linspace(0.2, 1.8, 9)
+    assert inl_percent(charge, 50 * charge, gain_range=(35, 65)) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        inl_percent(charge, 25 * charge, gain_range=(35, 65))
+    with pytest.raises(MeasureError):
+        inl_percent(charge, 100 * charge, gain_range=(35, 65))
+
+
+# operating point found or fallen back
+
+def test_fallback_in_run_log_is_found():
+    log = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    assert operating_point_fallback(log) == "Note: Transient op started"
+    assert operating_point_fallback("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n") is None
 
 
 # loop gain
@@ -274,3 +322,16 @@ def test_noise_contributors_sum_sources_not_the_bare_entry(tmp_path):
     empty.write_text("onoise_total = 1e-4\n")
     with pytest.raises(DataError):
         noise_contributors(empty, 1e-4)
+
+
+def test_run_log_fallback_or_missing_log_fails(tmp_path):
+    from metsdd.post import check_run_log
+
+    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(MeasureError):
+        check_run_log(tmp_path)
+    (tmp_path / "run.log").write_text("Initial Transient Solution\n")
+    check_run_log(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(ValueError):
+        check_run_log(tmp_path)
