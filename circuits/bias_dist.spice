@@ -4,7 +4,10 @@
 
 * iref cut-off and input branch
 XMcut iref en cas vss sg13_hv_nmos w=2u l=1u ng=1     $ Vgs near 2.4 V when on, a few kohm; L=1 keeps off leakage low with the pin at vdda
-XRcas cas gate vss rhigh w=0.5u l=44u b=0             $ about 120 kohm, 0.24 V at 2 uA sets Vds of every mirror device (wide-swing cascode)
+* The level shift is a PMOS in triode with its gate on vss and its well on its source. Its drop
+* follows the NMOS overdrive over process and temperature, where an rhigh drop fell to 10 mV of
+* margin at hot with bcs passives. Both devices keep at least 140 mV at every corner and crossing run.
+XMcas gate vss cas cas sg13_hv_pmos w=1.8u l=2u ng=1             $ about 0.35 V at 2 uA; sized for equal margins on XMdin and XMcin
 XMcin gate cas tail vss sg13_hv_nmos w=8u l=1u ng=2   $ input cascode at the output cascodes' density, so Vds copies exactly
 XMdin tail gate vss vss sg13_hv_nmos w=8u l=2u ng=2   $ two 4/2 units at 1 uA each, moderate inversion keeps Vdsat near 0.12 V
 Cw_gate gate vss 15f                                  $ gate line to both sinks and the ib_mf divider, about 150 um
