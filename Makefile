@@ -6,7 +6,7 @@ COSIM     := build/cosim/metsdd_seq_cosim.so
 RTL       := rtl/metsdd_seq.sv rtl/metsdd_seq_cosim.v
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim typ enc wakeup test check layout model sweep-tau clean
+.PHONY: all cosim typ enc wakeup test check crossings i0-spread layout model sweep-tau clean
 
 all: cosim
 
@@ -36,6 +36,13 @@ wakeup: cosim
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# outside CI: the shortest benches at the crossings of the ranges, and I0 over mismatch, into doc/
+crossings: cosim
+	$(PYTHON) scripts/crossings.py 4
+
+i0-spread:
+	$(PYTHON) scripts/i0_spread.py 4
 
 # everything from source, the unit tests, then every configuration whole
 # Only PASS or OPEN (every failure listed in signoff/pending) lets the check through.

@@ -178,6 +178,32 @@ def inl_percent(charge, peaks, gain_range=None):
     return float(100 * np.max(np.abs(residual)) / np.max(np.abs(peaks)))
 
 
+def step_overshoot(t, v, t_step, final_span=5e-6, band=0.02):
+    """Overshoot (in % of the step) and settling time of a step response that starts at t_step.
+
+    The initial level is the mean before t_step, the final one the mean of the last final_span. The
+    settling time is when the response last lies outside band times the step from the final level.
+    """
+    t, v = _check_xy(t, v, "step_overshoot")
+    before = t < t_step
+    final = t >= t[-1] - final_span
+    if before.sum() < 2 or final.sum() < 2 or t[-1] - final_span <= t_step:
+        raise MeasureError("step_overshoot: the record must hold samples before the step and a final span after it")
+    start, end = float(np.mean(v[before])), float(np.mean(v[final]))
+    step = end - start
+    if step == 0:
+        raise MeasureError("step_overshoot: the response does not move")
+    after = t >= t_step
+    excess = (v[after] - end) / step
+    overshoot = max(0.0, float(np.max(excess))) * 100
+    outside = np.nonzero(np.abs(excess) > band)[0]
+    if outside.size and outside[-1] == excess.size - 1:
+        raise MeasureError("step_overshoot: the response has not settled by the end of the record")
+    t_after = t[after]
+    t_settle = 0.0 if outside.size == 0 else float(t_after[outside[-1] + 1] - t_step)
+    return overshoot, t_settle, step
+
+
 def operating_point_fallback(log_text):
     """The line of an ngspice log that shows a failed operating point, or None.
 

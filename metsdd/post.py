@@ -23,6 +23,7 @@ from metsdd.measure import (
     operating_point_fallback,
     phase_margin,
     pulse_peak,
+    step_overshoot,
     tian_loop_gain,
     wake_time,
 )
@@ -161,10 +162,24 @@ def inl(folder):
     emit("inl_pct", inl_percent(charges, peaks, gain_range=INL_GAIN_RANGE_MV_FC))
 
 
+def fitted_i0(figures):
+    return i0_from_levels(
+        [figures[f"leak_{index}_a"] for index in range(3)],
+        [figures[f"pre_out_{index}_v"] for index in range(3)],
+    )
+
+
+def i0(folder):
+    current, n_ut = fitted_i0(read_figures(folder / "figures.txt"))
+    emit("i0_pa", current * 1e12)
+    emit("ln_i0", math.log(current))
+    emit("n_ut_mv", n_ut * 1e3)
+
+
 def decay(folder):
     figures = read_figures(folder / "figures.txt")
-    data = read_columns(folder / "tail.txt", ["v(xch.pre_out)", "i(vsense)", "v(pulse)"])
-    t, v = data["scale"], data["v(xch.pre_out)"]
+    data = read_columns(folder / "tail.txt", ["v(pre_out)", "i(vsense)", "v(pulse)"])
+    t, v = data["scale"], data["v(pre_out)"]
     t_inject = injection_edge(t, data["v(pulse)"])
     charge = -delivered_charge(t, data["i(vsense)"], t_start=t_inject - 100e-9)
     # The baseline must end before the edge starts: a sample on the edge shifts it by a tenth of a
@@ -175,10 +190,7 @@ def decay(folder):
     baseline = float(np.mean(v[before]))
     step = float(np.max(v[t > t_inject]) - baseline)
     tau, used = fit_decay(t, v, baseline, step, t_after=t_inject)
-    i0, n_ut = i0_from_levels(
-        [figures[f"leak_{index}_a"] for index in range(3)],
-        [figures[f"pre_out_{index}_v"] for index in range(3)],
-    )
+    i0, n_ut = fitted_i0(figures)
     emit("charge_fc", charge * 1e15)
     emit("step_mv", step * 1e3)
     emit("fit_samples", used)
@@ -216,6 +228,33 @@ def stability(folder):
     emit("pm_deg", margin)
 
 
+def servo_step(folder):
+    figures = read_figures(folder / "figures.txt")
+    data = read_columns(folder / "step.txt", ["v(xch.xcore.vfp)"])
+    overshoot, t_settle, step = step_overshoot(data["scale"], data["v(xch.xcore.vfp)"], figures["t_step"])
+    emit("step_mv", step * 1e3)
+    emit("overshoot_pct", overshoot)
+    emit("settle_us", t_settle * 1e6)
+
+
+def margins(folder):
+    least = {}
+    lines = (folder / "margins.txt").read_text().splitlines()
+    for line in lines[1:]:
+        fields = line.split()
+        try:
+            block, device, margin = fields[0], fields[1], float(fields[2])
+        except (IndexError, ValueError):
+            raise DataError(f"margins.txt: '{line}' has no margin") from None
+        if block not in least or margin < least[block][1]:
+            least[block] = (device, margin)
+    if set(least) != {"bias_dist", "csa_core"}:
+        raise DataError("margins.txt: both blocks must be listed")
+    for block, (device, margin) in sorted(least.items()):
+        print(f"least margin in {block}: {device}")
+        emit(f"{block}_margin_mv", margin * 1e3)
+
+
 BENCHES = {
     "channel": channel,
     "enc": enc,
@@ -225,6 +264,9 @@ BENCHES = {
     "powerup": wakeup,
     "stab_csa": stability,
     "stab_shaper": stability,
+    "servo_step": servo_step,
+    "margins": margins,
+    "i0": i0,
 }
 
 

@@ -16,6 +16,7 @@ from metsdd.measure import (
     phase_margin,
     pulse_peak,
     rms_from_density,
+    step_overshoot,
     tian_loop_gain,
     wake_time,
 )
@@ -335,3 +336,40 @@ def test_run_log_fallback_or_missing_log_fails(tmp_path):
     (tmp_path / "run.log").unlink()
     with pytest.raises(ValueError):
         check_run_log(tmp_path)
+
+
+# step response of the vfp servo
+
+def second_order_step(t, t_step, zeta, f_natural, height):
+    x = np.clip(t - t_step, 0, None) * 2 * np.pi * f_natural
+    root = math.sqrt(1 - zeta**2)
+    response = 1 - np.exp(-zeta * x) * (np.cos(root * x) + zeta / root * np.sin(root * x))
+    return 1.65 + height * response
+
+
+def test_step_overshoot_of_known_second_order():
+    t = np.linspace(0, 60e-6, 30001)
+    for zeta, height in ((0.4, 4e-3), (0.7, -4e-3)):
+        v = second_order_step(t, 10e-6, zeta, 0.2e6, height)
+        expected = 100 * math.exp(-zeta * math.pi / math.sqrt(1 - zeta**2))
+        overshoot, t_settle, step = step_overshoot(t, v, 10e-6)
+        assert overshoot == pytest.approx(expected, rel=0.01)
+        assert step == pytest.approx(height, rel=1e-3)
+        assert 0 < t_settle < 50e-6
+
+
+def test_step_overshoot_of_first_order_is_zero():
+    t = np.linspace(0, 60e-6, 6001)
+    v = 1.65 + 4e-3 * (1 - np.exp(-np.clip(t - 10e-6, 0, None) / 2e-6))
+    overshoot, t_settle, _ = step_overshoot(t, v, 10e-6)
+    assert overshoot == pytest.approx(0, abs=1e-3)
+    # 2 % of the step is reached after ln(50) time constants
+    assert t_settle == pytest.approx(2e-6 * math.log(50), rel=0.01)
+
+
+def test_step_overshoot_unsettled_or_flat_fails():
+    t = np.linspace(0, 60e-6, 6001)
+    with pytest.raises(MeasureError):
+        step_overshoot(t, 1.65 + 4e-3 * np.sin(2 * np.pi * 0.1e6 * t) * (t > 10e-6), 10e-6)
+    with pytest.raises(MeasureError):
+        step_overshoot(t, np.full(t.size, 1.65), 10e-6)

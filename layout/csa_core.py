@@ -1,0 +1,363 @@
+# csa_core layout: IHP PCells in rows, one Metal4 track per net above each row
+import os
+import sys
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
+sys.path[:0] = [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+PORTS = "in pre_out pre_fb ib_core ib_mf en en_b reset vdda vss".split()
+
+# transistors: PCell, "drain gate source body", w, l, ng
+MOS = {
+    "XM1": ("pmosHV", "fold in vdda vdda", "110u", "0.6u", 10),
+    "XMsink": ("nmosHV", "fold sink_gate vss vss", "112u", "4u", 14),
+    "XMcasn": ("nmosHV", "high_z casn_gate fold vss", "20u", "0.6u", 2),
+    "XMload": ("pmosHV", "load_mid load_gate vdda vdda", "30u", "2u", 6),
+    "XMcasp": ("pmosHV", "high_z casp_gate load_mid vdda", "20u", "1u", 2),
+    "XMfol": ("pmosHV", "vss high_z pre_out pre_out", "20u", "0.5u", 2),
+    "XMfolsrc": ("pmosHV", "pre_out ib_core vdda vdda", "25u", "2u", 5),
+    "XMcompn": ("nmosHV", "high_z reset comp_sw vss", "10u", "0.45u", 2),
+    "XMcompp": ("pmosHV", "high_z reset_b comp_sw vdda", "20u", "0.4u", 4),
+    "XCreset": ("nmosHV", "vss comp_sw vss vss", "560u", "5u", 56),
+    "XMN1": ("pmosHV", "vrep vrep vdda vdda", "18u", "0.6u", 2),
+    "XMN1sink": ("nmosHV", "vrep rep_gate vss vss", "15.03u", "4u", 2),
+    "XMservo": ("pmosHV", "servo_drain ib_mf servo_src servo_src", "2u", "0.5u", 1),
+    "XMservosrc": ("pmosHV", "servo_src ib_core vdda vdda", "4u", "2u", 1),
+    "XMshift": ("nmosHV", "vfp rep_gate vss vss", "0.8u", "4u", 1),
+    "XMservolim": ("nmosHV", "servo_drain rep_gate vss vss", "2u", "4u", 1),
+    "XMest": ("pmosHV", "est est vrep vdda", "9.6u", "2u", 1),
+    "XMestsink": ("nmosHV", "est rep_gate vss vss", "0.3u", "15u", 1),
+    "XMfloortail": ("pmosHV", "floor_tail ib_core vdda vdda", "6u", "2u", 1),
+    "XMfloorref": ("pmosHV", "vss est floor_tail floor_tail", "4u", "1u", 1),
+    "XMfloorin": ("pmosHV", "servo_src vfp floor_tail floor_tail", "4u", "1u", 1),
+    "XMbias": ("pmosHV", "ib_core ib_core vdda vdda", "10u", "2u", 2),
+    "XMsinkref": ("pmosHV", "sink_raw ib_core vdda vdda", "10u", "2u", 2),
+    "XMsinkdio": ("nmosHV", "sink_raw sink_raw vss vss", "4u", "4u", 1),
+    "XMrepref": ("pmosHV", "rep_gate ib_core vdda vdda", "5u", "2u", 1),
+    "XMrepdio": ("nmosHV", "rep_gate rep_gate vss vss", "2u", "4u", 1),
+    "XMcasnref": ("pmosHV", "casn_raw ib_core vdda vdda", "5u", "2u", 1),
+    "XMcasndio": ("nmosHV", "casn_raw casn_raw vss vss", "0.5u", "3u", 1),
+    "XMcaspref": ("nmosHV", "casp_gate sink_raw vss vss", "2u", "4u", 1),
+    "XMcaspdio": ("pmosHV", "casp_gate casp_gate vdda vdda", "1u", "3u", 1),
+    "XMsinkfilt": ("pmosHV", "sink_gate vss sink_raw sink_raw", "0.15u", "200u", 1),
+    "XMcasnfilt": ("pmosHV", "casn_gate vss casn_raw casn_raw", "0.15u", "100u", 1),
+    "XMloadfilt": ("pmosHV", "load_gate vss ib_core vdda", "0.15u", "300u", 1),
+    "XCsinkfilt": ("nmosHV", "vss sink_gate vss vss", "200u", "10u", 20),
+    "XMsinkbyp": ("nmosHV", "sink_raw reset sink_gate vss", "1u", "0.45u", 1),
+    "XCcasnfilt": ("nmosHV", "vss casn_gate vss vss", "20u", "20u", 2),
+    "XMcasnbyp": ("nmosHV", "casn_raw reset casn_gate vss", "1u", "0.45u", 1),
+    "XCloadfilt": ("pmosHV", "vdda load_gate vdda vdda", "40u", "10u", 4),
+    "XMloadbyp": ("pmosHV", "ib_core reset_b load_gate vdda", "1u", "0.4u", 1),
+    "XMinvp": ("pmosHV", "reset_b reset vdda vdda", "1u", "0.4u", 1),
+    "XMinvn": ("nmosHV", "reset_b reset vss vss", "0.5u", "0.45u", 1),
+    "XMpdbias": ("pmosHV", "ib_core en vdda vdda", "1u", "0.4u", 1),
+    "XMpdload": ("pmosHV", "load_gate en vdda vdda", "1u", "0.4u", 1),
+    "XMpdcasp": ("pmosHV", "casp_gate en vdda vdda", "1u", "0.4u", 1),
+    "XMpdmid": ("pmosHV", "load_mid en vdda vdda", "1u", "0.4u", 1),
+    "XMpdhigh": ("pmosHV", "high_z en vdda vdda", "1u", "0.4u", 1),
+    "XMpdout": ("pmosHV", "pre_out en vdda vdda", "1u", "0.4u", 1),
+    "XMpdrep": ("pmosHV", "vrep en vdda vdda", "1u", "0.4u", 1),
+    "XMpdvfp": ("pmosHV", "vfp en vdda vdda", "0.3u", "1u", 1),
+    "XMpdest": ("pmosHV", "est en vdda vdda", "1u", "0.4u", 1),
+    "XMpdfloor": ("pmosHV", "floor_tail en vdda vdda", "1u", "0.4u", 1),
+    "XMpdsink": ("nmosHV", "sink_raw en_b vss vss", "1u", "0.45u", 1),
+    "XMpdrepg": ("nmosHV", "rep_gate en_b vss vss", "1u", "0.45u", 1),
+    "XMpdsinkf": ("nmosHV", "sink_gate en_b vss vss", "1u", "0.45u", 1),
+    "XMpdcasn": ("nmosHV", "casn_gate en_b vss vss", "1u", "0.45u", 1),
+    "XMpdcasnr": ("nmosHV", "casn_raw en_b vss vss", "1u", "0.45u", 1),
+    "XMpdfold": ("nmosHV", "fold en_b vss vss", "1u", "0.45u", 1),
+    "XMpdmf": ("nmosHV", "ib_mf en_b vss vss", "0.3u", "2u", 1),
+}
+
+# divider units side by side with Rd2 in the middle, Rshift below them
+RESISTORS = [("XRshift", "servo_src vfp", "59u"), ("XRd1a", "pre_fb div_a", "84.6u"), ("XRd1b", "div_a div_b", "84.6u"),
+             ("XRd2", "tap vrep", "84.6u"), ("XRd1c", "div_b div_c", "84.6u"), ("XRd1d", "div_c tap", "84.6u")]
+
+# MIM: top plate, bottom plate, side
+CAPACITORS = [("XCcomp", "high_z vss", 31.5), ("XCf", "in pre_fb", 3.06)]
+
+# rows from the bottom; each group of a p row sits in an n-well of its own net
+ROWS = [
+    ("p", [("vdda", ["XMloadfilt"])]),
+    ("p", [("sink_raw", ["XMsinkfilt"]), ("casn_raw", ["XMcasnfilt"])]),
+    ("n", [("vss", ["XCreset"])]),
+    ("n", [("vss", ["XCsinkfilt", "XCcasnfilt", "XMestsink", "XMN1sink", "XMsinkdio", "XMrepdio", "XMcaspref"])]),
+    ("n", [("vss", ["XMsink", "XMcasn", "XMcompn", "XMshift", "XMservolim", "XMcasndio", "XMsinkbyp", "XMcasnbyp",
+                    "XMinvn", "XMpdsink", "XMpdrepg", "XMpdsinkf", "XMpdcasn", "XMpdcasnr", "XMpdfold", "XMpdmf"])]),
+    ("p", [("vdda", ["XM1", "XMN1", "XMload", "XMcasp", "XMfolsrc", "XMcompp", "XMservosrc", "XMest", "XMfloortail",
+                     "XMbias", "XMsinkref", "XMrepref", "XMcasnref", "XMcaspdio", "XMloadbyp", "XMinvp", "XMpdbias",
+                     "XMpdload", "XMpdcasp", "XMpdmid", "XMpdhigh", "XMpdout", "XMpdrep", "XMpdvfp", "XMpdest",
+                     "XMpdfloor", "XCloadfilt"]),
+           ("pre_out", ["XMfol"]), ("servo_src", ["XMservo"]), ("floor_tail", ["XMfloorref", "XMfloorin"])]),
+]
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+          "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+          "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
+LABEL = (30, 25)
+STUB_PITCH = 0.6
+TRACK_PITCH = 0.5
+TAP_PITCH = 20.0
+GRID = 0.005
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("csa_core")
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+stubs = []
+tracks = {}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
+    top.shapes(index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(layer, x, y, size):
+    x, y = snap(x), snap(y)
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def place(name, x, y, rotation=0, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None or cell.bbox().empty():
+        sys.exit(f"csa_core.py: PCell {name} {params} came back empty")
+    trans = db.DCplxTrans(1, rotation, False, snap(x), snap(y))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return {layer: sorted((shape.dbbox().transformed(trans) for shape in cell.shapes(index[layer]).each()
+                           if not shape.is_text()), key=lambda box: (box.left, box.bottom))
+            for layer in ("Activ", "GatPoly", "Metal1")}
+
+
+def terminal(net, x, y, start):
+    """A via stack from start up to Metal3 at (x, y); the stub to the net's track is drawn with the row's channel."""
+    if start == "Metal1":
+        square("Metal1", x, y, 0.3)
+        square("Via1", x, y, 0.19)
+        square("Metal2", x, y, 0.38)
+    if start == "Metal5":
+        square("Via4", x, y, 0.19)
+        square("Metal4", x, y, 0.38)
+        square("Via3", x, y, 0.19)
+    else:
+        square("Via2", x, y, 0.19)
+    stubs.append((net, x, y))
+
+
+def transistor(name, x, y):
+    kind, nets, w, l, ng = MOS[name]
+    drain, gate, source, body = nets.split()
+    shapes = place(kind, x, y, w=w, l=l, ng=str(ng))
+    activ = shapes["Activ"][0]
+    for box in shapes["Activ"]:
+        activ += box
+    strips = [(box.left + box.right) / 2 for box in shapes["Metal1"]]
+    gates = shapes["GatPoly"]
+    top_y, middle = activ.top, snap((activ.bottom + activ.top) / 2)
+    xs = strips[0]
+    xg = xs + STUB_PITCH
+    xd = max(xg + STUB_PITCH, strips[1::2][-1])
+
+    # sources to a bar under the Activ
+    for strip in strips[0::2]:
+        rect("Metal1", strip - 0.08, y - 0.6, strip + 0.08, y + 0.1)
+    rect("Metal1", xs - 0.15, y - 0.62, strips[0::2][-1] + 0.15, y - 0.32)
+    terminal(source, xs, y - 0.47, "Metal1")
+
+    # gates to a poly bar over the Activ
+    rect("GatPoly", gates[0].left, top_y + 0.1, gates[-1].right, top_y + 0.62)
+    contacts = [box.left + 0.2 for box in gates]
+    for contact in contacts:
+        square("Cont", contact, top_y + 0.41, 0.16)
+    rect("Metal1", min(contacts + [xg]) - 0.15, top_y + 0.27, max(contacts + [xg]) + 0.15, top_y + 0.55)
+    terminal(gate, xg, top_y + 0.41, "Metal1")
+
+    # drains to a Metal2 strap across the Activ
+    for strip in strips[1::2]:
+        square("Metal1", strip, middle, 0.3)
+        square("Via1", strip, middle, 0.19)
+    rect("Metal2", min(strips[1] - 0.15, xd - 0.6), middle - 0.1, xd + 0.15, middle + 0.1)
+    terminal(drain, xd, middle, "Metal2")
+    return max(activ.right, xd + 0.2), top_y + 0.62, body
+
+
+def taps(kind, net, x0, x1, y):
+    """Taps every TAP_PITCH from x0 to x1 on one Metal1 rail; the first tap carries the stub."""
+    count = int((x1 - x0) // TAP_PITCH) + 1
+    step = (x1 - x0) / max(count - 1, 1)
+    for k in range(count):
+        place("ntap1" if kind == "p" else "ptap1", snap(x0 + k * step), y, w="1u", l="1u")
+    rect("Metal1", x0 + 0.08, y + 0.35, x1 + 0.92, y + 0.65)
+    terminal(net, x0 + 0.5, y + 0.5, "Metal1")
+
+
+def channel(y):
+    """Tracks for the nets of the stubs drawn since the last channel, and the stubs up to them."""
+    nets = sorted({net for net, _, _ in stubs}, key=NETS.index)
+    xs = sorted(x for _, x, _ in stubs)
+    if any(b - a < STUB_PITCH - 1e-6 for a, b in zip(xs, xs[1:])):
+        sys.exit(f"csa_core.py: stubs closer than {STUB_PITCH} um near y = {y:.2f}")
+    level = {net: y + TRACK_PITCH * (k + 1) for k, net in enumerate(nets)}
+    for net, x, y0 in stubs:
+        rect("Metal3", x - 0.1, y0 - 0.145, x + 0.1, level[net] + 0.145)
+        square("Via3", x, level[net], 0.19)
+    for net in nets:
+        end = max(x for name, x, _ in stubs if name == net)
+        rect("Metal4", RISER[net] - 0.15, level[net] - 0.1, end + 0.15, level[net] + 0.1)
+        square("Via3", RISER[net], level[net], 0.19)
+        tracks.setdefault(net, []).append(level[net])
+    stubs.clear()
+    return y + TRACK_PITCH * (len(nets) + 1)
+
+
+def mos_row(kind, groups, x, y):
+    """One row of transistors, taps above them, n-wells around the p groups."""
+    spans, tops = [], []
+    for net, names in groups:
+        start = x
+        x += 2.5
+        for name in names:
+            right, top_y, body = transistor(name, x, y)
+            if body != (net if kind == "p" else "vss"):
+                sys.exit(f"csa_core.py: {name} has its body on {body}, not on {net}")
+            tops.append(top_y)
+            x = right + 1.0
+        spans.append((net, start, x - 0.38))
+        x += 2.5
+    tap_y = max(tops) + 1.0
+    for net, start, end in spans:
+        taps(kind, net, start + 1.24, end - 2.24, tap_y)
+        if kind == "p":
+            rect("NWell", start, y - 0.62, end, tap_y + 2.24)
+    return x, tap_y + 2.24
+
+
+def replica_array(x, y):
+    """Mf in the middle of its 32 copies, 3 rows of 11."""
+    pitch, row_pitch, middle = 2.89, 0.55, 5
+    for c in range(11):
+        for r in range(3):
+            place("pmosHV", x + c * pitch, y + r * row_pitch, w="0.3u", l="2u", ng="1")
+    left = [x + c * pitch + 0.15 for c in range(11)]
+    right = [x + c * pitch + 2.53 for c in range(11)]
+    rows = [y + r * row_pitch + 0.15 for r in range(3)]
+    for c in range(11):
+        if c == middle:
+            continue
+        rect("Metal1", left[c] - 0.13, y, left[c] + 0.13, rows[2] + 0.15)
+        rect("Metal1", right[c] - 0.13, y, right[c] + 0.13, rows[2] + 0.15)
+        square("Via1", left[c], rows[0], 0.19)
+        square("Via1", right[c], rows[2], 0.19)
+
+    # The straps break in the middle column, where each strip of Mf and of
+    # the copies above and below it takes a via stack of its own.
+    for side, row in ((left, 0), (right, 0), (left, 1), (right, 1), (left, 2), (right, 2)):
+        square("Metal1", side[middle], rows[row], 0.3)
+        square("Via1", side[middle], rows[row], 0.19)
+    rect("Metal2", left[0] - 0.15, rows[0] - 0.1, right[middle] - 0.35, rows[0] + 0.1)
+    rect("Metal2", right[middle] + 0.35, rows[0] - 0.1, left[-1] + 0.15, rows[0] + 0.1)
+    rect("Metal2", right[0] - 0.15, rows[2] - 0.1, left[middle] - 0.35, rows[2] + 0.1)
+    rect("Metal2", left[middle] + 0.35, rows[2] - 0.1, right[-1] + 0.15, rows[2] + 0.1)
+    rect("Metal2", right[middle] - 0.1, rows[0] - 0.65, right[middle] + 0.1, rows[0] + 0.145)
+    rect("Metal2", left[middle] - 0.1, rows[2] - 0.145, left[middle] + 0.1, rows[2] + 0.65)
+    rect("Metal2", left[middle] - 0.15, rows[1] - 0.1, left[middle] + 0.9, rows[1] + 0.1)
+    rect("Metal2", right[middle] - 1.0, rows[1] - 0.1, right[middle] + 0.15, rows[1] + 0.1)
+    gate_centre = [x + c * pitch + 1.34 for c in range(11)]
+    terminal("vrep", gate_centre[2], rows[0], "Metal2")
+    terminal("vrep", gate_centre[8], rows[0], "Metal2")
+    terminal("ib_mf", gate_centre[1], rows[2], "Metal2")
+    terminal("ib_mf", gate_centre[9], rows[2], "Metal2")
+    terminal("ib_mf", right[middle], rows[0], "Metal2")
+    terminal("vrep", left[middle], rows[2], "Metal2")
+    terminal("tap", left[middle] + 0.75, rows[1], "Metal2")
+    terminal("in", right[middle] - 0.85, rows[1], "Metal2")
+
+    # gates of every column on one poly bar
+    bar = rows[2] + 0.25
+    rect("GatPoly", x + 0.34, bar, x + 10 * pitch + 2.34, bar + 0.6)
+    square("Cont", gate_centre[3], bar + 0.35, 0.16)
+    terminal("vfp", gate_centre[3], bar + 0.35, "Metal1")
+
+    # n-well taps at both ends
+    end = x + 10 * pitch + 2.68
+    for tap_x in (x - 2.0, end + 1.0):
+        place("ntap1", tap_x, y + 0.2, w="1u", l="1u")
+        terminal("vdda", tap_x + 0.5, y + 0.7, "Metal1")
+    rect("NWell", x - 3.24, y - 1.04, end + 2.24, y + 2.44)
+    rect("ThickGateOx", x - 0.62, y - 0.62, end + 0.62, bar + 0.9)
+    return end + 2.24, y + 2.44
+
+
+def resistors(x, y):
+    pitch = 1.5
+    for k, (name, nets, length) in enumerate(RESISTORS):
+        row = y + k * pitch
+        pads = place("rhigh", x, row + 0.5, rotation=270, w="0.5u", l=length, b="0")["Metal1"]
+        for pad, net, side in zip((pads[0], pads[-1]), nets.split(), (-1, 1)):
+            centre = (pad.bottom + pad.top) / 2
+            stub_x = (pad.left - 1.0 - STUB_PITCH * k) if side < 0 else (pad.right + 1.0 + STUB_PITCH * k)
+            rect("Metal1", min(stub_x - 0.15, pad.left), centre - 0.13, max(stub_x + 0.15, pad.right), centre + 0.13)
+            terminal(net, stub_x, centre, "Metal1")
+    return x + 86 + STUB_PITCH * len(RESISTORS) + 1.0, y + len(RESISTORS) * pitch
+
+
+def capacitor(name, nets, side, x, y):
+    upper, lower = nets.split()
+    size = f"{side}u"
+    place("cmim", x, y, w=size, l=size)
+
+    # bottom plate through a Metal5 tab
+    rect("Metal5", x + 0.2, y + side + 0.5, x + 0.8, y + side + 1.6)
+    terminal(lower, x + 0.5, y + side + 1.3, "Metal5")
+
+    # top plate out over the edge in TopMetal1, down to a Metal5 island
+    centre = x + side / 2
+    rect("TopMetal1", centre - 0.82, y + side / 2, centre + 0.82, y + side + 2.6)
+    rect("Metal5", centre - 0.4, y + side + 1.3, centre + 0.4, y + side + 2.2)
+    square("TopVia1", centre, y + side + 1.85, 0.42)
+    terminal(upper, centre, y + side + 1.45, "Metal5")
+    return x + side + 0.6, y + side + 2.6
+
+
+NETS = PORTS + sorted({net for _, nets, *_ in MOS.values() for net in nets.split()} - set(PORTS)) + \
+    ["tap", "div_a", "div_b", "div_c"]
+RISER = {net: 1.0 + TRACK_PITCH * k for k, net in enumerate(NETS)}
+LEFT = RISER[NETS[-1]] + 3.0
+
+# transistor rows
+y, right = 2.0, 0.0
+for kind, groups in ROWS:
+    end, row_top = mos_row(kind, groups, LEFT, y)
+    right = max(right, end)
+    y = channel(row_top + 0.5) + 2.5
+rect("ThickGateOx", LEFT - 1.0, 0.5, right + 1.0, y - 3.0)
+
+# replica array, divider and capacitors
+y += 2.0
+x, tops = LEFT + 3.24, []
+x, array_top = replica_array(x, y)
+x, stack_top = resistors(x + 3.0 + STUB_PITCH * len(RESISTORS), y)
+for name, nets, side in CAPACITORS:
+    x, cap_top = capacitor(name, nets, side, x + 3.0, y)
+    tops.append(cap_top)
+y = channel(max([array_top, stack_top] + tops) + 1.0)
+
+# risers and port labels
+for net, levels in tracks.items():
+    low, high = min(levels), max(max(levels), min(levels) + 0.6)
+    rect("Metal3", RISER[net] - 0.1, low - 0.145, RISER[net] + 0.1, high + 0.145)
+    if net in PORTS:
+        top.shapes(layout.layer(*LABEL)).insert(db.DText(net, RISER[net], low))
+missing = set(PORTS) - set(tracks)
+if missing:
+    sys.exit(f"csa_core.py: no track for {sorted(missing)}")
+
+layout.write(sys.argv[1])
+box = top.dbbox()
+print(f"csa_core: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")

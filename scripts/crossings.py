@@ -1,0 +1,110 @@
+"""Runs the channel's shortest benches at the crossings of the ranges and writes doc/crossings.rst."""
+
+import csv
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIG = "benches/crossings.toml"
+CROSSINGS = [
+    ("ff_3v0_hot_bcs", "ff, 3.0 V, 70 C, bcs passives"),
+    ("ss_3v6_cold_wcs", "ss, 3.6 V, -20 C, wcs passives"),
+    ("ss_3v0_cold_bcs", "ss, 3.0 V, -20 C, bcs passives"),
+    ("ff_3v6_hot_wcs", "ff, 3.6 V, 70 C, wcs passives"),
+    ("ss_3v0_hot_bcs", "ss, 3.0 V, 70 C, bcs passives"),
+    ("ff_3v6_cold_wcs", "ff, 3.6 V, -20 C, wcs passives"),
+]
+BENCHES = ["channel", "stab_csa", "stab_shaper", "servo_step", "enc", "inl", "margins"]
+# decay and wake-up are the longest runs, so they go only to the two crossings where I0 and Ut lie furthest apart
+SLOW_BENCHES = ["decay", "wakeup"]
+SLOW_AT = {"ss_3v0_hot_bcs", "ff_3v6_cold_wcs"}
+
+
+def limits():
+    # about 100 mV of saturation margin is the design's own target for the bias and core devices
+    rows = {name: {"min": 100} for name in ("margins.bias_dist_margin_mv", "margins.csa_core_margin_mv")}
+    for path in ("signoff/metsdd.limits.toml", "signoff/metsdd.toml"):
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def run(crossing, jobs):
+    benches = BENCHES + (SLOW_BENCHES if crossing in SLOW_AT else [])
+    out = Path("build/crossings") / crossing
+    command = ["signoff", "sim", "-j", str(jobs), "--schematic", "--samples", "0", "--out", str(out),
+               "--corner", crossing, CONFIG, *benches]
+    print(" ".join(command), flush=True)
+    log = subprocess.run(command, capture_output=True, text=True)
+    (out / "sim.log").write_text(log.stdout + log.stderr)
+    values = out / "spec" / "values.csv"
+    if not values.is_file():
+        raise SystemExit(f"crossings: {crossing} wrote no values; see {out / 'sim.log'}")
+    failures = [line for line in log.stdout.splitlines() if ": the post of" in line or "ngspice:" in line]
+    rows = list(csv.DictReader(values.open()))
+    # the margins bench has no row of its own, so its figures come from the printed line
+    for line in log.stdout.splitlines():
+        if line.startswith(f"margins {crossing}: "):
+            for pair in line.split(": ", 1)[1].split(", "):
+                name, number = pair.split("=")
+                rows.append({"row": f"margins.{name}", "where": crossing, "value": number, "unit": "mV"})
+    return rows, failures
+
+
+def bound(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return ", ".join(parts)
+
+
+def status(row, value):
+    if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
+        return "missed"
+    return "met"
+
+
+def main(jobs):
+    rows = limits()
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        "Each block's shortest bench was run once at the six crossings of the specification's ranges, on",
+        "the schematic netlists, by ``make crossings`` (``scripts/crossings.py``, which also wrote this",
+        "file). Decay and wake-up ran at the two crossings named below. Every figure is held to the",
+        "limit of the row that names it at the locked corners; the margins are the least saturation",
+        "margin (vds - vdss) among the bias and core devices that must stay saturated.",
+        "",
+    ]
+    misses = []
+    for crossing, words in CROSSINGS:
+        values, failures = run(crossing, jobs)
+        lines += [crossing, "-" * len(crossing), "", f"{words}.", "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Row", "     - Where", "     - Value", "     - Limit", "     - Status"]
+        for value in values:
+            row = rows.get(value["row"], {})
+            number = float(value["value"])
+            verdict = status(row, number) if row else "printed"
+            if row.get("stretch"):
+                verdict += " (stretch)"
+            elif verdict == "missed":
+                misses.append(f"{crossing} {value['row']} {value['where']} {number:.4g}")
+            lines += [f"   * - {value['row']}", f"     - {value['where']}", f"     - {number:.4g} {value['unit']}",
+                      f"     - {bound(row)}", f"     - {verdict}"]
+        for failure in failures:
+            misses.append(f"{crossing} {failure}")
+            lines += [f"   * - run failed", f"     - {crossing}", f"     - {failure}", "     -", "     - missed"]
+        lines.append("")
+    lines += ["Misses", "------", ""]
+    lines += [f"- {miss}" for miss in misses] if misses else ["None."]
+    Path("doc/crossings.rst").write_text("\n".join(lines) + "\n")
+    print("\n".join(misses) if misses else "crossings: every row met")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 4))
