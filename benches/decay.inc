@@ -15,6 +15,9 @@ set wr_singlescale
 set wr_vecnames
 
 * DC levels of pre_out at 100, 30 and 10 pA
+* The operating points take abstol=1e-10: with 1e-15 the relative current test in the output divider
+* failed for some mismatch samples, and 1e-10 gave the same levels where both converged.
+option abstol=1e-10
 * Each operating point starts from the one before; from scratch the low-leakage
 * ones do not converge, because the input is then nearly floating.
 alter ileak dc = 100e-12
@@ -34,6 +37,7 @@ echo "leak_0_a = 10e-12" >> figures.txt
 echo "pre_out_0_v = $&level" >> figures.txt
 
 * tail after 1 fC
+option abstol=1e-15
 tran 0.2u 1m 0 2u
 wrdata tail.txt v(pre_out) i(vsense) v(pulse)
 .endc

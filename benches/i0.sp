@@ -9,6 +9,9 @@
 .include circuits/metsdd_channel.spice
 
 .control
+* The operating points take abstol=1e-10: with 1e-15 the relative current test in the output divider
+* failed for some mismatch samples, and 1e-10 gave the same levels where both converged.
+option abstol=1e-10
 alter ileak dc = 100e-12
 op
 let level = v(pre_out)
