@@ -71,26 +71,29 @@ MOS = {
     "XMpdmf": ("nmosHV", "ib_mf en_b vss vss", "0.3u", "2u", 1),
 }
 
-# divider units side by side with Rd2 in the middle, Rshift below them
-RESISTORS = [("XRshift", "servo_src vfp", "59u"), ("XRd1a", "pre_fb div_a", "84.6u"), ("XRd1b", "div_a div_b", "84.6u"),
-             ("XRd2", "tap vrep", "84.6u"), ("XRd1c", "div_b div_c", "84.6u"), ("XRd1d", "div_c tap", "84.6u")]
+# divider units side by side with Rd2 in the middle, Rshift below them; left terminal first
+RESISTORS = [("XRshift", "vfp servo_src", "59u"), ("XRd1a", "pre_fb div_a", "84.6u"), ("XRd1b", "div_b div_a", "84.6u"),
+             ("XRd2", "tap vrep", "84.6u"), ("XRd1c", "div_b div_c", "84.6u"), ("XRd1d", "tap div_c", "84.6u")]
 
 # MIM: top plate, bottom plate, side
-CAPACITORS = [("XCcomp", "high_z vss", 31.5), ("XCf", "in pre_fb", 3.06)]
+CAPACITORS = {"XCcomp": ("high_z vss", 31.5), "XCf": ("in pre_fb", 3.06)}
 
-# rows from the bottom; each group of a p row sits in an n-well of its own net
+# Rows from the bottom, each group of a p row in an n-well of its own net. The
+# nets of the input, the feedback and the Mf bias sit at the left of the upper
+# rows, next to the risers, so that their tracks stay short.
 ROWS = [
     ("p", [("vdda", ["XMloadfilt"])]),
     ("p", [("sink_raw", ["XMsinkfilt"]), ("casn_raw", ["XMcasnfilt"])]),
     ("n", [("vss", ["XCreset"])]),
     ("n", [("vss", ["XCsinkfilt", "XCcasnfilt", "XMestsink", "XMN1sink", "XMsinkdio", "XMrepdio", "XMcaspref"])]),
-    ("n", [("vss", ["XMsink", "XMcasn", "XMcompn", "XMshift", "XMservolim", "XMcasndio", "XMsinkbyp", "XMcasnbyp",
-                    "XMinvn", "XMpdsink", "XMpdrepg", "XMpdsinkf", "XMpdcasn", "XMpdcasnr", "XMpdfold", "XMpdmf"])]),
-    ("p", [("vdda", ["XM1", "XMN1", "XMload", "XMcasp", "XMfolsrc", "XMcompp", "XMservosrc", "XMest", "XMfloortail",
-                     "XMbias", "XMsinkref", "XMrepref", "XMcasnref", "XMcaspdio", "XMloadbyp", "XMinvp", "XMpdbias",
-                     "XMpdload", "XMpdcasp", "XMpdmid", "XMpdhigh", "XMpdout", "XMpdrep", "XMpdvfp", "XMpdest",
-                     "XMpdfloor", "XCloadfilt"]),
-           ("pre_out", ["XMfol"]), ("servo_src", ["XMservo"]), ("floor_tail", ["XMfloorref", "XMfloorin"])]),
+    ("n", [("vss", ["XMcasn", "XMcompn", "XMpdfold", "XMpdmf", "XMshift", "XMsink", "XMservolim", "XMcasndio",
+                    "XMsinkbyp", "XMcasnbyp", "XMinvn", "XMpdsink", "XMpdrepg", "XMpdsinkf", "XMpdcasn", "XMpdcasnr"])]),
+    ("p", [("vdda", ["XCf", "XM1", "XMN1", "replica"]), ("servo_src", ["XMservo"]), ("pre_out", ["XMfol"]),
+           ("floor_tail", ["XMfloorref", "XMfloorin"]),
+           ("vdda", ["XMcasp", "XMcompp", "XMpdhigh", "XMpdout", "XMpdvfp", "XMpdrep", "XMfolsrc", "XMservosrc",
+                     "XMest", "XMpdest", "XMfloortail", "XMpdfloor", "XMload", "XMpdmid", "XMpdload", "XMcaspdio",
+                     "XMpdcasp", "XMbias", "XMpdbias", "XMsinkref", "XMrepref", "XMcasnref",
+                     "XMloadbyp", "XMinvp", "XCloadfilt"])]),
 ]
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
@@ -162,7 +165,7 @@ def transistor(name, x, y):
     top_y, middle = activ.top, snap((activ.bottom + activ.top) / 2)
     xs = strips[0]
     xg = xs + STUB_PITCH
-    xd = max(xg + STUB_PITCH, strips[1::2][-1])
+    xd = max(xg + STUB_PITCH, strips[1])
 
     # sources to a bar under the Activ
     for strip in strips[0::2]:
@@ -182,7 +185,7 @@ def transistor(name, x, y):
     for strip in strips[1::2]:
         square("Metal1", strip, middle, 0.3)
         square("Via1", strip, middle, 0.19)
-    rect("Metal2", min(strips[1] - 0.15, xd - 0.6), middle - 0.1, xd + 0.15, middle + 0.1)
+    rect("Metal2", min(strips[1] - 0.15, xd - 0.6), middle - 0.1, max(strips[1::2][-1], xd) + 0.15, middle + 0.1)
     terminal(drain, xd, middle, "Metal2")
     return max(activ.right, xd + 0.2), top_y + 0.62, body
 
@@ -217,13 +220,22 @@ def channel(y):
 
 
 def mos_row(kind, groups, x, y):
-    """One row of transistors, taps above them, n-wells around the p groups."""
+    """One row of devices, taps above them, n-wells around the p groups."""
     spans, tops = [], []
     for net, names in groups:
         start = x
         x += 2.5
         for name in names:
-            right, top_y, body = transistor(name, x, y)
+            # The replica array and Cf sit high in the row, so that the stubs
+            # of the input and of the Mf bias up to the channel stay short.
+            if name == "replica":
+                right, top_y = replica_array(x + 2.0, y + 9.0)
+                body = "vdda"
+            elif name in CAPACITORS:
+                right, top_y = capacitor(name, x + 2.2, y + 5.0)
+                body = net
+            else:
+                right, top_y, body = transistor(name, x, y)
             if body != (net if kind == "p" else "vss"):
                 sys.exit(f"csa_core.py: {name} has its body on {body}, not on {net}")
             tops.append(top_y)
@@ -290,8 +302,7 @@ def replica_array(x, y):
         place("ntap1", tap_x, y + 0.2, w="1u", l="1u")
         terminal("vdda", tap_x + 0.5, y + 0.7, "Metal1")
     rect("NWell", x - 3.24, y - 1.04, end + 2.24, y + 2.44)
-    rect("ThickGateOx", x - 0.62, y - 0.62, end + 0.62, bar + 0.9)
-    return end + 2.24, y + 2.44
+    return end + 2.0, bar + 0.6
 
 
 def resistors(x, y):
@@ -307,14 +318,15 @@ def resistors(x, y):
     return x + 86 + STUB_PITCH * len(RESISTORS) + 1.0, y + len(RESISTORS) * pitch
 
 
-def capacitor(name, nets, side, x, y):
+def capacitor(name, x, y):
+    nets, side = CAPACITORS[name]
     upper, lower = nets.split()
     size = f"{side}u"
     place("cmim", x, y, w=size, l=size)
 
-    # bottom plate through a Metal5 tab
-    rect("Metal5", x + 0.2, y + side + 0.5, x + 0.8, y + side + 1.6)
-    terminal(lower, x + 0.5, y + side + 1.3, "Metal5")
+    # bottom plate through a Metal5 tab on the side, away from the top plate's
+    rect("Metal5", x - 1.6, y + side / 2 - 0.3, x - 0.5, y + side / 2 + 0.3)
+    terminal(lower, x - 1.3, y + side / 2, "Metal5")
 
     # top plate out over the edge in TopMetal1, down to a Metal5 island
     centre = x + side / 2
@@ -325,8 +337,11 @@ def capacitor(name, nets, side, x, y):
     return x + side + 0.6, y + side + 2.6
 
 
-NETS = PORTS + sorted({net for _, nets, *_ in MOS.values() for net in nets.split()} - set(PORTS)) + \
-    ["tap", "div_a", "div_b", "div_c"]
+# the input between the supplies, in the risers and in every channel
+NETS = ["vss", "in", "vdda"]
+TERMINALS = [entry[1] for entry in MOS.values()] + [entry[1] for entry in RESISTORS] + \
+    [entry[0] for entry in CAPACITORS.values()]
+NETS += sorted({net for nets in TERMINALS for net in nets.split()} - set(NETS))
 RISER = {net: 1.0 + TRACK_PITCH * k for k, net in enumerate(NETS)}
 LEFT = RISER[NETS[-1]] + 3.0
 
@@ -338,15 +353,12 @@ for kind, groups in ROWS:
     y = channel(row_top + 0.5) + 2.5
 rect("ThickGateOx", LEFT - 1.0, 0.5, right + 1.0, y - 3.0)
 
-# replica array, divider and capacitors
+# divider and compensation capacitor, tops level under their channel
 y += 2.0
-x, tops = LEFT + 3.24, []
-x, array_top = replica_array(x, y)
-x, stack_top = resistors(x + 3.0 + STUB_PITCH * len(RESISTORS), y)
-for name, nets, side in CAPACITORS:
-    x, cap_top = capacitor(name, nets, side, x + 3.0, y)
-    tops.append(cap_top)
-y = channel(max([array_top, stack_top] + tops) + 1.0)
+side = CAPACITORS["XCcomp"][1]
+x, _ = resistors(LEFT + 5.0, y + side + 2.6 - len(RESISTORS) * 1.5)
+x, row_top = capacitor("XCcomp", x + 4.0, y)
+channel(row_top + 1.0)
 
 # risers and port labels
 for net, levels in tracks.items():

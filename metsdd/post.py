@@ -163,6 +163,9 @@ def inl(folder):
 
 
 def fitted_i0(figures):
+    # the sweep runs from 10 to 100 pA in steps of 5 pA, so its points 0, 4 and 18 are 10, 30 and 100 pA
+    if figures.get("sweep_points") != 19:
+        raise MeasureError(f"the leakage sweep has {figures.get('sweep_points')} points, not 19")
     return i0_from_levels(
         [figures[f"leak_{index}_a"] for index in range(3)],
         [figures[f"pre_out_{index}_v"] for index in range(3)],

@@ -40,7 +40,7 @@ def main(jobs):
         "   :header-rows: 1",
         "",
         "   * - Temperature",
-        "     - Mean of ln(I0)",
+        "     - exp(mean of ln(I0))",
         "     - sigma of ln(I0)",
         "     - Lowest I0 (sample)",
         "     - Highest I0 (sample)",
@@ -53,10 +53,10 @@ def main(jobs):
         sigma = math.sqrt(sum((value - mean) ** 2 for value in logs) / (len(logs) - 1))
         low = min(currents, key=currents.get)
         high = max(currents, key=currents.get)
-        centre = math.exp(mean) * 1e12
+        centre = math.exp(mean)
         lines += [
             f"   * - {label}",
-            f"     - {mean:.3f} ({centre:.2f} pA)",
+            f"     - {centre:.2f} pA",
             f"     - {sigma:.3f}",
             f"     - {currents[low]:.2f} pA ({low})",
             f"     - {currents[high]:.2f} pA ({high})",
