@@ -1,14 +1,16 @@
 # metsdd: build, benches and checks
 SIGNOFF   ?= signoff
 PYTHON    ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+GDS       := build/layout/csa_core.gds
 CONFIG    := signoff/metsdd.toml
 COSIM     := build/cosim/metsdd_seq_cosim.so
 RTL       := rtl/metsdd_seq.sv rtl/metsdd_seq_cosim.v
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim typ enc wakeup test check crossings i0-spread layout model sweep-tau clean
+.PHONY: all cosim gds typ enc wakeup test check crossings i0-spread layout model sweep-tau clean
 
-all: cosim
+all: cosim gds
 
 # sequencer for d_cosim, built from source by Verilator
 cosim: $(COSIM)
@@ -19,6 +21,20 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen -- -Wall -Wno-DECLFILENAME metsdd_seq_cosim.v metsdd_seq.sv > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	test -f $(COSIM) || { cat build/cosim/vlnggen.log; exit 1; }
+
+# drawn core, from its klayout.db script
+gds: $(GDS)
+
+$(GDS): layout/csa_core.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make gds: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/csa_core.py $@
+
+# the drawn core: DRC in both of the kit's decks, Magic extraction and netgen LVS, one core
+layout: gds
+	$(SIGNOFF) extract signoff/csa_core.toml csa_core
+	$(SIGNOFF) run signoff/csa_core.toml --only drawn -v -j 1
+	$(KLAYOUT_PYTHON) layout/plot.py
 
 # whole channel at typical: 1 fC at 10 pA, gain, peaking time and power
 typ: cosim
@@ -46,7 +62,7 @@ i0-spread:
 
 # everything from source, the unit tests, then every configuration whole
 # Only PASS or OPEN (every failure listed in signoff/pending) lets the check through.
-check: cosim test
+check: cosim gds test
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -56,7 +72,7 @@ check: cosim test
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "check: $$config ended with '$$verdict'"; exit 1;; esac; \
 	done
 
-layout model sweep-tau:
+model sweep-tau:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

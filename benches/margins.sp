@@ -1,4 +1,5 @@
-* metsdd saturation margins (vds - vdss) of the bias and core devices that must stay saturated, awake at 10 pA
+* metsdd saturation margins (vds - vdss) of the bias and core devices that must stay saturated, and the
+* replica offset in - vrep, awake at 10 pA
 .param ileak = 10p
 .param t_inject = 1
 .param vinj = 0
@@ -10,6 +11,8 @@
 
 .control
 op
+let offset = v(in) - v(xch.xcore.vrep)
+echo "replica_offset_v = $&offset" > offset.txt
 echo "* block device margin_v" > margins.txt
 foreach dev xmdin xmcin xmdcore xmccore xmdota xmcota xmmfd xmvn
   set name = n.xch.xbias.{$dev}.nsg13_hv_nmos

@@ -55,7 +55,9 @@ XRd2 tap vrep vss rhigh w=0.5u l=84.6u
 
 * input replica
 * 18/0.6 at 40 uA: same length and current density as M1, 10.8 um2 of gate for matching.
-* The sink width is trimmed so that in and vrep agree within 0.1 mV at 10 pA.
+* The sink width is a sizing at typ, where in and vrep agree within 0.1 mV at 10 pA. MN1 is a diode
+* near 0.9 V while M1 sees 2.5 to 3.2 V, so in - vrep runs from -2.4 to +2.2 mV over the corners and
+* crossings (margins bench), which moves I0 by about 0.9 to 1.1 times.
 XMN1 vrep vrep vdda vdda sg13_hv_pmos w=18u l=0.6u ng=2
 XMN1sink vrep rep_gate vss vss sg13_hv_nmos w=15.03u l=4u ng=2
 
@@ -178,19 +180,5 @@ XMpdcasnr casn_raw en_b vss vss sg13_hv_nmos w=1u l=0.45u
 XMpdfold fold en_b vss vss sg13_hv_nmos w=1u l=0.45u
 * long channel keeps its leakage well below ib_mf when awake
 XMpdmf ib_mf en_b vss vss sg13_hv_nmos w=0.3u l=2u
-
-* wiring estimates
-* input net across M1, Cf, Mf and the reset switch, about 80 um
-Cw_in in vss 8f
-* output net to the shaper, about 150 um
-Cw_pre_out pre_out vss 15f
-* amplifier output to the follower, about 30 um
-Cw_high_z high_z vss 3f
-* Mf gate line from the replica bank, about 50 um
-Cw_vfp vfp vss 5f
-* replica drains to the servo, about 30 um
-Cw_ib_mf ib_mf vss 3f
-* folding node across M1 and the sink, about 30 um
-Cw_fold fold vss 3f
 
 .ends csa_core

@@ -10,20 +10,20 @@ samples carry the same seeds at both temperatures.
    :header-rows: 1
 
    * - Temperature
-     - Mean of ln(I0)
+     - exp(mean of ln(I0))
      - sigma of ln(I0)
      - Lowest I0 (sample)
      - Highest I0 (sample)
      - Nominal times exp(-3 sigma) to exp(+3 sigma)
    * - 27 C
-     - 1.887 (6600566103400.51 pA)
+     - 6.60 pA
      - 0.357
      - 3.35 pA (11)
      - 12.51 pA (16)
-     - 2262118718652.05 to 19259587273704.46 pA
+     - 2.26 to 19.26 pA
    * - -20 C
-     - 1.886 (6591275231070.77 pA)
+     - 6.59 pA
      - 0.425
      - 2.96 pA (11)
      - 14.12 pA (16)
-     - 1840563375633.83 to 23604136508891.42 pA
+     - 1.84 to 23.60 pA

@@ -104,6 +104,7 @@ STUB_PITCH = 0.6
 TRACK_PITCH = 0.5
 TAP_PITCH = 20.0
 GRID = 0.005
+SPACED = {"in"}  # a free track on either side
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -206,7 +207,11 @@ def channel(y):
     xs = sorted(x for _, x, _ in stubs)
     if any(b - a < STUB_PITCH - 1e-6 for a, b in zip(xs, xs[1:])):
         sys.exit(f"csa_core.py: stubs closer than {STUB_PITCH} um near y = {y:.2f}")
-    level = {net: y + TRACK_PITCH * (k + 1) for k, net in enumerate(nets)}
+    level, slot = {}, 0
+    for net in nets:
+        slot += 1 + (net in SPACED)
+        level[net] = y + TRACK_PITCH * slot
+        slot += net in SPACED
     for net, x, y0 in stubs:
         rect("Metal3", x - 0.1, y0 - 0.145, x + 0.1, level[net] + 0.145)
         square("Via3", x, level[net], 0.19)
@@ -216,7 +221,7 @@ def channel(y):
         square("Via3", RISER[net], level[net], 0.19)
         tracks.setdefault(net, []).append(level[net])
     stubs.clear()
-    return y + TRACK_PITCH * (len(nets) + 1)
+    return y + TRACK_PITCH * (slot + 1)
 
 
 def mos_row(kind, groups, x, y):
@@ -269,8 +274,10 @@ def replica_array(x, y):
 
     # The straps break in the middle column, where each strip of Mf and of
     # the copies above and below it takes a via stack of its own.
+    for row in rows:
+        square("Metal1", left[middle], row, 0.3)
+        square("Metal1", right[middle], row, 0.3)
     for side, row in ((left, 0), (right, 0), (left, 1), (right, 1), (left, 2), (right, 2)):
-        square("Metal1", side[middle], rows[row], 0.3)
         square("Via1", side[middle], rows[row], 0.19)
     rect("Metal2", left[0] - 0.15, rows[0] - 0.1, right[middle] - 0.35, rows[0] + 0.1)
     rect("Metal2", right[middle] + 0.35, rows[0] - 0.1, left[-1] + 0.15, rows[0] + 0.1)

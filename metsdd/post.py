@@ -256,6 +256,7 @@ def margins(folder):
     for block, (device, margin) in sorted(least.items()):
         print(f"least margin in {block}: {device}")
         emit(f"{block}_margin_mv", margin * 1e3)
+    emit("replica_offset_mv", read_figures(folder / "offset.txt")["replica_offset_v"] * 1e3)
 
 
 BENCHES = {
