@@ -79,18 +79,19 @@ RESISTORS = [("XRshift", "vfp servo_src", "59u"), ("XRd1a", "pre_fb div_a", "84.
 CAPACITORS = {"XCcomp": ("high_z vss", 31.5), "XCf": ("in pre_fb", 3.06)}
 
 # Rows from the bottom, each group of a p row in an n-well of its own net. The
-# nets of the input, the feedback and the Mf bias sit at the left of the upper
-# rows, next to the risers, so that their tracks stay short.
+# replica bank, its servo and the input sit at the left of the upper rows, next
+# to the risers, so that their tracks stay short: ib_mf carries only 0.2 nA, and
+# 59 fF on it slowed the vfp servo from 7.5 to 42 us.
 ROWS = [
     ("p", [("vdda", ["XMloadfilt"])]),
     ("p", [("sink_raw", ["XMsinkfilt"]), ("casn_raw", ["XMcasnfilt"])]),
     ("n", [("vss", ["XCreset"])]),
     ("n", [("vss", ["XCsinkfilt", "XCcasnfilt", "XMestsink", "XMN1sink", "XMsinkdio", "XMrepdio", "XMcaspref"])]),
-    ("n", [("vss", ["XMcasn", "XMcompn", "XMpdfold", "XMpdmf", "XMshift", "XMsink", "XMservolim", "XMcasndio",
+    ("n", [("vss", ["XMpdmf", "XMshift", "XMcasn", "XMcompn", "XMpdfold", "XMsink", "XMservolim", "XMcasndio",
                     "XMsinkbyp", "XMcasnbyp", "XMinvn", "XMpdsink", "XMpdrepg", "XMpdsinkf", "XMpdcasn", "XMpdcasnr"])]),
-    ("p", [("vdda", ["XCf", "XM1", "XMN1", "replica"]), ("servo_src", ["XMservo"]), ("pre_out", ["XMfol"]),
+    ("p", [("servo_src", ["XMservo"]), ("vdda", ["replica", "XMpdvfp", "XMN1", "XM1", "XCf"]), ("pre_out", ["XMfol"]),
            ("floor_tail", ["XMfloorref", "XMfloorin"]),
-           ("vdda", ["XMcasp", "XMcompp", "XMpdhigh", "XMpdout", "XMpdvfp", "XMpdrep", "XMfolsrc", "XMservosrc",
+           ("vdda", ["XMcasp", "XMcompp", "XMpdhigh", "XMpdout", "XMpdrep", "XMfolsrc", "XMservosrc",
                      "XMest", "XMpdest", "XMfloortail", "XMpdfloor", "XMload", "XMpdmid", "XMpdload", "XMcaspdio",
                      "XMpdcasp", "XMbias", "XMpdbias", "XMsinkref", "XMrepref", "XMcasnref",
                      "XMloadbyp", "XMinvp", "XCloadfilt"])]),
@@ -104,7 +105,8 @@ STUB_PITCH = 0.6
 TRACK_PITCH = 0.5
 TAP_PITCH = 20.0
 GRID = 0.005
-SPACED = {"in"}  # a free track on either side
+# a free track on either side: the input, and ib_mf, whose 0.2 nA cannot drive coupled charge
+SPACED = {"in", "ib_mf"}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -349,7 +351,11 @@ NETS = ["vss", "in", "vdda"]
 TERMINALS = [entry[1] for entry in MOS.values()] + [entry[1] for entry in RESISTORS] + \
     [entry[0] for entry in CAPACITORS.values()]
 NETS += sorted({net for nets in TERMINALS for net in nets.split()} - set(NETS))
-RISER = {net: 1.0 + TRACK_PITCH * k for k, net in enumerate(NETS)}
+RISER, slot = {}, 0
+for net in NETS:
+    slot += net in SPACED
+    RISER[net] = 1.0 + TRACK_PITCH * slot
+    slot += 1 + (net in SPACED)
 LEFT = RISER[NETS[-1]] + 3.0
 
 # transistor rows
