@@ -37,7 +37,7 @@ alter rreset_drive = 1k
 alter rbias_en_force = 1e12
 alter rreset_force = 1e12
 
-tran 10n 80u 0 20n
+tran 10n 140u 0 20n
 wrdata wake.txt v(out) v(ready)
 let vddd_v = @vddd[dc]
 echo "t_start = 0" >> figures.txt
