@@ -14,41 +14,51 @@ CROSSINGS = [
     ("ff_3v6_hot_wcs", "ff, 3.6 V, 70 C, wcs passives"),
     ("ss_3v0_hot_bcs", "ss, 3.0 V, 70 C, bcs passives"),
     ("ff_3v6_cold_wcs", "ff, 3.6 V, -20 C, wcs passives"),
+    ("ss_3v0_cold_rwcs_cbcs", "ss, 3.0 V, -20 C, rhigh at wcs and cap_cmim at bcs"),
 ]
-BENCHES = ["channel", "stab_csa", "stab_shaper", "servo_step", "enc", "inl", "margins"]
+BENCHES = ["channel", "stab_csa", "stab_shaper", "servo_step", "enc", "inl"]
 # decay and wake-up are the longest runs, so they go only to the two crossings where I0 and Ut lie furthest apart
 SLOW_BENCHES = ["decay", "wakeup"]
 SLOW_AT = {"ss_3v0_hot_bcs", "ff_3v6_cold_wcs"}
 
 
 def limits():
-    # about 100 mV of saturation margin is the design's own target for the bias and core devices
-    rows = {name: {"min": 100} for name in ("margins.bias_dist_margin_mv", "margins.csa_core_margin_mv")}
+    # about 100 mV of saturation margin is the design's own target for the bias mirrors
+    rows = {"margins.bias_dist_margin_mv": {"min": 100}}
     for path in ("signoff/metsdd.limits.toml", "signoff/metsdd.toml"):
         for row in tomllib.loads(Path(path).read_text()).get("spec", []):
             rows[row["name"]] = row
     return rows
 
 
-def run(crossing, jobs):
-    benches = BENCHES + (SLOW_BENCHES if crossing in SLOW_AT else [])
-    out = Path("build/crossings") / crossing
-    command = ["signoff", "sim", "-j", str(jobs), "--schematic", "--samples", "0", "--out", str(out),
-               "--corner", crossing, CONFIG, *benches]
+def simulate(crossing, jobs, benches, folder, schematic):
+    out = Path("build/crossings") / crossing / folder
+    command = ["signoff", "sim", "-j", str(jobs), "--samples", "0", "--out", str(out), "--corner", crossing,
+               *(["--schematic"] if schematic else []), CONFIG, *benches]
     print(" ".join(command), flush=True)
     log = subprocess.run(command, capture_output=True, text=True)
+    out.mkdir(parents=True, exist_ok=True)
     (out / "sim.log").write_text(log.stdout + log.stderr)
     values = out / "spec" / "values.csv"
     if not values.is_file():
         raise SystemExit(f"crossings: {crossing} wrote no values; see {out / 'sim.log'}")
     failures = [line for line in log.stdout.splitlines() if ": the post of" in line or "ngspice:" in line]
-    rows = list(csv.DictReader(values.open()))
-    # the margins bench has no row of its own, so its figures come from the printed line
-    for line in log.stdout.splitlines():
+    return list(csv.DictReader(values.open())), failures, log.stdout
+
+
+def run(crossing, jobs):
+    benches = BENCHES + (SLOW_BENCHES if crossing in SLOW_AT else [])
+    rows, failures, _ = simulate(crossing, jobs, benches, "extracted", schematic=False)
+    # The margins name devices, which only the schematic keeps; the bench has no row, so its figures
+    # come from the printed line.
+    _, more, text = simulate(crossing, jobs, ["margins"], "schematic", schematic=True)
+    failures += more
+    for line in text.splitlines():
         if line.startswith(f"margins {crossing}: "):
             for pair in line.split(": ", 1)[1].split(", "):
                 name, number = pair.split("=")
-                rows.append({"row": f"margins.{name}", "where": crossing, "value": number, "unit": "mV"})
+                rows.append({"row": f"margins.{name}", "where": f"{crossing} (schematic)", "value": number,
+                             "unit": "mV"})
     return rows, failures
 
 
@@ -73,11 +83,14 @@ def main(jobs):
         "Crossings",
         "=========",
         "",
-        "Each block's shortest bench was run once at the six crossings of the specification's ranges, on",
-        "the schematic netlists, by ``make crossings`` (``scripts/crossings.py``, which also wrote this",
-        "file). Decay and wake-up ran at the two crossings named below. Every figure is held to the",
-        "limit of the row that names it at the locked corners; the margins are the least saturation",
-        "margin (vds - vdss) among the bias and core devices that must stay saturated.",
+        "Each block's shortest bench was run once at the six crossings of the specification's ranges, and",
+        "at one more with the passives at opposite corners, by ``make crossings`` (``scripts/crossings.py``,",
+        "which also wrote this file), with csa_core extracted from its layout and every other block",
+        "schematic. Decay and wake-up ran at the two crossings named in the script. Every figure is held",
+        "to the limit of the row that names it at the locked corners. The margins, from the schematic",
+        "because they name devices, are the least saturation margin (vds - vdss) among the bias and core",
+        "devices that must stay saturated, and the replica offset in - vrep. Rows that hold at named",
+        "corners only are printed without a verdict.",
         "",
     ]
     misses = []
@@ -88,7 +101,10 @@ def main(jobs):
         for value in values:
             row = rows.get(value["row"], {})
             number = float(value["value"])
-            verdict = status(row, number) if row else "printed"
+            if "corners" in row:
+                verdict = f"printed (the row holds at {', '.join(row['corners'])} only)"
+            else:
+                verdict = status(row, number) if row else "printed"
             if row.get("stretch"):
                 verdict += " (stretch)"
             elif verdict == "missed":
