@@ -11,6 +11,9 @@
 .option method=gear
 .save i(vdda) i(vddd) i(viref)
 
+* the sequencer's reset level while rst_n is low, which the operating point does not evaluate
+Breset_hold reset 0 i = {(v(reset) - vddd) / 100 * max(0, 1 - time / 0.4u)}
+
 Vrst_n rst_n_source 0 pwl(0 0 0.5u 0 0.52u {vddd})
 Rrst_n rst_n_source rst_n 1k
 Vpd pd 0 {vddd}

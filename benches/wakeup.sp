@@ -15,6 +15,11 @@ Vt_run t_run 0 {t_run}
 .option method=gear
 .save v(out) v(ready) v(in) v(pre_out)
 
+* The operating point does not evaluate the sequencer, so its outputs would leave the input reset
+* open with nothing to return the leakage, and the operating point has no solution. This hold gives
+* the reset level that the sequencer shows while rst_n is low, and fades out over the first 0.4 us.
+Breset_hold reset 0 i = {(v(reset) - vddd) / 100 * max(0, 1 - time / 0.4u)}
+
 * reset is released by the system at 0.5 us; pd falls at t_start
 Vrst_n rst_n_source 0 pwl(0 0 0.5u 0 0.52u {vddd})
 Rrst_n rst_n_source rst_n 1k

@@ -36,18 +36,20 @@ XMdiv9 divider8 gate divider9 vss sg13_hv_nmos w=1u l=2u ng=1   $ series unit
 XMdiv10 divider9 gate vss vss sg13_hv_nmos w=1u l=2u ng=1       $ series unit
 
 * ib_mf turn-around
-XMmfp1 pgate_mf pgate_mf vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1  $ 25 nA diode, small to keep this slow node light
-XMmfp2 ngate_mf pgate_mf vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1  $ copies 25 nA, 1:1
+XMmfp1 pgate_mf pgate_mf vdda vdda sg13_hv_pmos w=1u l=8u ng=1    $ 25 nA diode; 8 um2 for matching, still light enough for this slow node
+XMmfp2 ngate_mf pgate_mf vdda vdda sg13_hv_pmos w=1u l=8u ng=1    $ copies 25 nA, 1:1
 
 * ib_mf divider, second stage 1/135
+* The units are 3 um long and the turn-around pair 1/8 because with 0.3/1 units and a 0.5/4 pair this
+* divider's mismatch gave sigma(ln I0) of 0.27 of the channel's 0.36 at 27 C.
 * The output stack is kept short because its inner nodes are lifted when the gate line rises and can only
 * discharge through the 0.2 nA output. A stack of 25 took 9 us to settle.
-XMmfd ngate_mf ngate_mf vss vss sg13_hv_nmos w=8.1u l=1u ng=27    $ 27 units of 0.3/1, two above 125/5 to cancel the stack's DIBL; minimum units keep this 25 nA node near 50 fF
-XMmfo1 ib_mf ngate_mf mf_stack1 vss sg13_hv_nmos w=0.3u l=1u ng=1     $ five units in series; one 0.3 um drain on the pin keeps 70 C junction leakage in the fA range
-XMmfo2 mf_stack1 ngate_mf mf_stack2 vss sg13_hv_nmos w=0.3u l=1u ng=1 $ series unit
-XMmfo3 mf_stack2 ngate_mf mf_stack3 vss sg13_hv_nmos w=0.3u l=1u ng=1 $ series unit
-XMmfo4 mf_stack3 ngate_mf mf_stack4 vss sg13_hv_nmos w=0.3u l=1u ng=1 $ series unit
-XMmfo5 mf_stack4 ngate_mf vss vss sg13_hv_nmos w=0.3u l=1u ng=1       $ series unit
+XMmfd ngate_mf ngate_mf vss vss sg13_hv_nmos w=8.1u l=3u ng=27    $ 27 units of 0.3/3, two above 125/5 to cancel the stack's DIBL
+XMmfo1 ib_mf ngate_mf mf_stack1 vss sg13_hv_nmos w=0.3u l=3u ng=1     $ five units in series; one 0.3 um drain on the pin keeps 70 C junction leakage in the fA range
+XMmfo2 mf_stack1 ngate_mf mf_stack2 vss sg13_hv_nmos w=0.3u l=3u ng=1 $ series unit
+XMmfo3 mf_stack2 ngate_mf mf_stack3 vss sg13_hv_nmos w=0.3u l=3u ng=1 $ series unit
+XMmfo4 mf_stack3 ngate_mf mf_stack4 vss sg13_hv_nmos w=0.3u l=3u ng=1 $ series unit
+XMmfo5 mf_stack4 ngate_mf vss vss sg13_hv_nmos w=0.3u l=3u ng=1       $ series unit
 
 * vref_sh feed
 * The stack is fed from vdda through rhigh rather than from a mirror, because a 1:6 mirror put 80 nV/rtHz on

@@ -2,11 +2,15 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reviewers who saw only the specification and the
-plan. Each finding below is a failing case that they worked through by hand or with a numerical model
-of the Mf law and an ideal CR-RC; none was simulated at review time. The table keeps the case, its
-severity, what the design does about it and the test or run that covers it now. A run named here is
-a bench of ``signoff/metsdd.toml``; "every corner" means the five locked corners. Figures quoted
-here are from ``signoff run signoff/metsdd.toml`` on the schematic netlists.
+plan. Each finding of those two reviews is a failing case that they worked through by hand or with
+a numerical model of the Mf law and an ideal CR-RC; none was simulated at review time. The first
+transistor-level channel was then run as a user and a designer would run it, which gave the third
+table, and the change of the divider ratio that followed went to one more reviewer, which gave the
+fourth. Each table keeps the case, its severity, what the design does about it and the test or run
+that covers it now. A run named here is a bench of ``signoff/metsdd.toml``; "every corner" means the
+five locked corners, and "the crossings" the runs of ``make crossings`` (``doc/crossings.rst``).
+Figures of the first two tables are from the first channel on the schematic netlists; those of the
+last two name their run and netlist.
 
 First review
 ------------
