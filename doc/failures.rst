@@ -2,10 +2,10 @@ Design failures
 ===============
 
 Each failure met while the channel was built, with its cause and the fix. Figures are from the
-schematic at the typical corner unless a corner is named. Those of the blocks come from each block's
-own testbench as it was designed (those decks are not kept in the repository); those under
-"Sequencer and benches" and the open items come from the channel benches, run with ``signoff sim``
-or ``signoff run`` on ``signoff/metsdd.toml``.
+schematic at the typical corner unless a corner or the extracted core is named. Those of the blocks
+in the first cut come from each block's own testbench as it was designed (those decks are not kept in
+the repository); the rest come from the channel benches, run with ``signoff sim`` or ``signoff run``
+on ``signoff/metsdd.toml`` and ``benches/crossings.toml``.
 
 Bias distribution
 -----------------
@@ -32,6 +32,19 @@ Bias distribution
 
 The reset switch was 34 kohm at ``in`` = 2.0 V
    A 0.3 um PMOS was too narrow at the slow corner's input level. It is now 0.6 um wide (18.7 kohm).
+
+The input mirror kept 10 mV of saturation margin at hot with bcs passives
+   The wide-swing cascode's level shift was an rhigh drop, 0.195 V at 70 C with bcs passives and
+   0.40 V at -20 C with wcs, while the devices' saturation voltage moves the other way. The shift is
+   now a triode PMOS with its gate on vss, whose drop follows the NMOS overdrive. XMdin and XMcin keep
+   at least 140 mV at every corner and crossing (margins bench, schematic).
+
+I0 spread twice the plan's
+   sigma(ln I0) was 0.357 at 27 C and 0.425 at -20 C over 16 mismatch samples, against about 0.2 in
+   the plan. With the bias block's mismatch switched off (mm_ok=0) it fell to 0.237, so 0.27 came
+   from the ib_mf divider's 0.3/1 units and 0.5/4 turn-around pair. 3 um units and a 1/8 pair bring
+   the channel to 0.224 at 27 C (extracted core, i0 bench); ``doc/i0_spread.rst`` has the present
+   spread.
 
 rhigh and cap_cmim written as R and C elements stopped the netlist
    The kit defines both as subcircuits ("unknown parameter (vss)"). They are instantiated with an X
@@ -113,6 +126,22 @@ pA currents were meaningless at the default ``abstol``
    ngspice's default absolute current tolerance is 1 pA, the size of the leakage and of I0. Every
    simulation sets ``abstol=1e-15``.
 
+INL at 100 pA of 0.72 % at slow_cold
+   Mf discharges Cf during the shaping time with a conductance that grows exponentially with the
+   step at the tap, so INL at high leakage scales as 1/N^2. The divider ratio N is 5 (five equal
+   rhigh units): 0.43 % at slow_cold on the schematic.
+
+The vfp servo took 42 us to settle on the first drawn core
+   ib_mf, driven by 0.2 nA, picked up 59 fF in the layout, mostly from the neighbouring tracks of
+   ib_core and load_gate, against 3 fF estimated. The replica bank and the servo now sit next to the
+   risers and ib_mf has a free track on either side: 30 fF, and 29 us to 2 % after a 10 % step
+   (servo_step, extracted core).
+
+The extracted core's gain is 4 % below the schematic's
+   The schematic's Cf was the MIM alone (14.55 fF), and the stray coupling from in to pre_fb and tap
+   that the size allowed for is only in the layout, where the total is 15.07 fF. The gain at typ is
+   45.8 mV/fC, against 47.7 on the schematic.
+
 Sequencer and benches
 ---------------------
 
@@ -122,14 +151,38 @@ The sequencer started with ``reset`` low in the operating point
    reset level whenever rst_n is low, as the silicon does, and the wakeup bench holds pd high for
    10 us before it falls, so that the reset switch closes and every node reaches its power-down level.
 
-Operating points at low leakage do not converge
-   With 1 or 5 pA drawn from the input, ngspice's operating point fails at the typical corner (gmin
-   and source stepping both give up) while 10 pA converges. The I0 measurement therefore takes its
-   three DC levels at 100, 30 and 10 pA, each starting from the one before. This is still open:
-   a smaller gmin, a tighter or looser abstol, more iterations and a DC sweep down from 10 pA all
-   fail, while the 1 pA point converges when the vfp floor's reference device (XMest in csa_core) is
-   removed or has its body on its source. Neither is a fix, because the floor is needed at start-up
-   and its reference must share MNF's body bias.
+Operating points at low leakage did not converge
+   With 1 pA drawn from the input the operating point failed at most corners, by ngspice's relative
+   current test in the output divider rather than for want of a solution, and fell back silently to
+   a transient one. The benches take operating points at 1 pA with ``abstol=1e-10`` (the peaks at
+   10 pA were the same to 0.01 %), the levels for I0 come from one DC sweep, and every simulation
+   has a 1e15 ohm shunt from each node to ground. Without the shunt the extracted core's operating
+   point failed at 10 and 100 pA, and one mismatch sample's failed at 30 pA.
+
+A failed operating point passed INL
+   ngspice fell back to a transient operating point with the folding node at vdda, all nine peaks
+   read the same and INL printed 1.4e-5 %. Every bench now fails when its log shows the fallback,
+   a pulse fails when its baseline moves more than 50 uV before the edge, and INL fails when the
+   peaks do not rise with the charge or their slope lies outside 35 to 65 mV/fC.
+
+The wake-up's operating point had no solution
+   The operating point does not evaluate the sequencer, so the reset switch was open in it and
+   nothing returned the leakage. It converged by luck until the bias block changed. The wake-up and
+   power-down benches hold reset at the level the sequencer shows while rst_n is low, fading out over
+   the first 0.4 us.
+
+The anode's shot noise was 9 % high in power
+   A resistor given ``temp=27`` makes the noise of 327.15 K on ngspice-45. The shot noise is now
+   that of a diode carrying the leakage, whose AC current alone is copied into the input, so it is
+   2qI at any temperature (``tests/test_anode.py`` checks it at -20 and 70 C).
+
+A reset in the control block restored the tolerance
+   The INL bench set ``abstol`` once and the nine pulses after each ``reset`` ran with the deck's
+   value again. It is set after each reset.
+
+The wake-up record ended before the tail had settled at slow_hot
+   With the drawn core the approach from below at 100 pA is slower, and the last 10 us lay 0.9 mV
+   from the settled value after 90 us. The record runs 130 us past pd at 100 pA.
 
 The output is 5.6 mV off at ready at slow_cold with 10 pA
    At low leakage the Mf tail after the release falls roughly as N*Ut/t, so the shaper still sees a
