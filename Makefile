@@ -8,7 +8,7 @@ COSIM     := build/cosim/metsdd_seq_cosim.so
 RTL       := rtl/metsdd_seq.sv rtl/metsdd_seq_cosim.v
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gds typ enc wakeup test check crossings i0-spread layout model sweep-tau clean
+.PHONY: all cosim gds typ enc wakeup test check crossings i0-spread wakeup-low-leakage layout model sweep-tau clean
 
 all: cosim gds
 
@@ -53,12 +53,16 @@ wakeup: cosim
 test:
 	$(PYTHON) -m pytest -q tests
 
-# outside CI: the shortest benches at the crossings of the ranges, and I0 over mismatch, into doc/
-crossings: cosim
+# outside CI, into doc/: the shortest benches at the crossings of the ranges, I0 over mismatch, and
+# the wake-up at 1 pA and over mismatch
+crossings: cosim gds
 	$(PYTHON) scripts/crossings.py 4
 
-i0-spread:
+i0-spread: gds
 	$(PYTHON) scripts/i0_spread.py 4
+
+wakeup-low-leakage: cosim gds
+	$(PYTHON) scripts/wakeup_low_leakage.py 4
 
 # everything from source, the unit tests, then every configuration whole
 # Only PASS or OPEN (every failure listed in signoff/pending) lets the check through.

@@ -5,7 +5,7 @@
 .param t_start = 10u
 * The Mf tail after the release is slower at low leakage, so the record is longer there, for the
 * settled check at its end.
-.param t_run = {t_start + 130u + min(200u, max(0, 2e-15 / ileak - 20u))}
+.param t_run = {t_start + 130u + min(800u, max(0, 2e-15 / ileak - 20u))}
 Vt_run t_run 0 {t_run}
 .include benches/supplies.inc
 .include benches/fixture.inc

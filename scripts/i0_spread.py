@@ -12,7 +12,7 @@ RUNS = [("27 C", "typ", []), ("-20 C", "typ", ["--at", "temp=-20"])]
 
 def run(label, corner, extra, jobs):
     out = Path("build/i0_spread") / label.replace(" ", "").replace("-", "m")
-    command = ["signoff", "sim", "-j", str(jobs), "--schematic", "--samples", str(SAMPLES), "--out", str(out),
+    command = ["signoff", "sim", "-j", str(jobs), "--samples", str(SAMPLES), "--out", str(out),
                "--corner", corner, *extra, "benches/crossings.toml", "i0"]
     print(" ".join(command), flush=True)
     log = subprocess.run(command, capture_output=True, text=True)
@@ -32,9 +32,10 @@ def main(jobs):
         "================",
         "",
         f"I0, the current of Mf in each direction at zero leakage, was fitted from the DC level of pre_out at",
-        f"10, 30 and 100 pA for {SAMPLES} mismatch samples at the typical process and supply, at 27 and -20 C, on",
-        "the schematic netlists (``make i0-spread``, ``scripts/i0_spread.py``, which also wrote this file). The",
-        "samples carry the same seeds at both temperatures.",
+        f"10, 30 and 100 pA for {SAMPLES} mismatch samples at the typical process and supply, at 27 and -20 C, with",
+        "csa_core extracted from its layout and every other block schematic (``make i0-spread``,",
+        "``scripts/i0_spread.py``, which also wrote this file). The samples carry the same seeds at both",
+        "temperatures.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
