@@ -113,19 +113,143 @@ Second review
    * - R2
      - INL grows with leakage; at slow_cold, 100 pA it reaches about 0.9 %.
      - serious
-     - None yet. The case holds: at 100 pA INL is 0.72 % at slow_cold and 0.65 % at fast_cold
-       (0.44 % at typ). N stays 4 in this cut, because raising it changes the pre_out range, the
-       preset and the decay, which is a change of the plan.
-     - ``inl`` at 10 pA and the project's row ``inl_leakage`` at 1 and 100 pA, every corner;
-       listed in ``signoff/pending``.
+     - The case held (0.72 % at slow_cold with N = 4). N is 5; see RV2 below.
+     - The project's row ``inl_leakage`` at 1 and 100 pA, every corner.
    * - R3
      - At 1 pA the Mf tail still falls 2.5 mV/us when ready rises, so the shaper output is 7 to 8 mV
        off at ready while the figure, the later of ready and settling, passes.
      - serious
-     - The case holds at 10 pA: the output is 5.63 mV off at ready at slow_cold (3.92 mV at typ),
-       while 100 pA stays within 1.54 mV. Delaying ready by 4 us gave 4.91 mV at slow_cold, too
-       little margin to adopt; the preset is already the smallest MIM. At 1 pA the awake operating
-       point does not converge and the tail needs about 2 ms of record, so that case is not run.
-     - ``wakeup`` at 100 pA and the project's rows ``wakeup_after_ready`` (100 pA),
-       ``wakeup_leakage`` and ``wakeup_after_ready_leakage`` (10 pA); listed in
-       ``signoff/pending``.
+     - The case held at 10 pA (5.63 mV at slow_cold). The preset was redesigned; see RV3 below.
+     - The project's rows ``wakeup_after_ready``, ``wakeup_after_ready_leakage`` and
+       ``wakeup_after_ready_mismatch``; ``make wakeup-low-leakage`` at 1 pA.
+
+Review of the first channel
+---------------------------
+
+The first transistor-level channel was run at the locked corners, at crossings of the ranges, with
+every device's operating point, from 1 to 100 pA, with overload, count rate and pd sequences. The
+cases below are from those runs. The figures in the fix column are from this design: "extracted"
+means csa_core extracted from its layout with the other blocks schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - RV1
+     - csa_core and shaper each held a 0 V source as the loop-gain probe, which LVS of a drawn block
+       refuses.
+     - blocking
+     - Each loop leaves its block at two ports (pre_out and pre_fb, out and out_fb), joined by node
+       name in every bench but the stability benches, which put a two-injection probe between them.
+       The vfp servo has no port pair, so a 10 % step of the replica current shows its overshoot.
+     - ``stab_csa`` and ``stab_shaper`` awake and in reset, on the extracted core; ``servo_step``
+       and the project's row ``servo_overshoot``.
+   * - RV2
+     - INL at 100 pA was 0.72 % at slow_cold and 0.65 % at fast_cold.
+     - serious
+     - N = 5 (five equal rhigh units), reviewed as a change of the plan (last table). 0.43 % at
+       slow_cold on the schematic and 0.31 % extracted.
+     - The project's row ``inl_leakage`` at 1 and 100 pA, every corner; ``make crossings``.
+   * - RV3
+     - ready rose with the shaper output 5.63 mV from settled at slow_cold, 10 pA.
+     - serious
+     - PRESET_FIX
+     - ``wakeup`` and the project's rows ``wakeup_after_ready`` (100 pA),
+       ``wakeup_after_ready_leakage`` (10 pA) and ``wakeup_after_ready_mismatch`` (8 samples at
+       slow_cold and slow_hot, 10 and 100 pA); ``make wakeup-low-leakage`` at 1 pA and over
+       mismatch with each sample's I0.
+   * - RV4
+     - A failed operating point at 1 pA gave nine equal peaks and INL of 1.4e-5 %.
+     - serious
+     - Every bench fails when its log shows the fall-back to a transient operating point; a pulse
+       fails when its baseline moves more than 50 uV before the edge; INL fails when the peaks do
+       not rise with the charge or their slope lies outside 35 to 65 mV/fC.
+     - ``tests/test_measure.py``: equal peaks for unequal charges, a falling pair in either order, a
+       slope far from the channel's, a log with the fall-back and an unsettled baseline all fail.
+   * - RV5
+     - No operating point below about 4 pA.
+     - serious
+     - At 1 pA the benches take their operating points with ``abstol=1e-10``, which gave the same
+       peaks at 10 pA; every simulation carries a 1e15 ohm node shunt, which the extracted core
+       needed at 10 and 100 pA.
+     - ``inl`` at 1 pA at every corner (``inl_leakage``); the wake-up at 1 pA in
+       ``make wakeup-low-leakage``.
+   * - RV6
+     - The routed sequencer draws 1.51 uA clocked in power-down.
+     - blocking
+     - Not in this change; the row ``pd_current`` stays pending.
+     - ``pd`` at fast_hot, once the routed netlist exists.
+   * - RV7
+     - The anode's shot noise was 1.09 times 2qI in power at every corner.
+     - minor
+     - The noise is that of a diode carrying the leakage, 2qI at any temperature.
+     - ``tests/test_anode.py`` at -20 and 70 C, 1 and 100 pA.
+   * - RV8
+     - bias_dist's input mirror kept 10.6 mV of saturation margin at ss, 3.0 V, 70 C, bcs.
+     - serious
+     - The cascode level shift is a triode PMOS whose drop follows the NMOS overdrive: at least
+       140 mV on XMdin and XMcin at every corner and crossing (schematic).
+     - The margins bench in ``make crossings``.
+   * - RV9
+     - in - vrep runs from -2.42 to +2.25 mV over corners and crossings.
+     - minor
+     - None needed. csa_core's netlist states the sizing at typ and the spread (-2.4 to +2.2 mV,
+       margins bench).
+     - ``decay`` at every corner; the margins bench.
+   * - RV10
+     - Baseline shift with rate, gain after overload and against leakage, supply rejection and
+       overload recovery are unbounded.
+     - minor
+     - Not in this change; they belong to the datasheet.
+     - None yet.
+
+Review of the change to N = 5
+-----------------------------
+
+The change of the divider ratio was given, with the specification, to one reviewer who had no part
+in it. The reviewer modelled the Mf law with an ideal CR-RC in numpy, with I0 over +-3 sigma for a
+sigma(ln I0) of 0.2 at -20 C, and simulated no circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - N1
+     - A fixed preset landing pre_out a little below its 100 pA level leaves 5.9 mV at ready at
+       -20 C, wcs passives, 1 pA and I0 at +3 sigma, and no fixed preset meets 5 mV with ready at
+       44 us.
+     - blocking
+     - PRESET_N1
+     - ``wakeup_after_ready_mismatch``; ``make wakeup-low-leakage``.
+   * - N2
+     - The wake-up bench ran only at 100 pA and one seed.
+     - serious
+     - The wake-up rows run at 10 and 100 pA, over 8 samples at slow_cold and slow_hot, and at
+       1 pA outside CI.
+     - As for N1.
+   * - N3
+     - INL was judged at 10 pA only, where N = 5 always passes.
+     - serious
+     - ``inl_leakage`` runs at 1 and 100 pA at every corner.
+     - ``inl_leakage``; ``make crossings``.
+   * - N4
+     - INL at 100 pA with rhigh at wcs and cap_cmim at bcs, -20 C, reads 0.59 to 0.65 % in the model.
+     - serious
+     - Run as a crossing of its own: CROSS_N4.
+     - ``make crossings`` (ss_3v0_cold_rwcs_cbcs).
+   * - N5
+     - The plan's decay budget of 50 to 200 us is exceeded at its ends (48 and 201 us in the model);
+       the row's 30 to 300 us holds.
+     - minor
+     - None needed for the row; the decay at every corner is DECAY_RANGE extracted.
+     - ``decay``, ``core_decay``.

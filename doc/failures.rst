@@ -184,10 +184,24 @@ The wake-up record ended before the tail had settled at slow_hot
    With the drawn core the approach from below at 100 pA is slower, and the last 10 us lay 0.9 mV
    from the settled value after 90 us. The record runs 130 us past pd at 100 pA.
 
-The output is 5.6 mV off at ready at slow_cold with 10 pA
-   At low leakage the Mf tail after the release falls roughly as N*Ut/t, so the shaper still sees a
-   ramp when ready rises. Delaying ready by 4 us (T_SETTLE of 74 cycles) gave 4.91 mV, too little
-   margin to adopt, and the preset is already the smallest MIM. The row stays pending.
+The output was 5.6 mV off at ready at slow_cold with 10 pA
+   The preset, the smallest MIM on the full reset swing, landed pre_out about 0.4 V up, and from
+   far above the Mf tail falls roughly as N*Ut/t whatever the leakage. Its landing also scaled with
+   vdda, while the target scales with absolute temperature.
+
+No fixed MIM fitted every corner
+   With the preset as a swept ideal capacitor in an exploration copy the best value was 1.31 fF at
+   slow_cold, 1.78 fF at slow_hot and 1.12 fF at ss, 3.6 V, -20 C. The preset is now a PMOS
+   capacitor held in inversion by M1's source-gate voltage, whose channel charge follows M1's
+   overdrive and not vdda.
+
+The PMOS preset alone rose too little with temperature
+   Its charge rose 15 % from -20 to 70 C against about 36 % needed. A 5.8 fF MIM whose far plate
+   steps from the input level to vdda takes back a charge that falls with temperature, and the net
+   lands about 0.3 N*Ut below the 100 pA level at both ends of the range.
+
+The preset sized on the schematic core was off on the drawn one
+   17.6 um of length gave up to 3.04 mV at 100 pA with the extracted core; it is 17.2 um.
 
 The decay fit moved 4 % with the baseline window
    When the injection time was taken from the pulse's 50 % point, the pre-pulse baseline took in two
