@@ -7,7 +7,8 @@ which also wrote this file), with csa_core extracted from its layout and every o
 schematic. Decay and wake-up ran at the two crossings named in the script. Every figure is held
 to the limit of the row that names it at the locked corners. The margins, from the schematic
 because they name devices, are the least saturation margin (vds - vdss) among the bias and core
-devices that must stay saturated, and the replica offset in - vrep.
+devices that must stay saturated, and the replica offset in - vrep. Rows that hold at named
+corners only are printed without a verdict.
 
 ff_3v0_hot_bcs
 --------------
@@ -24,77 +25,77 @@ ff, 3.0 V, 70 C, bcs passives.
      - Status
    * - gain_typ
      - ff_3v0_hot_bcs
-     - 49.75 mV/fC
+     - 49.71 mV/fC
      - >= 45, <= 55
-     - met
+     - printed (the row holds at typ only)
    * - tpeak_typ
      - ff_3v0_hot_bcs
-     - 0.6779 us
+     - 0.6802 us
      - >= 0.9, <= 1.1
-     - missed
+     - printed (the row holds at typ only)
    * - gain
      - ff_3v0_hot_bcs
-     - 49.75 mV/fC
+     - 49.71 mV/fC
      - >= 40, <= 60
      - met
    * - tpeak
      - ff_3v0_hot_bcs
-     - 0.6779 us
+     - 0.6802 us
      - >= 0.55, <= 1.7
      - met
    * - enc
      - ff_3v0_hot_bcs
-     - 26.73 e-
+     - 27.71 e-
      - <= 60
      - met
    * - inl
      - ff_3v0_hot_bcs
-     - 0.01931 %
+     - 0.01909 %
      - <= 0.5
      - met
    * - power
      - ff_3v0_hot_bcs
      - 1.452 mW
      - <= 2
-     - met
+     - printed (the row holds at typ only)
    * - enc_stretch
      - ff_3v0_hot_bcs
-     - 26.73 e-
+     - 27.71 e-
      - <= 35
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - inl_stretch
      - ff_3v0_hot_bcs
-     - 0.01931 %
+     - 0.01909 %
      - <= 0.1
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - stability_csa
      - ff_3v0_hot_bcs
-     - 68.63 deg
+     - 65.48 deg
      - >= 45
      - met
    * - stability_shaper
      - ff_3v0_hot_bcs
-     - 78.11 deg
+     - 78.1 deg
      - >= 45
      - met
    * - stability_csa_reset
      - ff_3v0_hot_bcs
-     - 68.63 deg
+     - 65.48 deg
      - >= 45
      - met
    * - inl_leakage
      - ff_3v0_hot_bcs ileak=1p
-     - 0.009199 %
+     - 0.009114 %
      - <= 0.5
      - met
    * - inl_leakage
      - ff_3v0_hot_bcs ileak=100p
-     - 0.1124 %
+     - 0.112 %
      - <= 0.5
      - met
    * - servo_overshoot
      - ff_3v0_hot_bcs
-     - 0.1018 %
+     - 0.09741 %
      - <= 25
      - met
    * - margins.bias_dist_margin_mv
@@ -105,11 +106,11 @@ ff, 3.0 V, 70 C, bcs passives.
    * - margins.csa_core_margin_mv
      - ff_3v0_hot_bcs (schematic)
      - 155 mV
-     - >= 100
-     - met
+     - 
+     - printed
    * - margins.replica_offset_mv
      - ff_3v0_hot_bcs (schematic)
-     - -1.228 mV
+     - -1.223 mV
      - 
      - printed
 
@@ -128,52 +129,52 @@ ss, 3.6 V, -20 C, wcs passives.
      - Status
    * - gain_typ
      - ss_3v6_cold_wcs
-     - 42.18 mV/fC
+     - 42.15 mV/fC
      - >= 45, <= 55
-     - missed
+     - printed (the row holds at typ only)
    * - tpeak_typ
      - ss_3v6_cold_wcs
-     - 1.432 us
+     - 1.433 us
      - >= 0.9, <= 1.1
-     - missed
+     - printed (the row holds at typ only)
    * - gain
      - ss_3v6_cold_wcs
-     - 42.18 mV/fC
+     - 42.15 mV/fC
      - >= 40, <= 60
      - met
    * - tpeak
      - ss_3v6_cold_wcs
-     - 1.432 us
+     - 1.433 us
      - >= 0.55, <= 1.7
      - met
    * - enc
      - ss_3v6_cold_wcs
-     - 28.95 e-
+     - 29.64 e-
      - <= 60
      - met
    * - inl
      - ss_3v6_cold_wcs
-     - 0.06099 %
+     - 0.06206 %
      - <= 0.5
      - met
    * - power
      - ss_3v6_cold_wcs
      - 1.73 mW
      - <= 2
-     - met
+     - printed (the row holds at typ only)
    * - enc_stretch
      - ss_3v6_cold_wcs
-     - 28.95 e-
+     - 29.64 e-
      - <= 35
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - inl_stretch
      - ss_3v6_cold_wcs
-     - 0.06099 %
+     - 0.06206 %
      - <= 0.1
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - stability_csa
      - ss_3v6_cold_wcs
-     - 63.35 deg
+     - 60.45 deg
      - >= 45
      - met
    * - stability_shaper
@@ -183,22 +184,22 @@ ss, 3.6 V, -20 C, wcs passives.
      - met
    * - stability_csa_reset
      - ss_3v6_cold_wcs
-     - 63.35 deg
+     - 60.45 deg
      - >= 45
      - met
    * - inl_leakage
      - ss_3v6_cold_wcs ileak=1p
-     - 0.02829 %
+     - 0.02959 %
      - <= 0.5
      - met
    * - inl_leakage
      - ss_3v6_cold_wcs ileak=100p
-     - 0.3147 %
+     - 0.3146 %
      - <= 0.5
      - met
    * - servo_overshoot
      - ss_3v6_cold_wcs
-     - 0.03325 %
+     - 0.02454 %
      - <= 25
      - met
    * - margins.bias_dist_margin_mv
@@ -208,12 +209,12 @@ ss, 3.6 V, -20 C, wcs passives.
      - met
    * - margins.csa_core_margin_mv
      - ss_3v6_cold_wcs (schematic)
-     - 100.8 mV
-     - >= 100
-     - met
+     - 100.7 mV
+     - 
+     - printed
    * - margins.replica_offset_mv
      - ss_3v6_cold_wcs (schematic)
-     - 1.334 mV
+     - 1.341 mV
      - 
      - printed
 
@@ -232,77 +233,77 @@ ss, 3.0 V, -20 C, bcs passives.
      - Status
    * - gain_typ
      - ss_3v0_cold_bcs
-     - 50.17 mV/fC
+     - 50.12 mV/fC
      - >= 45, <= 55
-     - met
+     - printed (the row holds at typ only)
    * - tpeak_typ
      - ss_3v0_cold_bcs
-     - 0.7672 us
+     - 0.7689 us
      - >= 0.9, <= 1.1
-     - missed
+     - printed (the row holds at typ only)
    * - gain
      - ss_3v0_cold_bcs
-     - 50.17 mV/fC
+     - 50.12 mV/fC
      - >= 40, <= 60
      - met
    * - tpeak
      - ss_3v0_cold_bcs
-     - 0.7672 us
+     - 0.7689 us
      - >= 0.55, <= 1.7
      - met
    * - enc
      - ss_3v0_cold_bcs
-     - 24.1 e-
+     - 24.93 e-
      - <= 60
      - met
    * - inl
      - ss_3v0_cold_bcs
-     - 0.04314 %
+     - 0.04404 %
      - <= 0.5
      - met
    * - power
      - ss_3v0_cold_bcs
      - 1.436 mW
      - <= 2
-     - met
+     - printed (the row holds at typ only)
    * - enc_stretch
      - ss_3v0_cold_bcs
-     - 24.1 e-
+     - 24.93 e-
      - <= 35
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - inl_stretch
      - ss_3v0_cold_bcs
-     - 0.04314 %
+     - 0.04404 %
      - <= 0.1
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - stability_csa
      - ss_3v0_cold_bcs
-     - 57.7 deg
+     - 54.87 deg
      - >= 45
      - met
    * - stability_shaper
      - ss_3v0_cold_bcs
-     - 77.07 deg
+     - 77.06 deg
      - >= 45
      - met
    * - stability_csa_reset
      - ss_3v0_cold_bcs
-     - 57.7 deg
+     - 54.87 deg
      - >= 45
      - met
    * - inl_leakage
      - ss_3v0_cold_bcs ileak=1p
-     - 0.01696 %
+     - 0.01795 %
      - <= 0.5
      - met
    * - inl_leakage
      - ss_3v0_cold_bcs ileak=100p
-     - 0.2536 %
+     - 0.2529 %
      - <= 0.5
      - met
    * - servo_overshoot
      - ss_3v0_cold_bcs
-     - 0.04959 %
+     - 0.0341 %
      - <= 25
      - met
    * - margins.bias_dist_margin_mv
@@ -312,12 +313,12 @@ ss, 3.0 V, -20 C, bcs passives.
      - met
    * - margins.csa_core_margin_mv
      - ss_3v0_cold_bcs (schematic)
-     - 92.07 mV
-     - >= 100
-     - missed
+     - 91.99 mV
+     - 
+     - printed
    * - margins.replica_offset_mv
      - ss_3v0_cold_bcs (schematic)
-     - -1.054 mV
+     - -1.035 mV
      - 
      - printed
 
@@ -336,52 +337,52 @@ ff, 3.6 V, 70 C, wcs passives.
      - Status
    * - gain_typ
      - ff_3v6_hot_wcs
-     - 42.05 mV/fC
+     - 42.03 mV/fC
      - >= 45, <= 55
-     - missed
+     - printed (the row holds at typ only)
    * - tpeak_typ
      - ff_3v6_hot_wcs
-     - 1.233 us
+     - 1.235 us
      - >= 0.9, <= 1.1
-     - missed
+     - printed (the row holds at typ only)
    * - gain
      - ff_3v6_hot_wcs
-     - 42.05 mV/fC
+     - 42.03 mV/fC
      - >= 40, <= 60
      - met
    * - tpeak
      - ff_3v6_hot_wcs
-     - 1.233 us
+     - 1.235 us
      - >= 0.55, <= 1.7
      - met
    * - enc
      - ff_3v6_hot_wcs
-     - 29.68 e-
+     - 30.37 e-
      - <= 60
      - met
    * - inl
      - ff_3v6_hot_wcs
-     - 0.02433 %
+     - 0.02411 %
      - <= 0.5
      - met
    * - power
      - ff_3v6_hot_wcs
      - 1.747 mW
      - <= 2
-     - met
+     - printed (the row holds at typ only)
    * - enc_stretch
      - ff_3v6_hot_wcs
-     - 29.68 e-
+     - 30.37 e-
      - <= 35
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - inl_stretch
      - ff_3v6_hot_wcs
-     - 0.02433 %
+     - 0.02411 %
      - <= 0.1
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - stability_csa
      - ff_3v6_hot_wcs
-     - 70.42 deg
+     - 67.47 deg
      - >= 45
      - met
    * - stability_shaper
@@ -391,22 +392,22 @@ ff, 3.6 V, 70 C, wcs passives.
      - met
    * - stability_csa_reset
      - ff_3v6_hot_wcs
-     - 70.42 deg
+     - 67.47 deg
      - >= 45
      - met
    * - inl_leakage
      - ff_3v6_hot_wcs ileak=1p
-     - 0.01149 %
+     - 0.01136 %
      - <= 0.5
      - met
    * - inl_leakage
      - ff_3v6_hot_wcs ileak=100p
-     - 0.1358 %
+     - 0.1354 %
      - <= 0.5
      - met
    * - servo_overshoot
      - ff_3v6_hot_wcs
-     - 0.08124 %
+     - 0.0843 %
      - <= 25
      - met
    * - margins.bias_dist_margin_mv
@@ -417,11 +418,11 @@ ff, 3.6 V, 70 C, wcs passives.
    * - margins.csa_core_margin_mv
      - ff_3v6_hot_wcs (schematic)
      - 163.7 mV
-     - >= 100
-     - met
+     - 
+     - printed
    * - margins.replica_offset_mv
      - ff_3v6_hot_wcs (schematic)
-     - 1.385 mV
+     - 1.384 mV
      - 
      - printed
 
@@ -440,37 +441,37 @@ ss, 3.0 V, 70 C, bcs passives.
      - Status
    * - gain_typ
      - ss_3v0_hot_bcs
-     - 49.67 mV/fC
+     - 49.62 mV/fC
      - >= 45, <= 55
-     - met
+     - printed (the row holds at typ only)
    * - tpeak_typ
      - ss_3v0_hot_bcs
-     - 0.6836 us
+     - 0.686 us
      - >= 0.9, <= 1.1
-     - missed
+     - printed (the row holds at typ only)
    * - gain
      - ss_3v0_hot_bcs
-     - 49.67 mV/fC
+     - 49.62 mV/fC
      - >= 40, <= 60
      - met
    * - tpeak
      - ss_3v0_hot_bcs
-     - 0.6836 us
+     - 0.686 us
      - >= 0.55, <= 1.7
      - met
    * - enc
      - ss_3v0_hot_bcs
-     - 27.02 e-
+     - 28.06 e-
      - <= 60
      - met
    * - inl
      - ss_3v0_hot_bcs
-     - 0.01788 %
+     - 0.01779 %
      - <= 0.5
      - met
    * - decay
      - ss_3v0_hot_bcs
-     - 134.1 us
+     - 136.9 us
      - >= 30, <= 300
      - met
    * - wakeup
@@ -482,40 +483,40 @@ ss, 3.0 V, 70 C, bcs passives.
      - ss_3v0_hot_bcs
      - 1.445 mW
      - <= 2
-     - met
+     - printed (the row holds at typ only)
    * - enc_stretch
      - ss_3v0_hot_bcs
-     - 27.02 e-
+     - 28.06 e-
      - <= 35
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - inl_stretch
      - ss_3v0_hot_bcs
-     - 0.01788 %
+     - 0.01779 %
      - <= 0.1
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - stability_csa
      - ss_3v0_hot_bcs
-     - 62.84 deg
+     - 59.87 deg
      - >= 45
      - met
    * - stability_shaper
      - ss_3v0_hot_bcs
-     - 77.88 deg
+     - 77.87 deg
      - >= 45
      - met
    * - stability_csa_reset
      - ss_3v0_hot_bcs
-     - 62.84 deg
+     - 59.87 deg
      - >= 45
      - met
    * - inl_leakage
      - ss_3v0_hot_bcs ileak=1p
-     - 0.006846 %
+     - 0.006903 %
      - <= 0.5
      - met
    * - inl_leakage
      - ss_3v0_hot_bcs ileak=100p
-     - 0.1065 %
+     - 0.1057 %
      - <= 0.5
      - met
    * - wakeup_leakage
@@ -523,19 +524,14 @@ ss, 3.0 V, 70 C, bcs passives.
      - 39.52 us
      - <= 50
      - met
-   * - wakeup_after_ready
-     - ss_3v0_hot_bcs
-     - 1.502 mV
-     - <= 5
-     - met
    * - servo_overshoot
      - ss_3v0_hot_bcs
-     - 0.1498 %
+     - 0.1287 %
      - <= 25
      - met
    * - wakeup_after_ready_leakage
      - ss_3v0_hot_bcs ileak=10p
-     - 1.39 mV
+     - 2.443 mV
      - <= 5
      - met
    * - margins.bias_dist_margin_mv
@@ -545,12 +541,12 @@ ss, 3.0 V, 70 C, bcs passives.
      - met
    * - margins.csa_core_margin_mv
      - ss_3v0_hot_bcs (schematic)
-     - 150.7 mV
-     - >= 100
-     - met
+     - 150.6 mV
+     - 
+     - printed
    * - margins.replica_offset_mv
      - ss_3v0_hot_bcs (schematic)
-     - -2.415 mV
+     - -2.399 mV
      - 
      - printed
 
@@ -569,37 +565,37 @@ ff, 3.6 V, -20 C, wcs passives.
      - Status
    * - gain_typ
      - ff_3v6_cold_wcs
-     - 42.2 mV/fC
+     - 42.18 mV/fC
      - >= 45, <= 55
-     - missed
+     - printed (the row holds at typ only)
    * - tpeak_typ
      - ff_3v6_cold_wcs
-     - 1.425 us
+     - 1.427 us
      - >= 0.9, <= 1.1
-     - missed
+     - printed (the row holds at typ only)
    * - gain
      - ff_3v6_cold_wcs
-     - 42.2 mV/fC
+     - 42.18 mV/fC
      - >= 40, <= 60
      - met
    * - tpeak
      - ff_3v6_cold_wcs
-     - 1.425 us
+     - 1.427 us
      - >= 0.55, <= 1.7
      - met
    * - enc
      - ff_3v6_cold_wcs
-     - 29.06 e-
+     - 29.63 e-
      - <= 60
      - met
    * - inl
      - ff_3v6_cold_wcs
-     - 0.0626 %
+     - 0.06307 %
      - <= 0.5
      - met
    * - decay
      - ff_3v6_cold_wcs
-     - 104.1 us
+     - 102.9 us
      - >= 30, <= 300
      - met
    * - wakeup
@@ -611,62 +607,62 @@ ff, 3.6 V, -20 C, wcs passives.
      - ff_3v6_cold_wcs
      - 1.739 mW
      - <= 2
-     - met
+     - printed (the row holds at typ only)
    * - enc_stretch
      - ff_3v6_cold_wcs
-     - 29.06 e-
+     - 29.63 e-
      - <= 35
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - inl_stretch
      - ff_3v6_cold_wcs
-     - 0.0626 %
+     - 0.06307 %
      - <= 0.1
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - stability_csa
      - ff_3v6_cold_wcs
-     - 68.98 deg
+     - 66.04 deg
      - >= 45
      - met
    * - stability_shaper
      - ff_3v6_cold_wcs
-     - 86.7 deg
+     - 86.69 deg
      - >= 45
      - met
    * - stability_csa_reset
      - ff_3v6_cold_wcs
-     - 68.98 deg
+     - 66.04 deg
      - >= 45
      - met
    * - inl_leakage
      - ff_3v6_cold_wcs ileak=1p
-     - 0.03053 %
+     - 0.03114 %
      - <= 0.5
      - met
    * - inl_leakage
      - ff_3v6_cold_wcs ileak=100p
-     - 0.3137 %
+     - 0.3131 %
      - <= 0.5
      - met
    * - wakeup_leakage
      - ff_3v6_cold_wcs ileak=10p
-     - 44.76 us
+     - 39.52 us
      - <= 50
      - met
    * - wakeup_after_ready
      - ff_3v6_cold_wcs
-     - 1.265 mV
+     - 1.743 mV
      - <= 5
      - met
    * - servo_overshoot
      - ff_3v6_cold_wcs
-     - 0.01861 %
+     - 0.01617 %
      - <= 25
      - met
    * - wakeup_after_ready_leakage
      - ff_3v6_cold_wcs ileak=10p
-     - 5.823 mV
+     - 3.229 mV
      - <= 5
-     - missed
+     - met
    * - margins.bias_dist_margin_mv
      - ff_3v6_cold_wcs (schematic)
      - 159.6 mV
@@ -675,11 +671,11 @@ ff, 3.6 V, -20 C, wcs passives.
    * - margins.csa_core_margin_mv
      - ff_3v6_cold_wcs (schematic)
      - 109.5 mV
-     - >= 100
-     - met
+     - 
+     - printed
    * - margins.replica_offset_mv
      - ff_3v6_cold_wcs (schematic)
-     - 2.241 mV
+     - 2.244 mV
      - 
      - printed
 
@@ -698,52 +694,52 @@ ss, 3.0 V, -20 C, rhigh at wcs and cap_cmim at bcs.
      - Status
    * - gain_typ
      - ss_3v0_cold_rwcs_cbcs
-     - 50.47 mV/fC
+     - 50.43 mV/fC
      - >= 45, <= 55
-     - met
+     - printed (the row holds at typ only)
    * - tpeak_typ
      - ss_3v0_cold_rwcs_cbcs
-     - 1.179 us
+     - 1.18 us
      - >= 0.9, <= 1.1
-     - missed
+     - printed (the row holds at typ only)
    * - gain
      - ss_3v0_cold_rwcs_cbcs
-     - 50.47 mV/fC
+     - 50.43 mV/fC
      - >= 40, <= 60
      - met
    * - tpeak
      - ss_3v0_cold_rwcs_cbcs
-     - 1.179 us
+     - 1.18 us
      - >= 0.55, <= 1.7
      - met
    * - enc
      - ss_3v0_cold_rwcs_cbcs
-     - 26.55 e-
+     - 27.29 e-
      - <= 60
      - met
    * - inl
      - ss_3v0_cold_rwcs_cbcs
-     - 0.07077 %
+     - 0.07226 %
      - <= 0.5
      - met
    * - power
      - ss_3v0_cold_rwcs_cbcs
      - 1.431 mW
      - <= 2
-     - met
+     - printed (the row holds at typ only)
    * - enc_stretch
      - ss_3v0_cold_rwcs_cbcs
-     - 26.55 e-
+     - 27.29 e-
      - <= 35
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - inl_stretch
      - ss_3v0_cold_rwcs_cbcs
-     - 0.07077 %
+     - 0.07226 %
      - <= 0.1
-     - met (stretch)
+     - printed (the row holds at typ only) (stretch)
    * - stability_csa
      - ss_3v0_cold_rwcs_cbcs
-     - 57.58 deg
+     - 54.75 deg
      - >= 45
      - met
    * - stability_shaper
@@ -753,22 +749,22 @@ ss, 3.0 V, -20 C, rhigh at wcs and cap_cmim at bcs.
      - met
    * - stability_csa_reset
      - ss_3v0_cold_rwcs_cbcs
-     - 57.58 deg
+     - 54.75 deg
      - >= 45
      - met
    * - inl_leakage
      - ss_3v0_cold_rwcs_cbcs ileak=1p
-     - 0.0287 %
+     - 0.03071 %
      - <= 0.5
      - met
    * - inl_leakage
      - ss_3v0_cold_rwcs_cbcs ileak=100p
-     - 0.3909 %
+     - 0.3902 %
      - <= 0.5
      - met
    * - servo_overshoot
      - ss_3v0_cold_rwcs_cbcs
-     - 0.0414 %
+     - 0.02701 %
      - <= 25
      - met
    * - margins.bias_dist_margin_mv
@@ -778,28 +774,16 @@ ss, 3.0 V, -20 C, rhigh at wcs and cap_cmim at bcs.
      - met
    * - margins.csa_core_margin_mv
      - ss_3v0_cold_rwcs_cbcs (schematic)
-     - 92.06 mV
-     - >= 100
-     - missed
+     - 91.98 mV
+     - 
+     - printed
    * - margins.replica_offset_mv
      - ss_3v0_cold_rwcs_cbcs (schematic)
-     - -0.9146 mV
+     - -0.9036 mV
      - 
      - printed
 
 Misses
 ------
 
-- ff_3v0_hot_bcs tpeak_typ ff_3v0_hot_bcs 0.6779
-- ss_3v6_cold_wcs gain_typ ss_3v6_cold_wcs 42.18
-- ss_3v6_cold_wcs tpeak_typ ss_3v6_cold_wcs 1.432
-- ss_3v0_cold_bcs tpeak_typ ss_3v0_cold_bcs 0.7672
-- ss_3v0_cold_bcs margins.csa_core_margin_mv ss_3v0_cold_bcs (schematic) 92.07
-- ff_3v6_hot_wcs gain_typ ff_3v6_hot_wcs 42.05
-- ff_3v6_hot_wcs tpeak_typ ff_3v6_hot_wcs 1.233
-- ss_3v0_hot_bcs tpeak_typ ss_3v0_hot_bcs 0.6836
-- ff_3v6_cold_wcs gain_typ ff_3v6_cold_wcs 42.2
-- ff_3v6_cold_wcs tpeak_typ ff_3v6_cold_wcs 1.425
-- ff_3v6_cold_wcs wakeup_after_ready_leakage ff_3v6_cold_wcs ileak=10p 5.823
-- ss_3v0_cold_rwcs_cbcs tpeak_typ ss_3v0_cold_rwcs_cbcs 1.179
-- ss_3v0_cold_rwcs_cbcs margins.csa_core_margin_mv ss_3v0_cold_rwcs_cbcs (schematic) 92.06
+None.

@@ -158,7 +158,12 @@ means csa_core extracted from its layout with the other blocks schematic.
    * - RV3
      - ready rose with the shaper output 5.63 mV from settled at slow_cold, 10 pA.
      - serious
-     - PRESET_FIX
+     - The preset is a PMOS capacitor (1/17.2 um) held in inversion by M1's source-gate voltage, so
+       its charge follows M1's overdrive and not vdda, with a 5.8 fF MIM whose far plate steps from
+       the input level to vdda and sets the temperature slope. pre_out lands about 0.3 N*Ut below
+       its 100 pA level at both ends of the range, and ready stays at 39.5 us. Extracted: at most
+       3.05 mV at 10 pA and 2.53 mV at 100 pA at the corners, 4.09 mV over mismatch (slow_cold,
+       10 pA); 1 pA in ``doc/wakeup_low_leakage.rst``.
      - ``wakeup`` and the project's rows ``wakeup_after_ready`` (100 pA),
        ``wakeup_after_ready_leakage`` (10 pA) and ``wakeup_after_ready_mismatch`` (8 samples at
        slow_cold and slow_hot, 10 and 100 pA); ``make wakeup-low-leakage`` at 1 pA and over
@@ -229,7 +234,10 @@ sigma(ln I0) of 0.2 at -20 C, and simulated no circuit.
        -20 C, wcs passives, 1 pA and I0 at +3 sigma, and no fixed preset meets 5 mV with ready at
        44 us.
      - blocking
-     - PRESET_N1
+     - The case holds for a fixed preset. The preset now follows absolute temperature (RV3), ready
+       stays at 39.5 us, and the ib_mf divider in bias_dist was enlarged, which took sigma(ln I0)
+       from 0.357 to 0.224 at 27 C. Worst at ready over 8 samples: 4.09 mV at slow_cold, 10 pA
+       (``signoff run``, extracted).
      - ``wakeup_after_ready_mismatch``; ``make wakeup-low-leakage``.
    * - N2
      - The wake-up bench ran only at 100 pA and one seed.
@@ -245,11 +253,13 @@ sigma(ln I0) of 0.2 at -20 C, and simulated no circuit.
    * - N4
      - INL at 100 pA with rhigh at wcs and cap_cmim at bcs, -20 C, reads 0.59 to 0.65 % in the model.
      - serious
-     - Run as a crossing of its own: CROSS_N4.
+     - Run as a crossing of its own: 0.39 % at ss, 3.0 V, -20 C with rhigh at wcs and cap_cmim at
+       bcs (extracted).
      - ``make crossings`` (ss_3v0_cold_rwcs_cbcs).
    * - N5
      - The plan's decay budget of 50 to 200 us is exceeded at its ends (48 and 201 us in the model);
        the row's 30 to 300 us holds.
      - minor
-     - None needed for the row; the decay at every corner is DECAY_RANGE extracted.
+     - None needed for the row; the decay is 88 to 154 us over the corners and
+       68 us at the lowest mismatch sample (fast_cold), extracted.
      - ``decay``, ``core_decay``.

@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from report import finish
+
 CONFIG = "benches/crossings.toml"
 CROSSINGS = [
     ("ff_3v0_hot_bcs", "ff, 3.0 V, 70 C, bcs passives"),
@@ -115,11 +117,7 @@ def main(jobs):
             misses.append(f"{crossing} {failure}")
             lines += [f"   * - run failed", f"     - {crossing}", f"     - {failure}", "     -", "     - missed"]
         lines.append("")
-    lines += ["Misses", "------", ""]
-    lines += [f"- {miss}" for miss in misses] if misses else ["None."]
-    Path("doc/crossings.rst").write_text("\n".join(lines) + "\n")
-    print("\n".join(misses) if misses else "crossings: every row met")
-    return 1 if misses else 0
+    return finish("doc/crossings.rst", lines, misses, "crossings: every row met")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from report import finish
+
 CONFIG = "benches/crossings.toml"
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 MISMATCH_CORNERS = ["typ", "slow_hot"]
@@ -108,11 +110,8 @@ def main(jobs):
                         misses.append(f"{corner} sample {sample} {leak}A: {value:.2f} mV")
             lines += [f"   * - {corner}", f"     - {sample}{mark}", f"     - {samples[sample]:.2f}"]
             lines += [f"     - {cell}" for cell in cells]
-    lines += ["", "Misses", "------", ""]
-    lines += [f"- {miss}" for miss in misses] if misses else ["None."]
-    Path("doc/wakeup_low_leakage.rst").write_text("\n".join(lines) + "\n")
-    print("\n".join(misses) if misses else "wakeup_low_leakage: every run within 5 mV")
-    return 1 if misses else 0
+    lines.append("")
+    return finish("doc/wakeup_low_leakage.rst", lines, misses, "wakeup_low_leakage: every run within 5 mV")
 
 
 if __name__ == "__main__":

@@ -13,8 +13,8 @@ rhigh, for 3.0 to 3.6 V and -20 to 70 C.
                  +--[ reset_sw ]---+
 
  inside csa_core:   in --[M1, folded cascode, follower]-- pre_out
-                    in ---||--- pre_out                  (Cf, 15 fF)
-                    in ---[Mf]--- tap ---[Rd1]--- pre_out
+                    in ---||--- pre_fb                   (Cf, 15 fF)
+                    in ---[Mf]--- tap ---[Rd1]--- pre_fb (Rd1 = 4 Rd2, N = 5)
                                   tap ---[Rd2]--- vrep   (MN1 replica of M1)
                     Mf gate = vfp, from MNF (32 copies of Mf) fed ib_mf
 
@@ -22,36 +22,52 @@ rhigh, for 3.0 to 3.6 V and -20 to 70 C.
  pd, clk, rst_n ---[ metsdd_seq ]--- bias_en, reset (1.2 V) ---[ level_shift ]--- en, reset (3.3 V)
 ```
 
+Each amplifier loop leaves its block at a port pair, pre_out and pre_fb for csa_core and out and
+out_fb for the shaper, which the level above joins. The stability testbenches put their probe
+between the two. The preset in reset_sw is a PMOS capacitor whose charge follows M1's overdrive,
+with a MIM that sets its temperature slope, so that pre_out lands just below its 100 pA level after
+the reset at any supply and temperature.
+
+csa_core is drawn (`layout/csa_core.py`, one klayout.db script) and every channel bench runs it
+extracted from that layout, with the other blocks as schematics.
+
+![csa_core layout](doc/csa_core_layout.png)
+
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), measured by
-`signoff run signoff/metsdd.toml` as `make check` runs it. "Corners" spans the five locked corners
+The figures below come from `signoff run signoff/metsdd.toml` as `make check` runs it, with csa_core
+extracted from its layout and the other blocks schematic. "Corners" spans the five locked corners
 (typ, slow_cold, slow_hot, fast_cold, fast_hot).
 
-| Row | Limit | typ | Over the corners |
+| Row | Limit | typ | Worst over the corners |
 |---|---|---|---|
-| Shaper peak for 1 fC delivered (gain_typ, gain) | 45 to 55 at typ, 40 to 60 | 47.6 mV/fC | 43.5 (slow_hot) to 52.5 (fast_cold) |
-| Peaking time for 1 fC (tpeak_typ, tpeak) | 0.9 to 1.1 us at typ, 0.55 to 1.7 us | 1.00 us | 0.68 (fast_hot) to 1.43 (slow_cold) |
-| ENC at 10 pA, from .noise (enc) | at most 60 e- | 28.3 e- | 30.9 (slow_hot) |
-| INL to 1.8 fC at 10 pA (inl) | at most 0.5 % | 0.083 % | 0.145 (slow_cold) |
-| Decay constant after 1 fC at 10 pA (decay) | 30 to 300 us | 93 us | 67 (fast_cold) to 118 (slow_hot); 43 in mismatch at fast_cold |
-| Wake-up from power-down at 100 pA (wakeup) | at most 50 us | 39.5 us | 39.5 (ready; the baseline is settled before it) |
+| Shaper peak for 1 fC delivered (gain_typ, gain) | 45 to 55 at typ, 40 to 60 | 45.8 mV/fC | 41.9 (slow_hot) to 50.3 |
+| Peaking time for 1 fC (tpeak_typ, tpeak) | 0.9 to 1.1 us at typ, 0.55 to 1.7 us | 1.00 us | 0.68 (fast_hot) to 1.43 |
+| ENC at 10 pA, from .noise (enc) | at most 60 e- | 27.7 e- | 30.4 (slow_hot) |
+| INL to 1.8 fC at 10 pA (inl) | at most 0.5 % | 0.032 % | 0.058 (slow_cold) |
+| Decay constant after 1 fC at 10 pA (decay) | 30 to 300 us | 123 us | 88 (fast_cold) to 154 (slow_hot); 68 in mismatch (fast_cold) |
+| Wake-up from power-down at 100 pA (wakeup) | at most 50 us | 39.5 us | 39.5 in every run, mismatch included |
 | Supply ramp to ready at 100 pA (startup) | at most 50 us | 42.5 us | 42.5 |
 | Power (power) | at most 2 mW | 1.59 mW | |
-| Power-down current at fast_hot (pd_current) | at most 1 uA | | analog pins 0.0030 uA; the sequencer is not in it yet (pending) |
-| Charge amplifier phase margin, lower of awake and reset (stability_csa) | at least 45 deg | 65.5 deg | 56.7 (slow_cold, reset) |
+| Power-down current at fast_hot (pd_current) | at most 1 uA | | analog pins 0.0021 uA; the sequencer is not in it yet (pending) |
+| Charge amplifier phase margin, lower of awake and reset (stability_csa) | at least 45 deg | 63.4 deg | 54.9 (slow_cold, reset) |
 | Shaper phase margin (stability_shaper) | at least 45 deg | 79.4 deg | 77.7 (fast_cold) |
-| ENC, stretch (enc_stretch) | at most 35 e- at typ | 28.3 e- | |
-| INL, stretch (inl_stretch) | at most 0.1 % at typ | 0.083 % | |
-| INL at 100 pA (the project's inl_leakage) | at most 0.5 % | 0.44 % | 0.72 (slow_cold), missed and pending |
-| Wake-up at 10 pA (the project's wakeup_leakage) | at most 50 us | 39.5 us | 43.0 (slow_cold) |
-| Baseline error at or after ready, 100 pA (the project's wakeup_after_ready) | at most 5 mV | 0.98 mV | 1.54 (slow_cold) |
-| Baseline error at or after ready, 10 pA (the project's wakeup_after_ready_leakage) | at most 5 mV | 3.92 mV | 5.63 (slow_cold), missed and pending |
+| ENC, stretch (enc_stretch) | at most 35 e- at typ | 27.7 e- | |
+| INL, stretch (inl_stretch) | at most 0.1 % at typ | 0.032 % | |
+| INL at 1 and 100 pA (the project's inl_leakage) | at most 0.5 % | 0.014 / 0.18 % | 0.31 (slow_cold, 100 pA) |
+| Wake-up at 10 pA (the project's wakeup_leakage) | at most 50 us | 39.5 us | 39.5 |
+| Baseline error at or after ready, 100 pA (wakeup_after_ready) | at most 5 mV | 0.59 mV | 2.53 (slow_hot) |
+| The same at 10 pA (wakeup_after_ready_leakage) | at most 5 mV | 3.05 mV | 3.05 (typ) |
+| The same over 8 mismatch samples at slow_cold and slow_hot, 10 and 100 pA (wakeup_after_ready_mismatch) | at most 5 mV | | 4.09 (slow_cold, 10 pA) |
+| Overshoot of vfp after a 10 % step of the replica current (servo_overshoot) | at most 25 % | 0.06 % | 0.12 (slow_hot) |
 
 I0, the current of Mf in each direction at zero leakage, is fitted from the DC level of pre_out at
-10, 30 and 100 pA: 6.5 pA at typ and 5.8 to 7.4 pA over the corners. The behavioural model, the
-sequencer's own bench, reset test and flow, and the layout are not built yet; `signoff/pending` lists
-them.
+10, 30 and 100 pA: 6.6 pA at typ and 6.0 to 7.4 pA over the corners (decay bench). The drawn core
+alone is checked by `signoff run signoff/csa_core.toml`: DRC in both of the kit's decks, LVS, and the
+decay row on the extracted core. Outside CI, `doc/crossings.rst` holds the crossings of the ranges,
+`doc/i0_spread.rst` the spread of I0 over mismatch and `doc/wakeup_low_leakage.rst` the wake-up at
+1 pA and over mismatch. The behavioural model, the sequencer's own bench, reset test and flow, and the
+power-down current with the routed sequencer are not built yet; `signoff/pending` lists them.
 
 ## Commands
 
@@ -59,14 +75,18 @@ them.
     make check    # builds everything from source, runs pytest, then signoff run on each configuration
 
 `make enc` prints the ENC from .noise, `make wakeup` runs power-down to ready with the sequencer in
-d_cosim, and `make test` runs the unit tests of the measurement code. `make layout`, `make model` and
-`make sweep-tau` are not built yet; they say so and fail.
+d_cosim, and `make test` runs the unit tests of the measurement code. `make gds` draws csa_core and
+`make layout` also runs its DRC, extraction and LVS on one core and redraws the PNG. Outside CI,
+`make crossings`, `make i0-spread` and `make wakeup-low-leakage` rewrite their tables in `doc/`.
+`make model` and `make sweep-tau` are not built yet; they say so and fail.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs
 every bench of `signoff/metsdd.toml` at the five locked corners and mismatch samples, and holds each
-figure to the specification's rows in `signoff/metsdd.limits.toml`, a copy of the locked file. Its
+figure to the specification's rows in `signoff/metsdd.limits.toml`, a copy of the locked file.
+`signoff/csa_core.toml` does the same for the drawn core against `signoff/csa_core.limits.toml`, with
+its DRC and LVS. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, `signoff/pending`, which CI prints; every row that is not met yet and
 every part that is not built yet stands there with its reason.
@@ -79,6 +99,8 @@ every part that is not built yet stands there with its reason.
 | IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2) | device models |
 | Verilator, g++ (`ngspice vlnggen`) | the sequencer for d_cosim |
 | Python 3 with numpy, scipy and pytest | measurements and their tests |
+| KLayout and a Python with its klayout module (`$PYTHON_EXE`) | the layout script and DRC |
+| Magic and netgen | extraction and LVS, run by signoff |
 | signoff | sign-off |
 
 `.ci/run` installs make, g++ and the Python packages, checks that the rest is there, and runs
@@ -89,9 +111,11 @@ every part that is not built yet stands there with its reason.
 | Path | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit for each leaf block, and `metsdd_channel.spice`, the top level (wiring only) |
+| `layout/` | `csa_core.py`, the klayout.db script of the drawn core, and `plot.py`, which draws its PNG |
 | `rtl/` | `metsdd_seq.sv`, the sequencer, and its d_cosim wrapper |
-| `benches/` | ngspice decks of the channel, one for each bench of the sign-off configuration |
+| `benches/` | ngspice decks of the channel, one for each bench of the sign-off configurations, and `crossings.toml` for the runs outside CI |
+| `scripts/` | the runs outside CI that write tables into `doc/` |
 | `metsdd/` | measurement code: charge, peaks, ENC, decay fit, I0, INL, loop gain, wake-up time |
-| `tests/` | pytest, with its own inputs in `tests/cases/` |
+| `tests/` | pytest, with its own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met |
+| `doc/` | the design review table, the design failures met, the tables of the runs outside CI and the layout's PNG |
