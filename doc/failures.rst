@@ -86,7 +86,8 @@ Charge amplifier core
 
 Offset of 10.7 mV between ``in`` and ``vrep``
    MN1's current density was 3 % off M1's, and DIBL differs between the two. MN1's sink width is
-   trimmed (15.03 um) so that the two agree within 0.03 mV at 10 pA.
+   a sizing at typ (15.03 um), where the two agree within 0.03 mV at 10 pA; over the corners and
+   crossings in - vrep runs from -2.4 to +2.2 mV (margins bench).
 
 Gate-line filter built as a weakly-on pseudo-resistor
    Leakage pulled the filtered line 140 mV away, which gave a 126 mV input offset. The filters are
