@@ -65,8 +65,9 @@ I0, the current of Mf in each direction at zero leakage, is fitted from the DC l
 10, 30 and 100 pA: 6.6 pA at typ and 6.0 to 7.4 pA over the corners (decay bench). The drawn core
 alone is checked by `signoff run signoff/csa_core.toml`: DRC in both of the kit's decks, LVS, and the
 decay row on the extracted core. Outside CI, `doc/crossings.rst` holds the crossings of the ranges,
-`doc/i0_spread.rst` the spread of I0 over mismatch and `doc/wakeup_low_leakage.rst` the wake-up at
-1 pA and over mismatch. The behavioural model, the sequencer's own bench, reset test and flow, and the
+`doc/i0_spread.rst` the spread of I0 over mismatch (sigma of ln I0 0.22 at 27 C and 0.27 at -20 C)
+and `doc/wakeup_low_leakage.rst` the wake-up at 1 pA and over mismatch (at most 3.72 mV at ready over
+the corners at 1 pA, and 4.56 mV over 8 samples at slow_hot). The behavioural model, the sequencer's own bench, reset test and flow, and the
 power-down current with the routed sequencer are not built yet; `signoff/pending` lists them.
 
 ## Commands
