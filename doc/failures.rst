@@ -43,8 +43,8 @@ I0 spread twice the plan's
    sigma(ln I0) was 0.357 at 27 C and 0.425 at -20 C over 16 mismatch samples, against about 0.2 in
    the plan. With the bias block's mismatch switched off (mm_ok=0) it fell to 0.237, so 0.27 came
    from the ib_mf divider's 0.3/1 units and 0.5/4 turn-around pair. 3 um units and a 1/8 pair bring
-   the channel to 0.224 at 27 C (extracted core, i0 bench); ``doc/i0_spread.rst`` has the present
-   spread.
+   the channel to 0.221 at 27 C and 0.271 at -20 C (``make i0-spread``, extracted core,
+   ``doc/i0_spread.rst``).
 
 rhigh and cap_cmim written as R and C elements stopped the netlist
    The kit defines both as subcircuits ("unknown parameter (vss)"). They are instantiated with an X
