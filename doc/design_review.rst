@@ -236,8 +236,8 @@ sigma(ln I0) of 0.2 at -20 C, and simulated no circuit.
      - blocking
      - The case holds for a fixed preset. The preset now follows absolute temperature (RV3), ready
        stays at 39.5 us, and the ib_mf divider in bias_dist was enlarged, which took sigma(ln I0)
-       from 0.357 to 0.221 at 27 C (``make i0-spread``). Worst at ready over 8 samples: 4.09 mV at slow_cold, 10 pA
-       (``signoff run``, extracted).
+       from 0.357 to 0.221 at 27 C (``make i0-spread``). Worst at ready over 8 samples: 4.09 mV at
+       slow_cold, 10 pA (``signoff run``, extracted).
      - ``wakeup_after_ready_mismatch``; ``make wakeup-low-leakage``.
    * - N2
      - The wake-up bench ran only at 100 pA and one seed.
