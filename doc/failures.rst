@@ -141,7 +141,7 @@ The vfp servo took 42 us to settle on the first drawn core
 The extracted core's gain is 4 % below the schematic's
    The schematic's Cf was the MIM alone (14.55 fF), and the stray coupling from in to pre_fb and tap
    that the size allowed for is only in the layout, where the total is 15.07 fF. The gain at typ is
-   45.8 mV/fC, against 47.7 on the schematic.
+   45.8 mV/fC extracted, against 47.7 on the schematic (channel bench, signoff run).
 
 Sequencer and benches
 ---------------------
@@ -183,7 +183,7 @@ A reset in the control block restored the tolerance
 
 The wake-up record ended before the tail had settled at slow_hot
    With the drawn core the approach from below at 100 pA is slower, and the last 10 us lay 0.9 mV
-   from the settled value after 90 us. The record runs 130 us past pd at 100 pA.
+   from the settled value after 90 us (wakeup bench at slow_hot, extracted core, signoff sim). The record runs 130 us past pd at 100 pA.
 
 The output was 5.6 mV off at ready at slow_cold with 10 pA
    The preset, the smallest MIM on the full reset swing, landed pre_out about 0.4 V up, and from
