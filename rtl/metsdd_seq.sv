@@ -1,8 +1,9 @@
 // Wake-up sequencer of the metsdd channel.
 // When pd falls, the sequencer enables the bias, holds the input reset for T_BIAS cycles while the bias
 // settles, releases it, waits T_SETTLE cycles for the baseline and then raises ready. A rise of pd drops
-// ready first, then closes the reset and removes the bias. In power-down only the pd synchroniser is
-// clocked: the state register runs on a gated clock that stops once the sequencer is idle.
+// ready first, then closes the reset and removes the bias. Nothing is clocked in power-down: every
+// flip-flop, the pd synchroniser's included, runs on a gated clock that stops while pd is high and the
+// power-down sequence has finished.
 
 module metsdd_seq #(
   parameter int T_BIAS   = 11,  // cycles from bias_en to the reset release (5.5 us at 2 MHz)
@@ -28,10 +29,27 @@ module metsdd_seq #(
     DRAIN  = 3'd5
   } state_t;
 
+  // clock gate
+  // The enable is the level !pd || !off, latched while clk is low so the gated clock has no glitch.
+  // off is set only once the power-down sequence has finished, so a pd pulse at any point of the
+  // sequence is seen through the synchroniser. pd is asynchronous here: the first gated pulse after
+  // pd falls can be short, which only the synchroniser's first stage sees with a changing input.
+  state_t state, state_next;
+  logic   off;
+  logic   clock_enable, enable_latched, gated_clk;
+
+  assign clock_enable = !pd || !off;
+
+  always_latch begin
+    if (!clk) enable_latched = clock_enable;
+  end
+
+  assign gated_clk = clk & enable_latched;
+
   // pd synchroniser, reset into power-down
   logic pd_meta, pd_sync;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       pd_meta <= 1'b1;
       pd_sync <= 1'b1;
@@ -40,20 +58,6 @@ module metsdd_seq #(
       pd_sync <= pd_meta;
     end
   end
-
-  // clock gate
-  // The enable is latched while clk is low, so the gated clock has no glitch. It stays on whenever the
-  // sequencer is not parked in OFF with pd asserted.
-  state_t state, state_next;
-  logic   clock_enable, enable_latched, gated_clk;
-
-  assign clock_enable = !(state == OFF && pd_sync);
-
-  always_latch begin
-    if (!clk) enable_latched = clock_enable;
-  end
-
-  assign gated_clk = clk & enable_latched;
 
   // state and counter
   logic [COUNT_WIDTH-1:0] count, count_next;
@@ -100,9 +104,11 @@ module metsdd_seq #(
     if (!rst_n) begin
       state <= OFF;
       count <= '0;
+      off   <= 1'b1;
     end else begin
       state <= state_next;
       count <= count_next;
+      off   <= (state_next == OFF);
     end
   end
 
