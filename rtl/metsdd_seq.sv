@@ -17,28 +17,37 @@ module metsdd_seq #(
   output logic ready
 );
 
-  localparam int COUNT_MAX   = (T_BIAS > T_SETTLE) ? T_BIAS : T_SETTLE;
-  localparam int COUNT_WIDTH = $clog2(COUNT_MAX + 1);
+  localparam int COUNT_WIDTH = $clog2(T_BIAS + T_SETTLE);
 
-  typedef enum logic [2:0] {
-    OFF    = 3'd0,
-    BIAS   = 3'd1,
-    SETTLE = 3'd2,
-    READY  = 3'd3,
-    CLOSE  = 3'd4,
-    DRAIN  = 3'd5
+  // state codes
+  // The state register holds the outputs (reset inverted) and one bit for the closing steps, so the
+  // level shifters see flip-flops and never a decode glitch. bias_en is low only once the power-down
+  // sequence has finished, so it also serves as the clock gate's "not off". Every flip-flop resets
+  // to 0, which is where Verilator starts them too, because d_cosim sees no negedge on a reset that
+  // is low from time 0.
+  typedef enum logic [3:0] {
+    OFF    = 4'b0000,
+    BIAS   = 4'b1000,
+    SETTLE = 4'b1100,
+    READY  = 4'b1110,
+    CLOSE  = 4'b1101,
+    DRAIN  = 4'b1001
   } state_t;
 
-  // clock gate
-  // The enable is the level !pd || !off, latched while clk is low so the gated clock has no glitch.
-  // off is set only once the power-down sequence has finished, so a pd pulse at any point of the
-  // sequence is seen through the synchroniser. pd is asynchronous here: the first gated pulse after
-  // pd falls can be short, which only the synchroniser's first stage sees with a changing input.
   state_t state, state_next;
-  logic   off;
-  logic   clock_enable, enable_latched, gated_clk;
+  logic   released, closing;
 
-  assign clock_enable = !pd || !off;
+  assign {bias_en, released, ready, closing} = state;
+  assign reset = !released;
+
+  // clock gate
+  // The enable is the level !pd || bias_en, latched while clk is low so the gated clock has no
+  // glitch. A pd pulse at any point of the sequence is therefore seen through the synchroniser. pd is
+  // asynchronous here: the first gated pulse after pd falls can be short, which only the
+  // synchroniser's first stage sees with a changing input.
+  logic clock_enable, enable_latched, gated_clk;
+
+  assign clock_enable = !pd || bias_en;
 
   always_latch begin
     if (!clk) enable_latched = clock_enable;
@@ -46,56 +55,36 @@ module metsdd_seq #(
 
   assign gated_clk = clk & enable_latched;
 
-  // pd synchroniser, reset into power-down
-  logic pd_meta, pd_sync;
+  // pd synchroniser, carrying !pd so that it resets into power-down at 0
+  logic wake_meta, wake_sync;
 
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
-      pd_meta <= 1'b1;
-      pd_sync <= 1'b1;
+      wake_meta <= 1'b0;
+      wake_sync <= 1'b0;
     end else begin
-      pd_meta <= pd;
-      pd_sync <= pd_meta;
+      wake_meta <= !pd;
+      wake_sync <= wake_meta;
     end
   end
 
-  // state and counter
-  logic [COUNT_WIDTH-1:0] count, count_next;
+  // cycles since bias_en rose, up to ready
+  logic [COUNT_WIDTH-1:0] count;
+  logic                   counting;
+
+  assign counting = bias_en && !ready && !closing;
 
   always_comb begin
     state_next = state;
-    count_next = count;
     case (state)
-      OFF: begin
-        if (!pd_sync) begin
-          state_next = BIAS;
-          count_next = COUNT_WIDTH'(T_BIAS - 1);
-        end
-      end
-      BIAS: begin
-        if (pd_sync) begin
-          state_next = OFF;
-        end else if (count == '0) begin
-          state_next = SETTLE;
-          count_next = COUNT_WIDTH'(T_SETTLE - 1);
-        end else begin
-          count_next = count - 1'b1;
-        end
-      end
-      SETTLE: begin
-        if (pd_sync) begin
-          state_next = DRAIN;
-        end else if (count == '0) begin
-          state_next = READY;
-        end else begin
-          count_next = count - 1'b1;
-        end
-      end
-      READY: begin
-        if (pd_sync) state_next = CLOSE;
-      end
-      CLOSE: state_next = DRAIN;
-      DRAIN: state_next = OFF;
+      OFF:    if (wake_sync) state_next = BIAS;
+      BIAS:   if (!wake_sync) state_next = OFF;
+              else if (count == COUNT_WIDTH'(T_BIAS - 1)) state_next = SETTLE;
+      SETTLE: if (!wake_sync) state_next = DRAIN;
+              else if (count == COUNT_WIDTH'(T_BIAS + T_SETTLE - 1)) state_next = READY;
+      READY:  if (!wake_sync) state_next = CLOSE;
+      CLOSE:  state_next = DRAIN;
+      DRAIN:  state_next = OFF;
       default: state_next = OFF;
     endcase
   end
@@ -104,25 +93,9 @@ module metsdd_seq #(
     if (!rst_n) begin
       state <= OFF;
       count <= '0;
-      off   <= 1'b1;
     end else begin
       state <= state_next;
-      count <= count_next;
-      off   <= (state_next == OFF);
-    end
-  end
-
-  // registered outputs
-  // Each output comes straight from a flip-flop so the level shifters never see a decode glitch.
-  always_ff @(posedge gated_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      bias_en <= 1'b0;
-      reset   <= 1'b1;
-      ready   <= 1'b0;
-    end else begin
-      bias_en <= (state_next != OFF);
-      reset   <= (state_next == OFF) || (state_next == BIAS) || (state_next == DRAIN);
-      ready   <= (state_next == READY);
+      count <= counting ? count + 1'b1 : '0;
     end
   end
 
