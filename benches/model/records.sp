@@ -1,0 +1,1 @@
+* metsdd model records: the model alone, driven by ideal triangular current pulses
