@@ -8,9 +8,9 @@ COSIM     := build/cosim/metsdd_seq_cosim.so
 RTL       := rtl/metsdd_seq.sv rtl/metsdd_seq_cosim.v
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gds typ enc wakeup test check crossings i0-spread wakeup-low-leakage layout model sweep-tau clean
+.PHONY: all cosim gds typ enc wakeup test check crossings i0-spread wakeup-low-leakage datasheet layout model sweep-tau model-records seq clean
 
-all: cosim gds
+all: cosim gds seq
 
 # sequencer for d_cosim, built from source by Verilator
 cosim: $(COSIM)
@@ -21,6 +21,10 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen -- -Wall -Wno-DECLFILENAME metsdd_seq_cosim.v metsdd_seq.sv > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	test -f $(COSIM) || { cat build/cosim/vlnggen.log; exit 1; }
+
+# routed sequencer from the stock ORFS flow, and its gate netlist as SPICE for the pd bench
+seq:
+	$(PYTHON) flow/seq_flow.py build/seq --spice build/seq/metsdd_seq.spice
 
 # drawn core, from its klayout.db script
 gds: $(GDS)
@@ -64,9 +68,13 @@ i0-spread: gds
 wakeup-low-leakage: cosim gds
 	$(PYTHON) scripts/wakeup_low_leakage.py 4
 
+# the datasheet's curves into doc/datasheet_*.png and doc/datasheet_runs.rst, two simulations at a time
+datasheet: cosim gds
+	$(PYTHON) scripts/datasheet.py 2
+
 # everything from source, the unit tests, then every configuration whole
 # Only PASS or OPEN (every failure listed in signoff/pending) lets the check through.
-check: cosim gds test
+check: cosim gds seq test
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -76,8 +84,22 @@ check: cosim gds test
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "check: $$config ended with '$$verdict'"; exit 1;; esac; \
 	done
 
-model sweep-tau:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# behavioural model: fitted from block simulations and checked at 1 fC at every corner
+model: gds
+	@rm -rf build/model
+	@status=0; \
+	for corner in typ slow_cold slow_hot fast_cold fast_hot; do \
+	  $(SIGNOFF) sim -j 1 --out build/model/$$corner $(CONFIG) model --corner $$corner --samples 0 || status=1; \
+	done; \
+	$(PYTHON) -m metsdd.model table $(addprefix build/model/,typ slow_cold slow_hot fast_cold fast_hot) || status=1; \
+	exit $$status
+
+# outside CI, into doc/: ENC against peaking time, and the model's long records
+sweep-tau: gds
+	$(PYTHON) scripts/sweep_tau.py
+
+model-records: gds
+	$(PYTHON) scripts/model_records.py
 
 clean:
 	rm -rf build

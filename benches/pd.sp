@@ -1,37 +1,61 @@
-* metsdd power-down: currents into the channel's vdda, vddd and iref pins with the clock running
-* The sequencer runs in d_cosim here and draws nothing, so the sum is the analog part alone.
+* metsdd power-down: currents into vdda, vddd and iref, entered from the awake state by the routed sequencer
 .param ileak = 100p
 .param t_inject = 1
 .param vinj = 0
 .include benches/supplies.inc
 .include benches/fixture.inc
 .include benches/channel_closed.inc
-.include benches/sequencer.inc
 .include circuits/metsdd_channel.spice
-.option method=gear
-.save i(vdda) i(vddd) i(viref)
+* The standard cells stopped on 'timestep too small' at the default reltol.
+.option method=gear reltol=1e-4
+.save i(vdda) i(vddd) i(viref) v(pd) v(bias_en) v(reset) v(ready)
 
-* the sequencer's reset level while rst_n is low, which the operating point does not evaluate
-Breset_hold reset 0 i = {(v(reset) - vddd) / 100 * max(0, 1 - time / 0.4u)}
+* routed sequencer on the kit's standard cells, its ports in the order of the netlist's subcircuit
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/build/seq/metsdd_seq.spice
+xseq clock rst_n pd bias_en reset ready vddd 0 metsdd_seq
+Cready ready 0 5f
 
-Vrst_n rst_n_source 0 pwl(0 0 0.5u 0 0.52u {vddd})
+* 2 MHz clock with 1 ns edges, rising at every multiple of 500 ns
+* With the 20 ns edges of the d_cosim benches the routed netlist miscounted in the transient (with
+* maximum steps of 0.5 and 20 ns alike), while the gate-level Verilog of the same netlist did not.
+Vclock clock_source 0 pulse(0 {vddd} 0 1n 1n 249n 500n)
+Rclock clock_source clock 1k
+Cclock clock 0 5f
+
+* rst_n is released with pd low. bias_en rises on the third edge after it (1.5 us) and reset falls
+* eleven edges later (7.0 us). pd rises one cycle after that, the sequence ends in OFF at 9.5 us, and
+* the gate's latch closes while the clock is low, so no gated edge follows 9.5 us.
+.param t_rst_n = 0.3u
+.param t_pd = 7.6u
+Vrst_n rst_n_source 0 pwl(0 0 {t_rst_n} 0 {t_rst_n + 20n} {vddd})
 Rrst_n rst_n_source rst_n 1k
-Vpd pd 0 {vddd}
+Vpd pd_source 0 pwl(0 0 {t_pd} 0 {t_pd + 20n} {vddd})
+Rpd pd_source pd 1k
+Vt_pd t_pd 0 {t_pd}
 
 .control
-tran 10n 20u 0 20n
-* vdda also feeds the bench's 2 uA reference branch and the mirror output into iref
-meas tran vdda_total_a avg i(vdda) from=10u to=20u
-meas tran vddd_total_a avg i(vddd) from=10u to=20u
-meas tran iref_pin_a avg i(viref) from=10u to=20u
-let vdda_pin = -vdda_total_a - @iref_core[dc] - iref_pin_a
-let vddd_pin = -vddd_total_a
-let iref_pin = iref_pin_a
-let total = vdda_pin + vddd_pin + iref_pin
-let idd_vdda_ua = vdda_pin * 1e6
-let idd_vddd_ua = vddd_pin * 1e6
-let idd_iref_ua = iref_pin * 1e6
-let idd_analog_ua = total * 1e6
-print idd_vdda_ua idd_vddd_ua idd_iref_ua idd_analog_ua
+set wr_singlescale
+set wr_vecnames
+
+* Two windows of two whole periods each, from the middle of a high phase. They start 11.6 us after
+* the gate stops, because the analog nodes take that long to reach their power-down levels (pre_out
+* and the input rise to vdda), and the current that charges them falls with a time constant near 2 us
+* at fast_hot.
+let window_start = 21.1u
+let window = 1u
+let t_stop = window_start + 2 * window + 50n
+tran 10n $&t_stop 0 20n
+wrdata currents.txt i(vdda) i(vddd) i(viref) v(pd) v(bias_en) v(reset) v(ready)
+
+let vddd_v = @vddd[dc]
+let iref_source_a = @iref_core[dc]
+echo "window_start = $&window_start" > figures.txt
+echo "window = $&window" >> figures.txt
+let t_pd = @vt_pd[dc]
+echo "t_pd = $&t_pd" >> figures.txt
+echo "vddd_v = $&vddd_v" >> figures.txt
+echo "iref_source_a = $&iref_source_a" >> figures.txt
+
 .endc
 .end

@@ -259,6 +259,146 @@ def margins(folder):
     emit("replica_offset_mv", read_figures(folder / "offset.txt")["replica_offset_v"] * 1e3)
 
 
+# the routed sequencer's subcircuit, as the power-down bench instantiates it
+SEQUENCER_PORTS = ["clk", "rst_n", "pd", "bias_en", "reset", "ready", "vddd", "vss"]
+
+
+def sequencer_ports(folder):
+    """Ports of the metsdd_seq subcircuit in the deck that signoff wrote."""
+    for name in ("run.sp", "cells.spice"):
+        path = folder / name
+        if not path.is_file():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            fields = line.split()
+            if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == "metsdd_seq":
+                return fields[2:]
+    raise DataError(f"{folder}: no subcircuit metsdd_seq in the deck")
+
+
+def window_mean(t, value, start, stop):
+    """Time average of a waveform over [start, stop], from ngspice's unevenly spaced points."""
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"the window {start:.3g} to {stop:.3g} s lies outside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, value)], value[inside], [np.interp(stop, t, value)]))
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def pd(folder):
+    ports = sequencer_ports(folder)
+    if ports != SEQUENCER_PORTS:
+        raise MeasureError(f"metsdd_seq has ports {' '.join(ports)}, not {' '.join(SEQUENCER_PORTS)}")
+    figures = read_figures(folder / "figures.txt")
+    data = read_columns(
+        folder / "currents.txt",
+        ["i(vdda)", "i(vddd)", "i(viref)", "v(pd)", "v(bias_en)", "v(reset)", "v(ready)"],
+    )
+    t = data["scale"]
+    vddd = figures["vddd_v"]
+    start, window, t_pd = figures["window_start"], figures["window"], figures["t_pd"]
+
+    # The sequence must have reached the awake state before pd rose and the power-down state by the
+    # first window, or the bench measured something else.
+    before = t < t_pd
+    if not np.any(data["v(bias_en)"][before] > 0.9 * vddd):
+        raise MeasureError("pd: bias_en never rose before pd")
+    if not np.any(data["v(reset)"][before] < 0.1 * vddd):
+        raise MeasureError("pd: the reset was never released before pd")
+    late = t >= start
+    if not np.all(data["v(pd)"][late] > 0.9 * vddd):
+        raise MeasureError("pd: pd is not high over the windows")
+    if np.any(data["v(bias_en)"][late] > 0.1 * vddd) or np.any(data["v(ready)"][late] > 0.1 * vddd):
+        raise MeasureError("pd: bias_en or ready is high in power-down")
+    if np.any(data["v(reset)"][late] < 0.9 * vddd):
+        raise MeasureError("pd: the reset is open in power-down")
+
+    # Sources return negative current when they deliver power. vdda also feeds the bench's reference
+    # branch; only the mirror's output into the iref pin belongs to the channel.
+    windows = []
+    for index in range(2):
+        low, high = start + index * window, start + (index + 1) * window
+        vdda = -window_mean(t, data["i(vdda)"], low, high) - figures["iref_source_a"]
+        iref = window_mean(t, data["i(viref)"], low, high)
+        vddd_pin = -window_mean(t, data["i(vddd)"], low, high)
+        windows.append((vdda - iref, vddd_pin, iref))
+    totals = [sum(parts) for parts in windows]
+    drift = totals[1] - totals[0]
+    # the two windows must agree, or the channel was still settling into power-down
+    if abs(drift) > max(0.02 * abs(totals[1]), 2e-9):
+        raise MeasureError(f"pd: the current moved by {drift * 1e9:.2f} nA between the windows")
+    vdda_pin, vddd_pin, iref = windows[1]
+    emit("idd_vdda_ua", vdda_pin * 1e6)
+    emit("idd_vddd_ua", vddd_pin * 1e6)
+    emit("idd_iref_ua", iref * 1e6)
+    emit("idd_drift_ua", drift * 1e6)
+    emit("idd_ua", totals[1] * 1e6)
+
+
+def pileup(folder):
+    figures = read_figures(folder / "figures.txt")
+    lone_charge, lone_amplitude, _, _, _ = injected_pulse(folder, "pulse_small")
+    names = ["v(out)", "i(vsense)", "v(pulse)"]
+    large = read_columns(folder / "pulse_large.txt", names)
+    both = read_columns(folder / "pulse_both.txt", names)
+    # The two runs have their own time steps, so both go onto one grid finer than either's largest step.
+    t = np.arange(0.0, min(large["scale"][-1], both["scale"][-1]), 2e-9)
+    difference = {name: np.interp(t, both["scale"], both[name]) - np.interp(t, large["scale"], large[name])
+                  for name in names}
+    t_edge = injection_edge(t, difference["v(pulse)"])
+    if abs(t_edge - figures["t_small"]) > 50e-9:
+        raise MeasureError(f"pileup: the second step lies at {t_edge * 1e6:.3f} us")
+    charge = -delivered_charge(t, difference["i(vsense)"], t_start=t_edge - 100e-9)
+    # the two runs differ by their own integration error too, so the baseline may move more here
+    amplitude, t_peak, _ = pulse_peak(t, difference["v(out)"], t_edge, polarity=-1, baseline_drift=0.5e-3)
+    t_large = injection_edge(large["scale"], large["v(pulse)"])
+    large_charge = -delivered_charge(large["scale"], large["i(vsense)"], t_start=t_large - 100e-9)
+    if charge <= 0 or large_charge <= 0:
+        raise MeasureError("pileup: an injection delivered no negative charge")
+    lone_gain = lone_amplitude / lone_charge
+    gain = amplitude / charge
+    emit("large_charge_fc", large_charge * 1e15)
+    emit("charge_fc", charge * 1e15)
+    emit("lone_gain_mv_fc", lone_gain * 1e-12)
+    emit("gain_mv_fc", gain * 1e-12)
+    emit("tpeak_us", t_peak * 1e6)
+    emit("gain_ratio", gain / lone_gain)
+
+
+# the frequencies at which the supply rejection is printed, Hz
+SUPPLY_FREQUENCIES = {"10khz": 1e4, "100khz": 1e5, "1mhz": 1e6}
+
+
+def psrr(folder):
+    data = read_complex(folder / "psrr.txt", ["out_gain"])
+    f, gain = data["scale"], np.abs(data["out_gain"])
+    for name, frequency in SUPPLY_FREQUENCIES.items():
+        if not f[0] <= frequency <= f[-1]:
+            raise MeasureError(f"psrr: {frequency:g} Hz lies outside the sweep")
+        value = np.exp(np.interp(math.log(frequency), np.log(f), np.log(gain)))
+        emit(f"vdda_gain_{name}_db", 20 * math.log10(value))
+
+
+def recovery(folder):
+    data = read_columns(folder / "recovery.txt", ["v(out)", "i(vsense)", "v(pulse)"])
+    t, out = data["scale"], data["v(out)"]
+    t_edge = injection_edge(t, data["v(pulse)"])
+    charge = -delivered_charge(t, data["i(vsense)"], t_start=t_edge - 100e-9)
+    before = (t > t_edge - 2e-6) & (t < t_edge - 50e-9)
+    if before.sum() < 2:
+        raise MeasureError("recovery: no baseline before the injection")
+    baseline = float(np.mean(out[before]))
+    # After the preamplifier leaves saturation the output creeps back over a long tail, so the record
+    # must end within half the 5 mV band over its last 10 us, and run 20 us past the recovery.
+    settle, _ = wake_time(t, out, baseline, t_edge, t_edge, tail_tolerance=2.5e-3)
+    if t[-1] - (t_edge + settle) < 20e-6:
+        raise MeasureError("recovery: the record ends less than 20 us after the recovery")
+    emit("charge_fc", charge * 1e15)
+    emit("excursion_v", float(np.max(np.abs(out[t > t_edge] - baseline))))
+    emit("recovery_us", settle * 1e6)
+
+
 BENCHES = {
     "channel": channel,
     "enc": enc,
@@ -271,6 +411,10 @@ BENCHES = {
     "servo_step": servo_step,
     "margins": margins,
     "i0": i0,
+    "pd": pd,
+    "pileup": pileup,
+    "psrr": psrr,
+    "recovery": recovery,
 }
 
 

@@ -1,0 +1,187 @@
+Datasheet runs
+==============
+
+These are the runs behind the datasheet's curves, made outside CI by ``make datasheet``
+(``scripts/datasheet.py``, which also wrote this file and the figures). Each is one
+``signoff sim`` of a bench listed in ``benches/datasheet.toml`` into ``build/datasheet/RUN``,
+with csa_core extracted from its layout and every other block schematic, as signoff reported
+for each run. Nothing is taken from the model. Most of the curves show behaviour that the
+specification does not bound, so they carry no limit. The decay tails below 5 pA ran with
+abstol=1e-10, because the operating point at 1e-15 fails there.
+
+A few figures need their definition. The pile-up gain is the 1 fC response taken as the
+difference between the runs with and without it after 20 fC, over a lone 1 fC, each per
+delivered charge. The recovery time after 100 fC runs from the injection to the last time the
+shaper output lies more than 5 mV from its level before the pulse, and the record must end
+within 2.5 mV of that level. The supply figure is the small-signal gain from vdda to out (a
+positive figure in dB means the ripple is amplified). The INL figure shows each peak's distance
+from the best straight line as a fraction of the fitted peak at the largest charge.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Corner
+     - Value
+   * - Gain for 1 fC at 10 pA
+     - typ
+     - 45.77 mV/fC
+   * - Gain for 1 fC at 10 pA
+     - slow_cold
+     - 42.09 mV/fC
+   * - Gain for 1 fC at 10 pA
+     - slow_hot
+     - 41.95 mV/fC
+   * - Gain for 1 fC at 10 pA
+     - fast_cold
+     - 50.28 mV/fC
+   * - Gain for 1 fC at 10 pA
+     - fast_hot
+     - 49.77 mV/fC
+   * - Gain for 1 fC at 1 pA
+     - typ
+     - 45.90 mV/fC
+   * - Gain for 1 fC at 10 pA
+     - typ
+     - 45.77 mV/fC
+   * - Gain for 1 fC at 100 pA
+     - typ
+     - 44.49 mV/fC
+   * - Gain for 1 fC at 1 pA
+     - slow_cold
+     - 42.29 mV/fC
+   * - Gain for 1 fC at 10 pA
+     - slow_cold
+     - 42.10 mV/fC
+   * - Gain for 1 fC at 100 pA
+     - slow_cold
+     - 40.19 mV/fC
+   * - ENC at 10 pA (.noise)
+     - typ
+     - 27.7 e-
+   * - ENC at 10 pA (.noise)
+     - slow_hot
+     - 30.4 e-
+   * - Decay constant at 1 pA
+     - typ
+     - 260.7 us
+   * - Decay constant at 3 pA
+     - typ
+     - 212.3 us
+   * - Decay constant at 10 pA
+     - typ
+     - 122.9 us
+   * - Decay constant at 30 pA
+     - typ
+     - 53.7 us
+   * - Decay constant at 100 pA
+     - typ
+     - 17.7 us
+   * - Decay constant at 1 pA
+     - fast_cold
+     - 183.5 us
+   * - Decay constant at 3 pA
+     - fast_cold
+     - 149.3 us
+   * - Decay constant at 10 pA
+     - fast_cold
+     - 87.9 us
+   * - Decay constant at 30 pA
+     - fast_cold
+     - 40.1 us
+   * - Decay constant at 100 pA
+     - fast_cold
+     - 13.3 us
+   * - Wake-up to within 5 mV at 100 pA
+     - typ
+     - 40.0 us
+   * - Wake-up to within 5 mV at 100 pA
+     - slow_hot
+     - 40.0 us
+   * - Gain of 1 fC 5 us after 20 fC, over a lone 1 fC
+     - typ
+     - 0.763
+   * - Gain of 1 fC 5 us after 20 fC, over a lone 1 fC
+     - slow_cold
+     - 0.813
+   * - vdda to out at 10 kHz, 100 kHz, 1 MHz
+     - typ
+     - 4.4, 22.4, 13.9 dB
+   * - vdda to out at 10 kHz, 100 kHz, 1 MHz
+     - slow_cold
+     - 7.3, 23.1, 9.9 dB
+   * - vdda to out at 10 kHz, 100 kHz, 1 MHz
+     - slow_hot
+     - 5.6, 22.6, 11.3 dB
+   * - vdda to out at 10 kHz, 100 kHz, 1 MHz
+     - fast_cold
+     - 2.6, 21.5, 17.1 dB
+   * - vdda to out at 10 kHz, 100 kHz, 1 MHz
+     - fast_hot
+     - 0.9, 20.2, 18.2 dB
+   * - Back within 5 mV after 100 fC
+     - typ
+     - 59.1 us
+   * - Back within 5 mV after 100 fC
+     - slow_cold
+     - 54.0 us
+
+Figures and their runs
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Corners
+     - Netlist
+     - Command
+   * - ``datasheet_pulse.png``
+     - pulse
+     - typ, slow_cold, slow_hot, fast_cold, fast_hot
+     - csa_core extracted, other blocks schematic
+     - ``signoff sim -j 2 --samples 0 --out build/datasheet/pulse --corner typ,slow_cold,slow_hot,fast_cold,fast_hot benches/datasheet.toml channel``
+   * - ``datasheet_noise.png``
+     - noise
+     - typ, slow_hot
+     - csa_core extracted, other blocks schematic
+     - ``signoff sim -j 2 --samples 0 --out build/datasheet/noise --corner typ,slow_hot benches/datasheet.toml enc``
+   * - ``datasheet_inl.png``
+     - inl
+     - typ, slow_cold
+     - csa_core extracted, other blocks schematic
+     - ``signoff sim -j 2 --samples 0 --out build/datasheet/inl --corner typ,slow_cold benches/datasheet.toml inl --at ileak=1p,10p,100p``
+   * - ``datasheet_gain_leakage.png``
+     - inl
+     - typ, slow_cold
+     - csa_core extracted, other blocks schematic
+     - ``signoff sim -j 2 --samples 0 --out build/datasheet/inl --corner typ,slow_cold benches/datasheet.toml inl --at ileak=1p,10p,100p``
+   * - ``datasheet_decay.png``
+     - decay
+     - typ, fast_cold
+     - csa_core extracted, other blocks schematic
+     - ``signoff sim -j 2 --samples 0 --out build/datasheet/decay --corner typ,fast_cold benches/datasheet.toml decay_leakage --at ileak=1p,3p,10p,30p,100p``
+   * - ``datasheet_wakeup.png``
+     - wakeup
+     - typ, slow_hot
+     - csa_core extracted, other blocks schematic
+     - ``signoff sim -j 2 --samples 0 --out build/datasheet/wakeup --corner typ,slow_hot benches/datasheet.toml wakeup_trace``
+   * - ``datasheet_pileup.png``
+     - pileup
+     - typ, slow_cold
+     - csa_core extracted, other blocks schematic
+     - ``signoff sim -j 2 --samples 0 --out build/datasheet/pileup --corner typ,slow_cold benches/datasheet.toml pileup``
+   * - ``datasheet_psrr.png``
+     - psrr
+     - typ, slow_cold, slow_hot, fast_cold, fast_hot
+     - csa_core extracted, other blocks schematic
+     - ``signoff sim -j 2 --samples 0 --out build/datasheet/psrr --corner typ,slow_cold,slow_hot,fast_cold,fast_hot benches/datasheet.toml psrr``
+   * - ``datasheet_recovery.png``
+     - recovery
+     - typ, slow_cold
+     - csa_core extracted, other blocks schematic
+     - ``signoff sim -j 2 --samples 0 --out build/datasheet/recovery --corner typ,slow_cold benches/datasheet.toml recovery``
