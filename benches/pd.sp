@@ -17,8 +17,10 @@ xseq clock rst_n pd bias_en reset ready vddd 0 metsdd_seq
 Cready ready 0 5f
 
 * 2 MHz clock with 1 ns edges, rising at every multiple of 500 ns
-* With the 20 ns edges of the d_cosim benches the routed netlist miscounted in the transient (with
-* maximum steps of 0.5 and 20 ns alike), while the gate-level Verilog of the same netlist did not.
+* The edges are those of a standard-cell driver, inside the cells' characterised 2.5 ns. With slower
+* edges the cells switch between the source's breakpoints, and the transient's steps then skipped
+* over the flip-flops' transitions and miscounted (2.5 ns edges miscounted with 1 ns steps and
+* counted correctly with 20 ps steps).
 Vclock clock_source 0 pulse(0 {vddd} 0 1n 1n 249n 500n)
 Rclock clock_source clock 1k
 Cclock clock 0 5f

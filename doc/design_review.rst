@@ -187,8 +187,14 @@ means csa_core extracted from its layout with the other blocks schematic.
    * - RV6
      - The routed sequencer draws 1.51 uA clocked in power-down.
      - blocking
-     - Not in this change; the row ``pd_current`` stays pending.
-     - ``pd`` at fast_hot, once the routed netlist exists.
+     - Every flip-flop, the synchroniser's included, runs on a clock gated by the level
+       ``!pd || bias_en``. ``bias_en`` is a flip-flop of the state register that falls only once the
+       power-down sequence has finished, so it is the review's ``off`` inverted. The state register
+       is the outputs plus one bit (13 flip-flops, 70 cells routed), the clock tree is built on the
+       gated clock only, and no decap cells are placed. 0.397 uA at fast_hot with the clock running.
+     - ``pd`` at fast_hot with the routed netlist on the kit's cell SPICE (``pd_current``);
+       ``seq_bench`` with pd pulses of 0.2, 1.2 and 3 us at several clock phases, and a check that
+       no gated edge occurs in power-down; ``seq_flow`` checks that the routed netlist holds the gate.
    * - RV7
      - The anode's shot noise was 1.09 times 2qI in power at every corner.
      - minor
@@ -210,8 +216,10 @@ means csa_core extracted from its layout with the other blocks schematic.
      - Baseline shift with rate, gain after overload and against leakage, supply rejection and
        overload recovery are unbounded.
      - minor
-     - Not in this change; they belong to the datasheet.
-     - None yet.
+     - None in this design. Each is a measured curve in the datasheet; a filtered supply for M1 and a
+       baseline restorer are left for later work.
+     - ``make datasheet`` (runs pileup, psrr, recovery and inl at 1, 10 and 100 pA) and
+       ``make model-records`` (baseline against count rate, on the model).
 
 Review of the change to N = 5
 -----------------------------

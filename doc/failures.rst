@@ -212,3 +212,25 @@ The decay fit moved 4 % with the baseline window
 Per-device noise shares read too high
    For the kit's OSDI models the bare onoise_total entry of a device is not the sum of its sources.
    The ENC bench sums each device's sources in quadrature.
+
+The clock tree ran ahead of the sequencer's clock gate
+   The stock clock-tree step built a balanced tree with buffers on ``clk`` ahead of the gate, so the
+   buffers toggled through power-down. The routed netlist alone drew 0.889 uA from vddd with pd high
+   and the clock running (ngspice on the gate netlist, mos_ff, 1.32 V, 70 C). The tree is now built on
+   ``gated_clk`` only, the ports are left unbuffered and only fill cells without devices are placed:
+   0.445 uA with the clock running and 0.350 uA with it stopped, in the same run.
+
+reset fell through power-down in d_cosim
+   Verilator starts every flip-flop at 0 and d_cosim sees no edge on an ``rst_n`` that is low from
+   time 0, so a state code whose power-down state was not all zeros came up with ``reset`` low until
+   pd fell (a d_cosim run of the sequencer alone). Every flip-flop now resets to 0: the synchroniser
+   carries ``!pd`` and the power-down state code is 0.
+
+The routed sequencer miscounted in the power-down bench
+   With the 20 ns clock edges of the d_cosim benches, and with 2.5 ns edges, the routed netlist on
+   the kit's cell SPICE miscounted and never released the reset (fast_hot, maximum steps of 0.5 to
+   20 ns). The same netlist's gate-level Verilog counted correctly, and a run of the sequencer alone
+   with 2.5 ns edges and a 20 ps maximum step counted correctly too, so the cause is the transient's
+   step and not the netlist: on a slow edge the cells switch between the source's breakpoints, and
+   the step skips over the flip-flops' transitions. The bench now drives the clock with 1 ns edges,
+   as a standard-cell driver would, and counts correctly.

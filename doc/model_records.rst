@@ -8,8 +8,8 @@ driven by ideal triangular current pulses with 20 ns edges. The model's only non
 Mf's exponential law, so the INL here is Mf's share and leaves out that of the follower and
 the shaper.
 
-Made by ``python3 scripts/model_records.py build/h-model/model_records`` (``scripts/model_records.py``, which also wrote this file and its two
-figures) on 2026-12-22 03:12 UTC. Every figure below comes from the model.
+Made by ``make model-records`` (``scripts/model_records.py``, which also wrote this file and its two
+figures) on 2026-12-22 04:49 UTC. Every figure below comes from the model.
 
 INL against leakage
 -------------------

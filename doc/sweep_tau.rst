@@ -15,8 +15,8 @@ pulse. Neither includes the noise of the shaper itself, which the enc bench does
 the enc figure at 1 us lies above both. The peaking time is the one measured on the first
 column; the model alone peaks within 0.02 us of it.
 
-Made by ``python3 scripts/sweep_tau.py build/h-model/sweep_tau`` (``scripts/sweep_tau.py``, which also wrote this file and
-``sweep_tau.png``) on 2026-12-22 03:10 UTC. Points above the specification's 60 e- are misses.
+Made by ``make sweep-tau`` (``scripts/sweep_tau.py``, which also wrote this file and
+``sweep_tau.png``) on 2026-12-22 04:45 UTC. Points above the specification's 60 e- are misses.
 
 .. list-table::
    :header-rows: 1

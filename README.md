@@ -77,9 +77,15 @@ power-down current with the routed sequencer are not built yet; `signoff/pending
 
 `make enc` prints the ENC from .noise, `make wakeup` runs power-down to ready with the sequencer in
 d_cosim, and `make test` runs the unit tests of the measurement code. `make gds` draws csa_core and
-`make layout` also runs its DRC, extraction and LVS on one core and redraws the PNG. Outside CI,
-`make crossings`, `make i0-spread` and `make wakeup-low-leakage` rewrite their tables in `doc/`.
-`make model` and `make sweep-tau` are not built yet; they say so and fail.
+`make layout` also runs its DRC, extraction and LVS on one core and redraws the PNG. `make seq` takes
+the sequencer through the kit's stock OpenROAD flow into `build/seq/` and writes its routed gate
+netlist as SPICE for the power-down bench. `make model` fits the behavioural model at each corner and
+prints its 1 fC peak against the transistors'.
+
+Outside CI, these rewrite their tables and plots in `doc/`: `make crossings`, `make i0-spread`,
+`make wakeup-low-leakage`, `make sweep-tau` (ENC against peaking time), `make model-records` (INL
+against leakage and baseline shift against count rate, on the model) and `make datasheet` (the
+datasheet's curves).
 
 ## Sign-off
 
@@ -97,9 +103,13 @@ every part that is not built yet stands there with its reason.
 | Tool | Use |
 |---|---|
 | ngspice 45 with OSDI and XSPICE d_cosim | every bench |
-| IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2) | device models |
+| IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2) | device models and standard cells |
 | Verilator, g++ (`ngspice vlnggen`) | the sequencer for d_cosim |
+| Icarus Verilog (iverilog, vvp) | the sequencer's bench and reset test |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the sequencer's flow |
+| OpenVAF | the behavioural model |
 | Python 3 with numpy, scipy and pytest | measurements and their tests |
+| matplotlib | the plots in `doc/`, outside CI only |
 | KLayout and a Python with its klayout module (`$PYTHON_EXE`) | the layout script and DRC |
 | Magic and netgen | extraction and LVS, run by signoff |
 | signoff | sign-off |
@@ -114,9 +124,11 @@ every part that is not built yet stands there with its reason.
 | `circuits/` | one SPICE subcircuit for each leaf block, and `metsdd_channel.spice`, the top level (wiring only) |
 | `layout/` | `csa_core.py`, the klayout.db script of the drawn core, and `plot.py`, which draws its PNG |
 | `rtl/` | `metsdd_seq.sv`, the sequencer, and its d_cosim wrapper |
-| `benches/` | ngspice decks of the channel, one for each bench of the sign-off configurations, and `crossings.toml` for the runs outside CI |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints, the flow script and the netlist converter |
+| `model/` | `metsdd.va`, the behavioural model in Verilog-A |
+| `benches/` | ngspice decks of the channel, one for each bench of the sign-off configurations, the model bench's decks in `model/`, and `crossings.toml` and `datasheet.toml` for the runs outside CI |
 | `scripts/` | the runs outside CI that write tables into `doc/` |
-| `metsdd/` | measurement code: charge, peaks, ENC, decay fit, I0, INL, loop gain, wake-up time |
-| `tests/` | pytest, with its own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `metsdd/` | measurement code (charge, peaks, ENC, decay fit, I0, INL, loop gain, wake-up time, power-down current), the model bench (`model.py`) and the model's records |
+| `tests/` | pytest, with its own inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the sequencer's Icarus bench and reset test in `tests/seq/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the design failures met, the tables of the runs outside CI and the layout's PNG |
+| `doc/` | the datasheet, the design review table, the design failures met, the tables and plots of the runs outside CI and the layout's PNG |
