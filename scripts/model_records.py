@@ -20,6 +20,9 @@ from metsdd.post import INL_GAIN_RANGE_MV_FC  # noqa: E402
 from metsdd.records import baseline_shift  # noqa: E402
 from metsdd.spicedata import DataError, read_columns, read_figures  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "scripts"))
+from report import command_line, write_with_misses  # noqa: E402
+
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 LEAKAGES_PA = [1, 3, 10, 30, 100]
 CHARGES_FC = [0.2 * (index + 1) for index in range(9)]
@@ -236,14 +239,8 @@ def write_doc(results, path, command):
         _, value, corner, rate = max(measured)
         lines += ["", f"The largest shift is {value:.2f} mV at {corner} and {rate} kHz."]
     lines += ["", ".. image:: model_records_baseline.png", ""]
-    lines += ["Misses and failures", "-------------------", ""]
-    lines += [f"- {miss}" for miss in misses] if misses else ["None."]
-    Path(path).write_text("\n".join(lines) + "\n")
+    write_with_misses(path, lines, misses, "Misses and failures")
     return misses
-
-
-def command_line(argv, target, script):
-    return target if len(argv) < 2 else " ".join(["python3", script, *argv[1:]])
 
 
 def main(argv):

@@ -16,6 +16,9 @@ from metsdd.post import injection_edge  # noqa: E402
 from metsdd.records import enc_at_peak  # noqa: E402
 from metsdd.spicedata import DataError, read_columns, read_figures  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "scripts"))
+from report import command_line, write_with_misses  # noqa: E402
+
 CORNERS = ["typ", "slow_hot"]
 PEAKING_US = [0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0]
 LIMIT_E = 60
@@ -196,14 +199,8 @@ def write_doc(results, path, command):
             if abs(alone[1] - core[1]) > 0.02e-6:
                 misses.append(f"{corner}, {target:g} us: the model alone peaks at {alone[1] * 1e6:.3f} us")
     lines += ["", ".. image:: sweep_tau.png", ""]
-    lines += ["Misses", "------", ""]
-    lines += [f"- {miss}" for miss in misses] if misses else ["None."]
-    Path(path).write_text("\n".join(lines) + "\n")
+    write_with_misses(path, lines, misses)
     return misses
-
-
-def command_line(argv, target, script):
-    return target if len(argv) < 2 else " ".join(["python3", script, *argv[1:]])
 
 
 def main(argv):
