@@ -264,6 +264,21 @@ MODEL_KEYS = ["c_det", "ileak", "cin", "cf", "a0", "f1", "f2", "v0", "i0", "n_ut
               "tau_2", "f_gbw", "f_ota2", "a_ota", "out0", "sv_white", "kf_flicker"]
 
 
+def fit_at_corner(corner, base):
+    """Runs the model bench at one corner into base/corner; returns its folder, parameters and figures."""
+    out = base / corner
+    command = ["signoff", "sim", "-j", "1", "--out", str(out), "signoff/metsdd.toml", "model",
+               "--corner", corner, "--samples", "0"]
+    print(" ".join(command), flush=True)
+    log = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(log.stdout + log.stderr)
+    folder = out / "spec" / "model" / corner
+    if log.returncode != 0 or not (folder / "model.inc").is_file():
+        raise SimulationError(f"the model bench failed at {corner}; see {out / 'sim.log'}")
+    return folder, read_model_card(folder / "model.inc"), read_figures(folder / "command.log")
+
+
 def characterise(folder, header, netlist):
     """Simulate the transistor channel's blocks and fit every model parameter."""
     includes = [header, netlist]

@@ -5,7 +5,6 @@ Writes doc/model_records.rst, doc/model_records_inl.png and doc/model_records_ba
 
 import datetime
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from metsdd.measure import MeasureError, inl_percent, pulse_peak  # noqa: E402
-from metsdd.model import SimulationError, compose, model_card, read_model_card, run_deck  # noqa: E402
+from metsdd.model import SimulationError, compose, fit_at_corner, model_card, run_deck  # noqa: E402
 from metsdd.post import INL_GAIN_RANGE_MV_FC  # noqa: E402
 from metsdd.records import baseline_shift  # noqa: E402
 from metsdd.spicedata import DataError, read_columns, read_figures  # noqa: E402
@@ -33,20 +32,6 @@ EDGE = 20e-9
 SETTLE = 1.5e-3
 LEAST_PULSES = 12
 FAILURES = (SimulationError, MeasureError, DataError, KeyError)
-
-
-def fit(corner, base):
-    out = base / corner
-    command = ["signoff", "sim", "-j", "1", "--out", str(out), "signoff/metsdd.toml", "model",
-               "--corner", corner, "--samples", "0"]
-    print(" ".join(command), flush=True)
-    log = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "sim.log").write_text(log.stdout + log.stderr)
-    folder = out / "spec" / "model" / corner
-    if log.returncode != 0 or not (folder / "model.inc").is_file():
-        raise SimulationError(f"the model bench failed at {corner}; see {out / 'sim.log'}")
-    return folder, read_model_card(folder / "model.inc"), read_figures(folder / "command.log")
 
 
 def triangle(charge):
@@ -102,7 +87,7 @@ def rate_point(folder, params, rate):
 
 
 def records(corner, base):
-    folder, params, _ = fit(corner, base)
+    folder, params, _ = fit_at_corner(corner, base)
     inl, rates = {}, {}
     for leakage in LEAKAGES_PA:
         point = folder / f"inl_{leakage}p"

@@ -1,7 +1,6 @@
 """ENC against peaking time at typ and slow_hot; writes doc/sweep_tau.rst and doc/sweep_tau.png."""
 
 import datetime
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from metsdd.measure import MeasureError, delivered_charge  # noqa: E402
-from metsdd.model import SimulationError, compose, model_card, read_model_card, run_deck  # noqa: E402
+from metsdd.model import SimulationError, compose, fit_at_corner, model_card, run_deck  # noqa: E402
 from metsdd.post import injection_edge  # noqa: E402
 from metsdd.records import enc_at_peak  # noqa: E402
 from metsdd.spicedata import DataError, read_columns, read_figures  # noqa: E402
@@ -25,21 +24,6 @@ LIMIT_E = 60
 T_INJECT = 4e-6
 MODEL_CHARGE = 1e-15
 NOISE = "dec 20 10 100meg"
-
-
-def fit(corner, base):
-    """Runs the model bench at one corner; returns its run folder, parameters and figures."""
-    out = base / corner
-    command = ["signoff", "sim", "-j", "1", "--out", str(out), "signoff/metsdd.toml", "model",
-               "--corner", corner, "--samples", "0"]
-    print(" ".join(command), flush=True)
-    log = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "sim.log").write_text(log.stdout + log.stderr)
-    folder = out / "spec" / "model" / corner
-    if log.returncode != 0 or not (folder / "model.inc").is_file():
-        raise SystemExit(f"sweep_tau: the model bench failed at {corner}; see {out / 'sim.log'}")
-    return folder, read_model_card(folder / "model.inc"), read_figures(folder / "command.log")
 
 
 def shaper_cards(params, scales, preamp):
@@ -115,7 +99,7 @@ def run_model(folder, params, scales):
 
 
 def sweep(corner, base):
-    folder, params, figures = fit(corner, base)
+    folder, params, figures = fit_at_corner(corner, base)
 
     # The preamplifier's rise and the OTA do not scale with R1 C1, so a first pass on the model
     # alone maps the scale to the peaking time, and the scales are then set from that map.
