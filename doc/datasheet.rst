@@ -1,0 +1,238 @@
+metsdd datasheet
+================
+
+metsdd is one readout channel for an anode of a silicon drift detector, a hard macro in IHP SG13G2
+for a multi-channel X-ray fluorescence chip. The anode's electrons are integrated on a 15 fF feedback
+capacitor by a PMOS-input folded-cascode charge amplifier (csa_core). Its DC feedback is a single
+minimum-width PMOS, Mf, whose gate is set by a self-adaptive replica and whose source is fed from a
+divider on the output, so the channel stays continuously sensitive for anode leakage from 1 to
+100 pA with no reset in normal operation. A CR-RC shaper on a two-stage Miller OTA follows, with a
+1 us peaking time and a negative-going output of about 46 mV/fC. The bias comes from a 2 uA reference
+through a distribution block with power-down switches, and a small sequencer brings the channel from
+power-down to ready in about 40 us.
+
+Every figure below names the run that made it and its netlist. "Extracted" means csa_core simulated
+from its drawn layout with the other blocks as schematics, which is how every channel bench runs.
+
+Connecting the channel
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Use
+   * - ``in``
+     - analog input
+     - Anode. The channel is designed for 200 fF of anode and 1 to 100 pA of leakage drawn out of the node.
+   * - ``out``, ``out_fb``
+     - analog output
+     - Shaper output and its feedback strap. Join them at the level above. Baseline at about 1.19 V (typ),
+       pulses negative-going, 1 pF load.
+   * - ``pre_out``, ``pre_fb``
+     - analog
+     - Charge amplifier output and its feedback node. Join them at the level above; keep the join short,
+       because pre_fb carries Cf and the reset switch.
+   * - ``iref``
+     - analog input
+     - 2 uA sourced into the pin from a PMOS mirror on vdda. It is cut at the pin in power-down.
+   * - ``bias_en``, ``reset``
+     - 1.2 V logic inputs
+     - From the sequencer ``metsdd_seq``, shifted to vdda inside the macro.
+   * - ``vdda``
+     - supply
+     - 3.0 to 3.6 V analog supply. M1's source sits on it, so ripple on vdda reaches the output (see
+       supply rejection below).
+   * - ``vddd``
+     - supply
+     - 1.08 to 1.32 V logic supply of the level shifters and the sequencer.
+   * - ``vss``
+     - ground
+     - One ground, tied once to the substrate.
+
+The sequencer ``metsdd_seq`` is placed beside the channel on the kit's 1.2 V standard cells. Its ports
+are ``clk`` (2 MHz), ``rst_n`` (asynchronous, active low, resets into power-down), ``pd`` (asynchronous,
+high for power-down), and the outputs ``bias_en``, ``reset`` and ``ready``.
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - vdda
+     - 3.0 to 3.6 V
+   * - vddd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -20 to 70 C
+   * - Anode capacitance
+     - 200 fF
+   * - Anode leakage
+     - 1 to 100 pA
+   * - Charge per event
+     - up to 1.8 fC inside the INL limit (about 11 keV in silicon)
+   * - Reference current
+     - 2 uA
+   * - Sequencer clock
+     - 2 MHz
+
+The corners of the sign-off are typ (tt, 3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, wcs
+passives, 1.08 V logic, -20 and 70 C), and fast_cold and fast_hot (ff, 3.6 V, bcs passives, 1.32 V
+logic, -20 and 70 C).
+
+Power-down and wake-up
+----------------------
+
+In power-down the sequencer holds ``reset`` high and ``bias_en`` low. The reference current is cut at
+the ``iref`` pin, every mirror is off, Mf's gate is pulled to vdda and pre_out sits at a defined level,
+so a long power-down leaves the channel in one known DC state. The sequencer's clock is gated off as
+well: the gate opens on the level ``!pd || bias_en``, and ``bias_en`` only falls once the power-down
+sequence has finished, so only the gate's own latch sees the clock.
+
+The sequence below is counted in cycles of the 2 MHz clock. The counts are the RTL parameters
+``T_BIAS`` (11) and ``T_SETTLE`` (66).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+   * - ``pd`` falls
+     - 0
+   * - ``bias_en`` rises, after the two-stage synchroniser
+     - 1.0 to 1.5 us
+   * - ``reset`` falls (input reset released), T_BIAS cycles later
+     - about 7 us
+   * - ``ready`` rises, T_SETTLE cycles later
+     - about 40 us
+   * - ``pd`` rises: ``ready`` falls, then ``reset`` rises, then ``bias_en`` falls, one cycle apart
+     - 1.0 to 2.5 us after ``pd`` rises
+
+While ``reset`` is high the amplifier runs in unity feedback through the reset switch, so the bias,
+the replica and Mf's gate settle together. When ``reset`` falls, the preset in reset_sw puts a charge
+on the input that lands pre_out just below its 100 pA level, and Mf brings it to its own level for
+the leakage present. The shaper's baseline is within 5 mV of its settled value at ``ready``. A
+``pd`` pulse of any length is followed: a pulse shorter than the synchroniser may be ignored, and any
+longer one runs the sequence to its end or back to power-down.
+
+Performance
+-----------
+
+The table holds every row of the specification, and the project's own rows after them, as the
+whole sign-off run (``signoff run signoff/metsdd.toml``, which ``make check`` and CI run) measured
+them. Each figure is the one at the typical corner and the worst over the five corners and the
+mismatch samples, with where it occurred. Channel figures come from csa_core extracted with the other
+blocks schematic. The model row compares the behavioural model with that same netlist, and the
+sequencer's rows come from its RTL in Icarus and its routed gates.
+
+.. include:: datasheet_table.rst
+
+The shaper's response to 1 fC at the five corners is below (run ``pulse`` of ``make datasheet``).
+The peak per delivered charge runs from 41.9 mV/fC at slow_hot to 50.3 mV/fC at fast_cold, and the
+peaking time from 0.68 us at fast_hot to 1.43 us at slow_cold, because nothing is trimmed and rhigh
+and cap_cmim move the shaper's time constant with the passives' corner.
+
+.. image:: datasheet_pulse.png
+
+Noise
+-----
+
+ENC is the rms output noise from 10 Hz to 100 MHz (.noise) over the shaper peak for one delivered
+electron, at the channel's own peaking time at each corner. At typ it is 27.7 e- and at slow_hot,
+where it binds, 30.4 e- (run ``noise``). The largest contributions at 1 us are Mf's shot noise, then
+M1's channel noise, then the anode's shot noise at 10 pA.
+
+.. image:: datasheet_noise.png
+
+ENC against peaking time from 0.5 to 4 us comes from ``make sweep-tau``: .noise of the channel
+with the extracted core, read through the behavioural model's shaper set to each peaking time, and
+the behavioural model alone (``doc/sweep_tau.rst`` holds the table). The model's shaper adds no noise
+of its own, so these figures lie a little below the channel's own ENC at 1 us. ENC rises with
+peaking time, because Mf's and the anode's shot noise grow with it, and stays below 43 e- at 4 us.
+
+.. image:: sweep_tau.png
+
+Linearity, leakage and decay
+----------------------------
+
+INL to 1.8 fC is the largest distance of the shaper peaks from their best straight line over 0.2
+to 1.8 fC, as a fraction of the full-scale peak. The run ``inl`` gives it at 1, 10 and 100 pA. The
+gain falls with leakage, because Mf's small-signal resistance N·Ut/(I_L + I0) shortens the
+preamplifier's decay: for 1 fC it is 45.9, 45.8 and 44.5 mV/fC at 1, 10 and 100 pA at typ, and
+42.3, 42.1 and 40.2 mV/fC at slow_cold.
+
+.. image:: datasheet_inl.png
+
+.. image:: datasheet_gain_leakage.png
+
+The preamplifier's decay constant is N·Cf·Ut/(I_L + I0) with N = 5 and I0 about 6.6 pA at typ. The
+run ``decay`` measured 261, 212, 123, 53.7 and 17.7 us at 1, 3, 10, 30 and 100 pA at typ, and 183 to
+13.3 us over the same range at fast_cold.
+
+.. image:: datasheet_decay.png
+
+The model's long records (``make model-records``, ``doc/model_records.rst``) give INL against
+leakage from 1 to 100 pA at every corner. These are model figures: the model's only nonlinearity is
+Mf, and its INL reads about 1.35 times the transistors' where both were run.
+
+Wake-up
+-------
+
+The wake-up below (run ``wakeup``, 100 pA) shows pd, the input reset, ready and the shaper output.
+The output is within 5 mV of its settled value at ready, 40.0 us after pd falls, at typ and at
+slow_hot.
+
+.. image:: datasheet_wakeup.png
+
+Behaviour the specification does not bound
+------------------------------------------
+
+These figures come from the runs of ``make datasheet`` named in ``doc/datasheet_runs.rst``, with
+csa_core extracted and the other blocks schematic, except the count-rate figures, which come from
+the behavioural model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - typ
+     - Worst run
+   * - Gain of 1 fC arriving 5 us after 20 fC, over a lone 1 fC (run ``pileup``)
+     - 0.763
+     - 0.813 at slow_cold
+   * - Supply rejection, vdda to out at 10 kHz, 100 kHz and 1 MHz (run ``psrr``; positive means amplified)
+     - 4.4, 22.4 and 13.9 dB
+     - 23.1 dB at 100 kHz, slow_cold
+   * - Recovery to within 5 mV of the baseline after 100 fC (run ``recovery``)
+     - 59.1 us
+     - 54.0 us at slow_cold
+   * - Baseline shift against the rate of 1 fC pulses (model, ``make model-records``)
+     - 9.0 mV at 100 kHz, 17.9 mV at 200 kHz
+     - 18.2 mV at 200 kHz, slow_cold
+
+The shaper is AC-coupled with no pole-zero cancellation, so the baseline moves with count rate and a
+pulse that rides the undershoot of a large one reads low. M1's source sits on vdda, so ripple on the
+analog supply is amplified by roughly C_in/Cf at the preamplifier, and the channel needs a quiet,
+filtered vdda. After a large charge the preamplifier clips for about 30 us before Mf brings it back.
+A filtered supply for M1 and a baseline restorer would improve these, and are not in this design.
+
+.. image:: datasheet_pileup.png
+
+.. image:: datasheet_psrr.png
+
+.. image:: datasheet_recovery.png
+
+.. image:: model_records_baseline.png
+
+Layout
+------
+
+csa_core is drawn (``layout/csa_core.py``): Mf at the centre of its 32 replica copies in a 3 by 11
+array, MN1 beside M1, the five divider units interleaved, and Cf and the compensation as MIMs. The
+rest of the channel is schematic in this release.
+
+.. image:: csa_core_layout.png

@@ -49,7 +49,7 @@ extracted from its layout and the other blocks schematic. "Corners" spans the fi
 | Wake-up from power-down at 100 pA (wakeup) | at most 50 us | 39.5 us | 39.5 in every run, mismatch included |
 | Supply ramp to ready at 100 pA (startup) | at most 50 us | 42.5 us | 42.5 |
 | Power (power) | at most 2 mW | 1.59 mW | |
-| Power-down current at fast_hot (pd_current) | at most 1 uA | | analog pins 0.0021 uA; the sequencer is not in it yet (pending) |
+| Power-down current at fast_hot, routed sequencer on the kit's cell SPICE (pd_current) | at most 1 uA | | 0.397 uA (vddd 0.391, vdda 0.006) |
 | Charge amplifier phase margin, lower of awake and reset (stability_csa) | at least 45 deg | 63.4 deg | 54.9 (slow_cold, reset) |
 | Shaper phase margin (stability_shaper) | at least 45 deg | 79.4 deg | 77.7 (fast_cold) |
 | ENC, stretch (enc_stretch) | at most 35 e- at typ | 27.7 e- | |
@@ -60,6 +60,11 @@ extracted from its layout and the other blocks schematic. "Corners" spans the fi
 | The same at 10 pA (wakeup_after_ready_leakage) | at most 5 mV | 3.05 mV | 3.05 (typ) |
 | The same over 8 mismatch samples at slow_cold and slow_hot, 10 and 100 pA (wakeup_after_ready_mismatch) | at most 5 mV | | 4.09 (slow_cold, 10 pA) |
 | Overshoot of vfp after a 10 % step of the replica current (servo_overshoot) | at most 25 % | 0.06 % | 0.12 (slow_hot) |
+| Model against transistors, shaper peak for 1 fC (model) | at most 3 % | 0.42 % | 0.49 (slow_hot) |
+| Sequencer bench (seq_bench): failures, checks | 0, at least 20 | 0, 18636 | |
+| Sequencer reset test (seq_reset): unknown outputs, samples | 0, at least 10 | 0, 218 | |
+| Sequencer flow (seq_flow): setup and hold slack, slow and fast | at least 0 ns | | setup 149.9 ns; hold 0.238 (slow), 0.102 ns (fast) |
+| Sequencer flow: derate, route violations | at least 5 %, 0 | 5 %, 0 | |
 
 I0, the current of Mf in each direction at zero leakage, is fitted from the DC level of pre_out at
 10, 30 and 100 pA: 6.6 pA at typ and 6.0 to 7.4 pA over the corners (decay bench). The drawn core
@@ -67,8 +72,9 @@ alone is checked by `signoff run signoff/csa_core.toml`: DRC in both of the kit'
 decay row on the extracted core. Outside CI, `doc/crossings.rst` holds the crossings of the ranges,
 `doc/i0_spread.rst` the spread of I0 over mismatch (sigma of ln I0 0.22 at 27 C and 0.27 at -20 C)
 and `doc/wakeup_low_leakage.rst` the wake-up at 1 pA and over mismatch (at most 3.72 mV at ready over
-the corners at 1 pA, and 4.56 mV over 8 samples at slow_hot). The behavioural model, the sequencer's own bench, reset test and flow, and the
-power-down current with the routed sequencer are not built yet; `signoff/pending` lists them.
+the corners at 1 pA, and 4.56 mV over 8 samples at slow_hot). `doc/datasheet.rst` is the datasheet. The model row compares the behavioural model
+(`model/metsdd.va`), fitted at each corner from simulations of the extracted channel, with those
+transistors; the sequencer's rows come from its RTL in Icarus and its routed netlist.
 
 ## Commands
 
