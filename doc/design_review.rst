@@ -161,7 +161,8 @@ means csa_core extracted from its layout with the other blocks schematic.
      - The preset is a PMOS capacitor (1/17.2 um) held in inversion by M1's source-gate voltage, so
        its charge follows M1's overdrive and not vdda, with a 5.8 fF MIM whose far plate steps from
        the input level to vdda and sets the temperature slope. pre_out lands about 0.3 N*Ut below
-       its 100 pA level at both ends of the range, and ready stays at 39.5 us. Extracted: at most
+       its 100 pA level at both ends of the range, and ready keeps its time (40.0 us since the
+       synchroniser's clock is gated too). Extracted: at most
        3.05 mV at 10 pA and 2.53 mV at 100 pA at the corners, 4.09 mV over mismatch (slow_cold,
        10 pA); 1 pA in ``doc/wakeup_low_leakage.rst``.
      - ``wakeup`` and the project's rows ``wakeup_after_ready`` (100 pA),
@@ -243,7 +244,7 @@ sigma(ln I0) of 0.2 at -20 C, and simulated no circuit.
        44 us.
      - blocking
      - The case holds for a fixed preset. The preset now follows absolute temperature (RV3), ready
-       stays at 39.5 us, and the ib_mf divider in bias_dist was enlarged, which took sigma(ln I0)
+       keeps its time, and the ib_mf divider in bias_dist was enlarged, which took sigma(ln I0)
        from 0.357 to 0.221 at 27 C (``make i0-spread``). Worst at ready over 8 samples: 4.09 mV at
        slow_cold, 10 pA (``signoff run``, extracted).
      - ``wakeup_after_ready_mismatch``; ``make wakeup-low-leakage``.

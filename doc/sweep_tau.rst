@@ -16,7 +16,7 @@ the enc figure at 1 us lies above both. The peaking time is the one measured on 
 column; the model alone peaks within 0.02 us of it.
 
 Made by ``make sweep-tau`` (``scripts/sweep_tau.py``, which also wrote this file and
-``sweep_tau.png``) on 2026-12-22 04:45 UTC. Points above the specification's 60 e- are misses.
+``sweep_tau.png``) on 2026-12-22 04:56 UTC. Points above the specification's 60 e- are misses.
 
 .. list-table::
    :header-rows: 1

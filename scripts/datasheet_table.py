@@ -22,6 +22,9 @@ NETLISTS = {
 }
 CHANNEL = "csa_core extracted, other blocks schematic"
 
+# command benches that run once, which signoff files under typ
+NO_CORNERS = {"seq_bench", "seq_reset", "seq_flow"}
+
 
 def rows(config_path):
     """The specification's rows, then the project's own, in file order."""
@@ -89,6 +92,8 @@ def table(config_path, values_path):
         typical = [value for where, value in points if where.split()[0] == "typ" and "sample" not in where]
         if points:
             where, value = worst(points, low, high)
+            if bench in NO_CORNERS:
+                where = "one run, no corner"
             worst_text = f"{value:.4g} ({where})"
             status = "met" if margin(value, low, high) >= 0 else "missed"
         else:

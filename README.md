@@ -46,7 +46,7 @@ extracted from its layout and the other blocks schematic. "Corners" spans the fi
 | ENC at 10 pA, from .noise (enc) | at most 60 e- | 27.7 e- | 30.4 (slow_hot) |
 | INL to 1.8 fC at 10 pA (inl) | at most 0.5 % | 0.032 % | 0.058 (slow_cold) |
 | Decay constant after 1 fC at 10 pA (decay) | 30 to 300 us | 123 us | 88 (fast_cold) to 154 (slow_hot); 68 in mismatch (fast_cold) |
-| Wake-up from power-down at 100 pA (wakeup) | at most 50 us | 39.5 us | 39.5 in every run, mismatch included |
+| Wake-up from power-down at 100 pA (wakeup) | at most 50 us | 40.0 us | 40.0 in every run, mismatch included |
 | Supply ramp to ready at 100 pA (startup) | at most 50 us | 42.5 us | 42.5 |
 | Power (power) | at most 2 mW | 1.59 mW | |
 | Power-down current at fast_hot, routed sequencer on the kit's cell SPICE (pd_current) | at most 1 uA | | 0.397 uA (vddd 0.391, vdda 0.006) |
@@ -55,7 +55,7 @@ extracted from its layout and the other blocks schematic. "Corners" spans the fi
 | ENC, stretch (enc_stretch) | at most 35 e- at typ | 27.7 e- | |
 | INL, stretch (inl_stretch) | at most 0.1 % at typ | 0.032 % | |
 | INL at 1 and 100 pA (the project's inl_leakage) | at most 0.5 % | 0.014 / 0.18 % | 0.31 (slow_cold, 100 pA) |
-| Wake-up at 10 pA (the project's wakeup_leakage) | at most 50 us | 39.5 us | 39.5 |
+| Wake-up at 10 pA (the project's wakeup_leakage) | at most 50 us | 40.0 us | 40.0 |
 | Baseline error at or after ready, 100 pA (wakeup_after_ready) | at most 5 mV | 0.59 mV | 2.53 (slow_hot) |
 | The same at 10 pA (wakeup_after_ready_leakage) | at most 5 mV | 3.05 mV | 3.05 (typ) |
 | The same over 8 mismatch samples at slow_cold and slow_hot, 10 and 100 pA (wakeup_after_ready_mismatch) | at most 5 mV | | 4.09 (slow_cold, 10 pA) |
