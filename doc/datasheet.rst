@@ -53,7 +53,10 @@ Connecting the channel
 
 The sequencer ``metsdd_seq`` is placed beside the channel on the kit's 1.2 V standard cells. Its ports
 are ``clk`` (2 MHz), ``rst_n`` (asynchronous, active low, resets into power-down), ``pd`` (asynchronous,
-high for power-down), and the outputs ``bias_en``, ``reset`` and ``ready``.
+high for power-down), and the outputs ``bias_en``, ``reset`` and ``ready``. Drive ``clk`` from a
+standard cell, with transitions inside the cells' characterised 2.5 ns; the power-down current was
+simulated with 1 ns edges. Routed on the kit's stock OpenROAD flow it is 70 cells, 13 of them
+flip-flops, with 0.1 ns of hold slack at the fast corner and 150 ns of setup slack.
 
 Operating range
 ---------------
