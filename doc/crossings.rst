@@ -476,7 +476,7 @@ ss, 3.0 V, 70 C, bcs passives.
      - met
    * - wakeup
      - ss_3v0_hot_bcs
-     - 39.52 us
+     - 40.02 us
      - <= 50
      - met
    * - power
@@ -521,7 +521,7 @@ ss, 3.0 V, 70 C, bcs passives.
      - met
    * - wakeup_leakage
      - ss_3v0_hot_bcs ileak=10p
-     - 39.52 us
+     - 40.02 us
      - <= 50
      - met
    * - servo_overshoot
@@ -531,7 +531,7 @@ ss, 3.0 V, 70 C, bcs passives.
      - met
    * - wakeup_after_ready_leakage
      - ss_3v0_hot_bcs ileak=10p
-     - 2.443 mV
+     - 2.444 mV
      - <= 5
      - met
    * - margins.bias_dist_margin_mv
@@ -600,7 +600,7 @@ ff, 3.6 V, -20 C, wcs passives.
      - met
    * - wakeup
      - ff_3v6_cold_wcs
-     - 39.52 us
+     - 40.02 us
      - <= 50
      - met
    * - power
@@ -645,12 +645,12 @@ ff, 3.6 V, -20 C, wcs passives.
      - met
    * - wakeup_leakage
      - ff_3v6_cold_wcs ileak=10p
-     - 39.52 us
+     - 40.02 us
      - <= 50
      - met
    * - wakeup_after_ready
      - ff_3v6_cold_wcs
-     - 1.743 mV
+     - 1.742 mV
      - <= 5
      - met
    * - servo_overshoot
@@ -660,7 +660,7 @@ ff, 3.6 V, -20 C, wcs passives.
      - met
    * - wakeup_after_ready_leakage
      - ff_3v6_cold_wcs ileak=10p
-     - 3.229 mV
+     - 3.226 mV
      - <= 5
      - met
    * - margins.bias_dist_margin_mv
