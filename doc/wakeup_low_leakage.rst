@@ -3,7 +3,7 @@ Wake-up at low leakage
 
 The wake-up bench from power-down to ready, with csa_core extracted from its layout and every
 other block schematic, run by ``make wakeup-low-leakage`` (``scripts/wakeup_low_leakage.py``,
-which also wrote this file). ready comes 39.5 us after pd falls; the error is the largest
+which also wrote this file). wake_us is the time from the fall of pd to ready; the error is the largest
 distance of the shaper output from its settled value at or after ready, against 5 mV.
 
 At 1 pA, every corner
@@ -16,19 +16,19 @@ At 1 pA, every corner
      - wake_us
      - after_ready_mv
    * - typ
-     - 39.52
+     - 40.02
      - 3.59
    * - slow_cold
-     - 39.52
+     - 40.02
      - 3.72
    * - slow_hot
-     - 39.52
-     - 3.71
+     - 40.02
+     - 3.70
    * - fast_cold
-     - 39.52
+     - 40.02
      - 2.91
    * - fast_hot
-     - 39.52
+     - 40.02
      - 2.91
 
 Over mismatch
@@ -81,7 +81,7 @@ rows with the lowest and highest I0 of each corner are marked.
      - 6.51
      - 3.65
      - 3.11
-     - 0.51
+     - 0.50
    * - typ
      - 7
      - 6.90
@@ -91,13 +91,13 @@ rows with the lowest and highest I0 of each corner are marked.
    * - typ
      - 8
      - 9.64
-     - 4.19
+     - 4.20
      - 3.70
      - 0.34
    * - slow_hot
      - 1
      - 6.42
-     - 3.95
+     - 3.94
      - 3.24
      - 2.08
    * - slow_hot
@@ -116,7 +116,7 @@ rows with the lowest and highest I0 of each corner are marked.
      - 4 (highest I0)
      - 8.67
      - 4.35
-     - 3.69
+     - 3.70
      - 1.16
    * - slow_hot
      - 5

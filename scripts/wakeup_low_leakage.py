@@ -61,7 +61,7 @@ def main(jobs):
         "",
         "The wake-up bench from power-down to ready, with csa_core extracted from its layout and every",
         "other block schematic, run by ``make wakeup-low-leakage`` (``scripts/wakeup_low_leakage.py``,",
-        "which also wrote this file). ready comes 39.5 us after pd falls; the error is the largest",
+        "which also wrote this file). wake_us is the time from the fall of pd to ready; the error is the largest",
         "distance of the shaper output from its settled value at or after ready, against 5 mV.",
         "",
         "At 1 pA, every corner",
