@@ -3,8 +3,9 @@ Wake-up at low leakage
 
 The wake-up bench from power-down to ready, with csa_core extracted from its layout and every
 other block schematic, run by ``make wakeup-low-leakage`` (``scripts/wakeup_low_leakage.py``,
-which also wrote this file). wake_us is the time from the fall of pd to ready; the error is the largest
-distance of the shaper output from its settled value at or after ready, against 5 mV.
+which also wrote this file). wake_us runs from the fall of pd to ready or to the output's last
+exit from 5 mV, whichever is later. The error is the largest distance of the shaper output from
+its settled value at or after ready, against 5 mV.
 
 At 1 pA, every corner
 ---------------------
