@@ -122,6 +122,20 @@ def save(figure, name):
     return path
 
 
+def finish(figure, axes, name, run, info, corners, xlabel, ylabel, title, grid="major", bottom=0.04):
+    """Labels one plot, adds its footer naming the run, and saves it as doc/datasheet_NAME.png."""
+    axes.set_xlabel(xlabel)
+    if ylabel:
+        axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
+    if grid:
+        axes.grid(alpha=0.3, which=grid)
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    footer(figure, run, info, corners)
+    return save(figure, name)
+
+
 def plot_pulse(info):
     figure, axes = plt.subplots(figsize=(6, 3.4))
     for (corner, _), (folder, figures) in info["variants"].items():
@@ -132,14 +146,8 @@ def plot_pulse(info):
         keep = (t > start - 0.5e-6) & (t < start + 4e-6)
         axes.plot((t[keep] - start) * 1e6, (out[keep] - base) * 1e3,
                   label=f"{corner}: {figures['gain_mv_fc']:.1f} mV/fC, {figures['tpeak_us']:.2f} us")
-    axes.set_xlabel("time after injection (us)")
-    axes.set_ylabel("shaper output (mV)")
-    axes.set_title("1 fC at 10 pA, shaper output", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, "pulse", info, CORNERS)
-    return save(figure, "pulse")
+    return finish(figure, axes, "pulse", "pulse", info, CORNERS, "time after injection (us)",
+                  "shaper output (mV)", "1 fC at 10 pA, shaper output")
 
 
 def extracted_devices(cells):
@@ -191,12 +199,9 @@ def plot_noise(info):
     axes.set_yticks(np.arange(len(names)) + width * (len(corners) - 1) / 2)
     axes.set_yticklabels(names, fontsize=6)
     axes.invert_yaxis()
-    axes.set_xlabel("share of the output noise over the peak (e- rms)")
-    axes.set_title("Noise contributors at 10 pA, from .noise", fontsize=9)
-    axes.legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, "noise", info, corners)
-    return save(figure, "noise")
+    return finish(figure, axes, "noise", "noise", info, corners,
+                  "share of the output noise over the peak (e- rms)", None,
+                  "Noise contributors at 10 pA, from .noise", grid=None)
 
 
 def inl_points(folder):
@@ -238,14 +243,9 @@ def plot_inl(info):
     for corner in ["typ", "slow_cold"]:
         currents = [float(value[:-1]) for value in LEAKAGES]
         axes.semilogx(currents, [gains[(corner, value)] for value in LEAKAGES], marker="o", label=corner)
-    axes.set_xlabel("leakage (pA)")
-    axes.set_ylabel("gain for 1 fC (mV/fC)")
-    axes.set_title("Gain against leakage", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3, which="both")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    footer(figure, "inl", info, ["typ", "slow_cold"])
-    return path, save(figure, "gain_leakage"), gains
+    gain_path = finish(figure, axes, "gain_leakage", "inl", info, ["typ", "slow_cold"], "leakage (pA)",
+                       "gain for 1 fC (mV/fC)", "Gain against leakage", grid="both", bottom=0.05)
+    return path, gain_path, gains
 
 
 def plot_decay(info):
@@ -266,14 +266,10 @@ def plot_decay(info):
     for axis in (axes.xaxis, axes.yaxis):
         axis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
         axis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    axes.set_xlabel("leakage (pA)")
-    axes.set_ylabel("decay constant (us)")
-    axes.set_title("Decay after 1 fC against leakage (30 to 300 us shaded)", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3, which="both")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    footer(figure, "decay", info, ["typ", "fast_cold"])
-    return save(figure, "decay"), taus
+    path = finish(figure, axes, "decay", "decay", info, ["typ", "fast_cold"], "leakage (pA)",
+                  "decay constant (us)", "Decay after 1 fC against leakage (30 to 300 us shaded)",
+                  grid="both", bottom=0.05)
+    return path, taus
 
 
 def plot_wakeup(info):
@@ -315,14 +311,8 @@ def plot_pileup(info):
                           label=f"{corner}: 20 fC then 1 fC, ratio {figures['gain_ratio']:.3f}")
         axes.plot(small["scale"] * 1e6, (small["v(out)"] - small["v(out)"][0]) * 1e3, "--",
                   color=line.get_color(), label=f"{corner}: lone 1 fC")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("shaper output (mV)")
-    axes.set_title("1 fC 5 us after 20 fC, at 10 pA", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, "pileup", info, corners)
-    return save(figure, "pileup")
+    return finish(figure, axes, "pileup", "pileup", info, corners, "time (us)", "shaper output (mV)",
+                  "1 fC 5 us after 20 fC, at 10 pA")
 
 
 def plot_psrr(info):
@@ -332,14 +322,8 @@ def plot_psrr(info):
         axes.semilogx(data["scale"], 20 * np.log10(np.abs(data["out_gain"])), label=corner)
     for frequency in (1e4, 1e5, 1e6):
         axes.axvline(frequency, color="0.7", linewidth=0.8)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("out / vdda (dB)")
-    axes.set_title("From vdda to the shaper output, awake at 10 pA (AC)", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3, which="both")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, "psrr", info, CORNERS)
-    return save(figure, "psrr")
+    return finish(figure, axes, "psrr", "psrr", info, CORNERS, "frequency (Hz)", "out / vdda (dB)",
+                  "From vdda to the shaper output, awake at 10 pA (AC)", grid="both")
 
 
 def plot_recovery(info):
@@ -354,14 +338,8 @@ def plot_recovery(info):
                   label=f"{corner}: within 5 mV after {figures['recovery_us']:.1f} us")
     axes.axhspan(-5, 5, color="0.85", zorder=0)
     axes.set_ylim(-60, 60)
-    axes.set_xlabel("time after 100 fC (us)")
-    axes.set_ylabel("out - baseline (mV)")
-    axes.set_title("Recovery after 100 fC at 10 pA (the pulse itself is clipped)", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, "recovery", info, corners)
-    return save(figure, "recovery")
+    return finish(figure, axes, "recovery", "recovery", info, corners, "time after 100 fC (us)",
+                  "out - baseline (mV)", "Recovery after 100 fC at 10 pA (the pulse itself is clipped)")
 
 
 def table(header, rows):
