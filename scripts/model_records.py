@@ -106,39 +106,22 @@ def records(corner, base):
     return inl, rates
 
 
-def plot_inl(results, path):
+def plot_corners(series, path, xlabel, ylabel, limit=None):
+    """One line of measured points for each corner against a log axis; failed points are left out."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    for corner, (inl, _) in results.items():
-        points = [(leak, value) for leak, value in inl.items() if not isinstance(value, str)]
+    for corner, values in series.items():
+        points = [(x, value) for x, value in values.items() if not isinstance(value, str)]
         if points:
             axes.plot(*zip(*points), "o-", label=corner, markersize=4)
-    axes.axhline(INL_LIMIT_PCT, color="gray", linestyle=":", label="specification")
+    if limit is not None:
+        axes.axhline(limit, color="gray", linestyle=":", label="specification")
     axes.set_xscale("log")
-    axes.set_xlabel("leakage (pA)")
-    axes.set_ylabel("INL to 1.8 fC (%)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-
-
-def plot_baseline(results, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    for corner, (_, rates) in results.items():
-        points = [(rate, value[0]) for rate, value in rates.items() if not isinstance(value, str)]
-        if points:
-            axes.plot(*zip(*points), "o-", label=corner, markersize=4)
-    axes.set_xscale("log")
-    axes.set_xlabel("rate of 1 fC pulses (kHz)")
-    axes.set_ylabel("baseline shift (mV)")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -237,8 +220,12 @@ def main(argv):
         except FAILURES as error:
             failure = f"failed: {error}"
             results[corner] = ({leak: failure for leak in LEAKAGES_PA}, {rate: failure for rate in RATES_KHZ})
-    plot_inl(results, ROOT / "doc" / "model_records_inl.png")
-    plot_baseline(results, ROOT / "doc" / "model_records_baseline.png")
+    plot_corners({corner: inl for corner, (inl, _) in results.items()},
+                 ROOT / "doc" / "model_records_inl.png", "leakage (pA)", "INL to 1.8 fC (%)", INL_LIMIT_PCT)
+    shifts = {corner: {rate: value if isinstance(value, str) else value[0] for rate, value in rates.items()}
+              for corner, (_, rates) in results.items()}
+    plot_corners(shifts, ROOT / "doc" / "model_records_baseline.png", "rate of 1 fC pulses (kHz)",
+                 "baseline shift (mV)")
     command = command_line(argv, "make model-records", "scripts/model_records.py")
     misses = write_doc(results, ROOT / "doc" / "model_records.rst", command)
     print("\n".join(misses) if misses else "model_records: every record within the specification")
