@@ -64,13 +64,17 @@ def injection_edge(t, swing):
     return edge_time(t, swing, middle, rising=False)
 
 
+def injection(t, pulse, current):
+    """Injection time and the size of the charge delivered from 100 ns before it (electrons are negative)."""
+    t_edge = injection_edge(t, pulse)
+    return t_edge, -delivered_charge(t, current, t_start=t_edge - 100e-9)
+
+
 def injected_pulse(folder, stem):
     """Delivered charge, shaper peak and peaking time of one injection run."""
     data = read_columns(folder / f"{stem}.txt", ["v(out)", "i(vsense)", "v(pulse)"])
     t = data["scale"]
-    t_half = injection_edge(t, data["v(pulse)"])
-    # charge into the input is negative for electrons; report its size
-    charge = -delivered_charge(t, data["i(vsense)"], t_start=t_half - 100e-9)
+    t_half, charge = injection(t, data["v(pulse)"], data["i(vsense)"])
     amplitude, t_peak, baseline = pulse_peak(t, data["v(out)"], t_half, polarity=-1)
     if charge <= 0:
         raise MeasureError(f"{stem}: the injection delivered no negative charge")
@@ -183,8 +187,7 @@ def decay(folder):
     figures = read_figures(folder / "figures.txt")
     data = read_columns(folder / "tail.txt", ["v(pre_out)", "i(vsense)", "v(pulse)"])
     t, v = data["scale"], data["v(pre_out)"]
-    t_inject = injection_edge(t, data["v(pulse)"])
-    charge = -delivered_charge(t, data["i(vsense)"], t_start=t_inject - 100e-9)
+    t_inject, charge = injection(t, data["v(pulse)"], data["i(vsense)"])
     # The baseline must end before the edge starts: a sample on the edge shifts it by a tenth of a
     # millivolt, which moves the fitted constant by several per cent.
     before = (t > t_inject - 10e-6) & (t < t_inject - 50e-9)
@@ -346,14 +349,12 @@ def pileup(folder):
     t = np.arange(0.0, min(large["scale"][-1], both["scale"][-1]), 2e-9)
     difference = {name: np.interp(t, both["scale"], both[name]) - np.interp(t, large["scale"], large[name])
                   for name in names}
-    t_edge = injection_edge(t, difference["v(pulse)"])
+    t_edge, charge = injection(t, difference["v(pulse)"], difference["i(vsense)"])
     if abs(t_edge - figures["t_small"]) > 50e-9:
         raise MeasureError(f"pileup: the second step lies at {t_edge * 1e6:.3f} us")
-    charge = -delivered_charge(t, difference["i(vsense)"], t_start=t_edge - 100e-9)
     # the two runs differ by their own integration error too, so the baseline may move more here
     amplitude, t_peak, _ = pulse_peak(t, difference["v(out)"], t_edge, polarity=-1, baseline_drift=0.5e-3)
-    t_large = injection_edge(large["scale"], large["v(pulse)"])
-    large_charge = -delivered_charge(large["scale"], large["i(vsense)"], t_start=t_large - 100e-9)
+    _, large_charge = injection(large["scale"], large["v(pulse)"], large["i(vsense)"])
     if charge <= 0 or large_charge <= 0:
         raise MeasureError("pileup: an injection delivered no negative charge")
     lone_gain = lone_amplitude / lone_charge
@@ -383,8 +384,7 @@ def psrr(folder):
 def recovery(folder):
     data = read_columns(folder / "recovery.txt", ["v(out)", "i(vsense)", "v(pulse)"])
     t, out = data["scale"], data["v(out)"]
-    t_edge = injection_edge(t, data["v(pulse)"])
-    charge = -delivered_charge(t, data["i(vsense)"], t_start=t_edge - 100e-9)
+    t_edge, charge = injection(t, data["v(pulse)"], data["i(vsense)"])
     before = (t > t_edge - 2e-6) & (t < t_edge - 50e-9)
     if before.sum() < 2:
         raise MeasureError("recovery: no baseline before the injection")
