@@ -28,7 +28,7 @@ Connecting the channel
      - Anode. The channel is designed for 200 fF of anode and 1 to 100 pA of leakage drawn out of the node.
    * - ``out``, ``out_fb``
      - analog output
-     - Shaper output and its feedback strap. Join them at the level above. Baseline at about 1.19 V (typ),
+     - Shaper output and its feedback strap. Join them at the level above. Baseline at about 1.19 V (channel bench, typ, extracted),
        pulses negative-going, 1 pF load.
    * - ``pre_out``, ``pre_fb``
      - analog
@@ -97,7 +97,10 @@ well: the gate opens on the level ``!pd || bias_en``, and ``bias_en`` only falls
 sequence has finished, so only the gate's own latch sees the clock.
 
 The sequence below is counted in cycles of the 2 MHz clock. The counts are the RTL parameters
-``T_BIAS`` (11) and ``T_SETTLE`` (66).
+``T_BIAS`` (11) and ``T_SETTLE`` (66). The times follow from those counts and the two-stage
+synchroniser, and agree with the wakeup bench at typ (RTL in d_cosim, ready at 40.02 us) and the pd
+bench at fast_hot (routed gates, bias_en up 1.2 us after rst_n with pd low, bias_en down 1.9 us after
+pd rises).
 
 .. list-table::
    :header-rows: 1
