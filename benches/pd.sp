@@ -10,10 +10,10 @@
 .option method=gear reltol=1e-4
 .save i(vdda) i(vddd) i(viref) v(pd) v(bias_en) v(reset) v(ready)
 
-* routed sequencer on the kit's standard cells, its ports in the order of the netlist's subcircuit
+* routed sequencer on the kit's standard cells, from OpenROAD's write_cdl, ports in alphabetical order
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/seq/metsdd_seq.spice
-xseq clock rst_n pd bias_en reset ready vddd 0 metsdd_seq
+xseq bias_en clock pd ready reset rst_n vddd 0 metsdd_seq
 Cready ready 0 5f
 
 * 2 MHz clock with 1 ns edges, rising at every multiple of 500 ns

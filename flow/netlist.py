@@ -1,10 +1,8 @@
-"""Routed gate netlist of metsdd_seq: reading 6_final.v, the clock-gate check and the SPICE writer."""
+"""Routed gate netlist of metsdd_seq: reading 6_final.v and the clock-gate check."""
 
 import re
 from dataclasses import dataclass, field
 
-PORT_ORDER = ["clk", "rst_n", "pd", "bias_en", "reset", "ready", "vddd", "vss"]
-SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "L_HI", "L_LO", "GCLK"}
 PASS_CELLS = re.compile(r"sg13g2_(buf|dlygate\w*)_\d+$")
 FILL_CELLS = re.compile(r"sg13g2_(fill|decap)_\d+$")
@@ -32,7 +30,7 @@ class Module:
 # Only what write_verilog emits for a flat routed block is accepted: declarations, cell instances
 # and net aliases (assign of one net to another, where an output port also feeds logic inside).
 # Anything else (constants, expressions, buses in connections, a second module) stops the reader,
-# because a silently dropped line would leave a floating node in the SPICE netlist.
+# because a silently dropped line would hide a connection from the clock-gate check.
 _TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*(?:\[\d+\])?|\d+'[bhd][0-9a-fA-FxzXZ_]+|[(),;.]|\S")
 
 
@@ -133,18 +131,6 @@ def _merge_aliases(instances, ports, aliases):
             instance.pins[pin] = rename.get(net, net)
 
 
-# kit's SPICE library
-def read_subcircuits(text):
-    pins = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            pins[words[1]] = words[2:]
-    if not pins:
-        raise NetlistError("no .subckt in the cell library")
-    return pins
-
-
 def is_fill(cell):
     return bool(FILL_CELLS.match(cell))
 
@@ -212,45 +198,3 @@ def check_clock_gate(module, clock="clk"):
     if seen != {("port", clock), ("cell", latch.name)}:
         raise NetlistError(f"clock gate {gate.name} does not combine {clock} with latch {latch.name}")
     return latch, gate, len(flops)
-
-
-# SPICE writer
-def _node(net):
-    return re.sub(r"[^A-Za-z0-9_]", "_", net)
-
-
-def write_spice(module, subcircuits, source_name):
-    if sorted(module.ports) != sorted(PORT_ORDER[:-2]):
-        raise NetlistError(f"ports {module.ports} are not those of metsdd_seq")
-
-    nodes = {}
-
-    def node(net):
-        name = _node(net)
-        if nodes.setdefault(name, net) != net:
-            raise NetlistError(f"nets {nodes[name]} and {net} map to one node")
-        return name
-
-    lines = [
-        f"* {module.name}: routed gate netlist, written by flow/netlist.py from {source_name}",
-        f".subckt {module.name} {' '.join(PORT_ORDER)}",
-    ]
-    for instance in logic_instances(module):
-        if instance.cell not in subcircuits:
-            raise NetlistError(f"cell {instance.cell} is not in the SPICE library")
-        connections = []
-        for pin in subcircuits[instance.cell]:
-            if pin in SUPPLIES:
-                connections.append(SUPPLIES[pin])
-            elif instance.pins.get(pin) is not None:
-                connections.append(node(instance.pins[pin]))
-            elif pin in OUTPUT_PINS:
-                connections.append(_node(f"open_{instance.name}_{pin}"))
-            else:
-                raise NetlistError(f"input {instance.name}.{pin} is not connected")
-        unknown = set(instance.pins) - set(subcircuits[instance.cell])
-        if unknown:
-            raise NetlistError(f"{instance.name} has pins {sorted(unknown)} not in {instance.cell}")
-        lines.append(f"X{_node(instance.name)} {' '.join(connections)} {instance.cell}")
-    lines.append(f".ends {module.name}")
-    return "\n".join(lines) + "\n"

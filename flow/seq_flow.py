@@ -29,6 +29,11 @@ puts "setup_slack = [sta::worst_slack -max]"
 puts "hold_slack = [sta::worst_slack -min]"
 """
 
+CDL_SCRIPT = """\
+read_db {odb}
+write_cdl -masters {masters} {cdl}
+"""
+
 
 class FlowError(Exception):
     pass
@@ -79,6 +84,29 @@ def parse_slacks(text):
     return slacks
 
 
+def write_cdl(results, masters, cdl, folder, cells):
+    """The routed netlist as CDL from OpenROAD, on the kit's cell masters, whose pin orders are those
+    of the kit's cell SPICE library."""
+    script = folder / "cdl.tcl"
+    script.write_text(CDL_SCRIPT.format(odb=results / "6_final.odb", masters=masters, cdl=cdl))
+    result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
+                            capture_output=True, text=True)
+    (folder / "cdl.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not cdl.is_file():
+        raise FlowError(f"write_cdl stopped with exit {result.returncode}, see {folder / 'cdl.log'}")
+    written = count_cdl_instances(cdl.read_text())
+    if written != cells:
+        raise FlowError(f"the CDL holds {written} cells, the routed netlist {cells}")
+
+
+def count_cdl_instances(text):
+    """Cell instances of the one subcircuit metsdd_seq in a CDL netlist."""
+    subcircuits = re.findall(r"^\.SUBCKT\s+(\S+)", text, re.M | re.I)
+    if subcircuits != ["metsdd_seq"]:
+        raise FlowError(f"the CDL defines {subcircuits}, not metsdd_seq alone")
+    return len(re.findall(r"^X", text, re.M | re.I))
+
+
 def derate_pct(sdc_text):
     """Smallest of the early and late derates, in percent, from set_timing_derate lines."""
     derates = {}
@@ -114,7 +142,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder, under build/ (default: $SIGNOFF_DIR)")
-    parser.add_argument("--spice", type=Path, help="also write the routed netlist as SPICE here")
+    parser.add_argument("--spice", type=Path, help="also write the routed netlist as CDL (SPICE) here")
     parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args()
     if args.folder is None:
@@ -122,7 +150,6 @@ def main():
 
     try:
         flow_home = environment_path("FLOW_HOME")
-        pdk_root = environment_path("PDK_ROOT")
         folder = args.folder.resolve()
         if args.spice and args.spice.exists():
             args.spice.unlink()
@@ -158,7 +185,8 @@ def main():
 
         # clock gate and cell count
         module = netlist.read_verilog((results / "6_final.v").read_text())
-        print(f"cells = {len(netlist.logic_instances(module))}")
+        cells = len(netlist.logic_instances(module))
+        print(f"cells = {cells}")
         try:
             latch, gate, flops = netlist.check_clock_gate(module)
             print(f"gated_flops = {flops}")
@@ -167,11 +195,9 @@ def main():
             failures.append(f"clock gate: {error}")
 
         if args.spice:
-            library = pdk_root / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-            subcircuits = netlist.read_subcircuits(library.read_text())
-            spice = netlist.write_spice(module, subcircuits, "the ORFS run's 6_final.v")
             args.spice.parent.mkdir(parents=True, exist_ok=True)
-            args.spice.write_text(spice)
+            masters = flow_home / "platforms" / "ihp-sg13g2" / "cdl" / "sg13g2_stdcell.cdl"
+            write_cdl(results, masters, args.spice.resolve(), folder, cells)
             print(f"wrote {args.spice}")
     except (FlowError, netlist.NetlistError, OSError) as error:
         print(f"seq_flow: {error}", file=sys.stderr)

@@ -263,7 +263,7 @@ def margins(folder):
 
 
 # the routed sequencer's subcircuit, as the power-down bench instantiates it
-SEQUENCER_PORTS = ["clk", "rst_n", "pd", "bias_en", "reset", "ready", "vddd", "vss"]
+SEQUENCER_PORTS = ["bias_en", "clk", "pd", "ready", "reset", "rst_n", "VDD", "VSS"]
 
 
 def sequencer_ports(folder):

@@ -36,14 +36,14 @@ def test_window_mean_rejects_a_window_past_the_record():
 
 # power-down current
 
-PORTS = "clk rst_n pd bias_en reset ready vddd vss"
+PORTS = "bias_en clk pd ready reset rst_n VDD VSS"
 VDDD = 1.32
 
 
 def pd_run(folder, ports=PORTS, log="No. of Data Rows : 10\n", vddd_ua=0.4, late_step_ua=0.0, bias_rises=True):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log").write_text(log)
-    (folder / "run.sp").write_text(f"* deck\n.subckt metsdd_seq {ports}\n.ends metsdd_seq\n")
+    (folder / "run.sp").write_text(f"* deck\n.SUBCKT metsdd_seq {ports}\n.ENDS metsdd_seq\n")
     (folder / "figures.txt").write_text(
         "window_start = 1.01e-05\nwindow = 2e-06\nt_pd = 7.1e-06\nvddd_v = 1.32\niref_source_a = 2e-06\n"
     )
@@ -75,7 +75,7 @@ def test_pd_sums_the_pins(tmp_path, capsys):
 
 def test_pd_fails_on_swapped_ports(tmp_path):
     with pytest.raises(MeasureError):
-        pd(pd_run(tmp_path / "run", ports="clk rst_n pd reset bias_en ready vddd vss"))
+        pd(pd_run(tmp_path / "run", ports="bias_en clk pd reset ready rst_n VDD VSS"))
 
 
 def test_pd_fails_without_the_sequencer(tmp_path):

@@ -114,8 +114,7 @@ every part that is not built yet stands there with its reason.
 | Icarus Verilog (iverilog, vvp) | the sequencer's bench and reset test |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the sequencer's flow |
 | OpenVAF | the behavioural model |
-| Python 3 with numpy, scipy and pytest | measurements and their tests |
-| matplotlib | the plots in `doc/`, outside CI only |
+| Python 3 with numpy, scipy, pytest and matplotlib | measurements, plots in `doc/` and their tests |
 | KLayout and a Python with its klayout module (`$PYTHON_EXE`) | the layout script and DRC |
 | Magic and netgen | extraction and LVS, run by signoff |
 | signoff | sign-off |
