@@ -5,10 +5,11 @@
 .include benches/supplies.inc
 .include benches/fixture.inc
 .include benches/channel_closed.inc
+.include benches/range_select.inc
 .include circuits/metsdd_channel.spice
 * The standard cells stopped on 'timestep too small' at the default reltol.
 .option method=gear reltol=1e-4
-.save i(vdda) i(vddd) i(viref) v(pd) v(bias_en) v(reset) v(ready)
+.save i(vdda) i(vddd) i(vddi) i(viref) v(pd) v(bias_en) v(reset) v(ready)
 
 * routed sequencer on the kit's standard cells, from OpenROAD's write_cdl, ports in alphabetical order
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -48,7 +49,7 @@ let window_start = 21.1u
 let window = 1u
 let t_stop = window_start + 2 * window + 50n
 tran 10n $&t_stop 0 20n
-wrdata currents.txt i(vdda) i(vddd) i(viref) v(pd) v(bias_en) v(reset) v(ready)
+wrdata currents.txt i(vdda) i(vddd) i(vddi) i(viref) v(pd) v(bias_en) v(reset) v(ready)
 
 let vddd_v = @vddd[dc]
 let iref_source_a = @iref_core[dc]

@@ -16,6 +16,7 @@
 * the transient starts from zero. The system releases rst_n at 3 us and holds pd low throughout.
 Vdda vdda 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
 Vddd vddd 0 dc {vddd} pwl(0 0 {t_ramp} {vddd})
+Vddi vddi 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
 Vrst_n rst_n_source 0 pwl(0 0 3u 0 3.02u {vddd})
 Rrst_n rst_n_source rst_n 1k
 Vpd pd 0 0

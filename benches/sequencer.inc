@@ -22,3 +22,5 @@ Vbias_en_force bias_en_force 0 {vddd}
 Rbias_en_force bias_en_force bias_en 1e12
 Vreset_force reset_force 0 0
 Rreset_force reset_force reset 1e12
+
+.include benches/range_select.inc

@@ -5,3 +5,4 @@ Vbias_en bias_en_source 0 {bias_level}
 Rbias_en bias_en_source bias_en 1k
 Vreset reset_source 0 {reset_level}
 Rreset reset_source reset 1k
+.include benches/range_select.inc

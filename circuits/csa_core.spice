@@ -1,10 +1,12 @@
 * csa_core: charge-sensitive preamplifier core with self-adaptive Mf feedback
 
-.subckt csa_core in pre_out pre_fb ib_core ib_mf en en_b reset vdda vss
+.subckt csa_core in pre_out pre_fb ib_core ib_mf en en_b reset vddi vdda vss
 
 * input device
-* 110/0.6 gives about 200 fF of gate capacitance, matched to the anode for flicker noise
-XM1 fold in vdda vdda sg13_hv_pmos w=110u l=0.6u ng=10
+* 110/0.6 gives about 200 fF of gate capacitance, matched to the anode for flicker noise. Its source and
+* well are on vddi, the input stage's own supply, because the loop holds its source-gate voltage and
+* anything on its source reaches pre_out multiplied by the input capacitance over Cf.
+XM1 fold in vddi vddi sg13_hv_pmos w=110u l=0.6u ng=10
 
 * folding sink, 28 times the reference, long channel for low flicker noise
 XMsink fold sink_gate vss vss sg13_hv_nmos w=112u l=4u ng=14
@@ -54,11 +56,12 @@ XRd1d div_c tap vss rhigh w=0.5u l=84.6u
 XRd2 tap vrep vss rhigh w=0.5u l=84.6u
 
 * input replica
-* 18/0.6 at 40 uA: same length and current density as M1, 10.8 um2 of gate for matching.
+* 18/0.6 at 40 uA: same length and current density as M1, 10.8 um2 of gate for matching, on vddi
+* like M1 so that vrep follows the input.
 * The sink width is a sizing at typ, where in and vrep agree within 0.1 mV at 10 pA. MN1 is a diode
 * near 0.9 V while M1 sees 2.5 to 3.2 V, so in - vrep runs from -2.4 to +2.2 mV over the corners and
 * crossings (margins bench), which moves I0 by about 0.9 to 1.1 times.
-XMN1 vrep vrep vdda vdda sg13_hv_pmos w=18u l=0.6u ng=2
+XMN1 vrep vrep vddi vddi sg13_hv_pmos w=18u l=0.6u ng=2
 XMN1sink vrep rep_gate vss vss sg13_hv_nmos w=15.03u l=4u ng=2
 
 * Mf replica bank

@@ -1,16 +1,26 @@
 * shaper: CR-RC shaper on a two-stage Miller OTA
 
-.subckt shaper pre_out out out_fb ib_ota vref_sh en en_b vdda vss
+.subckt shaper pre_out out out_fb ib_ota vref_sh en en_b sel sel_b vdda vss
 
 * input network
 XR1s pre_out series vss rhigh w=1u l=113.5u b=0 $ 168k, R1s*C1 = 0.84 us, the OTA loop adds the rest of the 1 us peaking time
-XC1a series summing cap_cmim w=40.77u l=40.77u $ C1 = 2 units of C2 for the gain of 2, 5 pF in all for low R1s noise
+XC1a series summing cap_cmim w=40.77u l=40.77u $ C1 = 5 pF in two 2.5 pF units, large for low R1s noise
 XC1b series summing cap_cmim w=40.77u l=40.77u $ second unit of C1
 
 * feedback network
-XR2sa out_fb feedback_mid vss rhigh w=1u l=113.5u b=0 $ R2s = 2 units of R1s, so R2s*C2 tracks R1s*C1
-XR2sb feedback_mid summing vss rhigh w=1u l=113.5u b=0 $ second unit of R2s
-XC2 out_fb summing cap_cmim w=40.77u l=40.77u $ 2.5 pF unit
+XR2sa out_fb feedback_mid vss rhigh w=1u l=124u b=0 $ R2s*C2 = R1s*C1, with C2 and R2s scaled together for the gain
+XR2sb feedback_mid summing vss rhigh w=1u l=124u b=0 $ second unit of R2s
+XC2 out_fb summing cap_cmim w=39u l=39u $ 2.29 pF, C1/C2 = 2.18 puts the channel gain near 50 mV/fC at typ
+
+* short range
+* sel parallels each resistor with a second one for 0.5 us peaking. The input switch is a PMOS because
+* pre_out sits at 2.0 to 2.9 V, the feedback switch an NMOS at the summing node, where the level is vref_sh
+* and nearly constant, so its resistance does not follow the signal.
+XR1f pre_out_fast series vss rhigh w=1u l=70u b=0 $ R1s unit; tuned with the switch for 0.5 us at typ
+XMsel1 pre_out sel_b pre_out_fast vdda sg13_hv_pmos w=4u l=0.45u ng=1 $ about 2 kohm, 1 % of the branch
+XR2fa out_fb fast_mid vss rhigh w=1u l=77u b=0 $ R2s units, so the fast pair keeps the same ratio
+XR2fb fast_mid summing_fast vss rhigh w=1u l=77u b=0 $ second unit
+XMsel2 summing_fast sel summing vss sg13_hv_nmos w=2u l=0.45u ng=1 $ about 2 kohm at 1.2 V; a few fF on the summing node
 
 * bias and its filter
 * Msource is ten units of Mbias, so the bias line is filtered to keep Mbias noise off out above the loop bandwidth.
@@ -54,5 +64,7 @@ Cw_out out vss 16f $ about 100 um to the output pin, with Cc, Cout and the secon
 Cw_out_fb out_fb vss 2f $ strap from out to C2 and R2s
 Cw_pbias pbias vss 8f $ across the PMOS mirror row
 Cw_stage1 stage1 vss 4f $ first stage to Msink and Rz
+Cw_sel sel vss 10f $ about 100 um from the level shifter
+Cw_sel_b sel_b vss 10f $ beside sel
 
 .ends shaper

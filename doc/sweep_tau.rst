@@ -15,8 +15,12 @@ pulse. Neither includes the noise of the shaper itself, which the enc bench does
 the enc figure at 1 us lies above both. The peaking time is the one measured on the first
 column; the model alone peaks within 0.02 us of it.
 
+The channel's own two ranges (tsel = 0 and 1) are the enc bench on the whole transistor
+channel, its shaper and switches included, at 10 pA. They are the open diamonds of the plot
+and the second table.
+
 Made by ``make sweep-tau`` (``scripts/sweep_tau.py``, which also wrote this file and
-``sweep_tau.png``) on 2026-12-22 04:56 UTC. Points above the specification's 60 e- are misses.
+``sweep_tau.png``) on 2026-12-22 16:10 UTC. Points above the specification's 60 e- are misses.
 
 .. list-table::
    :header-rows: 1
@@ -30,9 +34,9 @@ Made by ``make sweep-tau`` (``scripts/sweep_tau.py``, which also wrote this file
      - slow_hot: model alone (e-)
    * - 0.5
      - 0.499
-     - 23.6
      - 23.5
-     - 0.498
+     - 23.5
+     - 0.497
      - 25.5
      - 25.5
    * - 0.75
@@ -45,22 +49,22 @@ Made by ``make sweep-tau`` (``scripts/sweep_tau.py``, which also wrote this file
    * - 1
      - 1.001
      - 25.2
-     - 24.7
+     - 24.6
      - 1.001
      - 26.1
      - 25.6
    * - 1.5
      - 1.502
-     - 28.4
-     - 27.6
+     - 28.3
+     - 27.5
      - 1.502
-     - 28.9
+     - 28.8
      - 28.0
    * - 2
      - 2.004
      - 31.6
      - 30.6
-     - 2.003
+     - 2.002
      - 31.8
      - 30.7
    * - 2.5
@@ -73,8 +77,8 @@ Made by ``make sweep-tau`` (``scripts/sweep_tau.py``, which also wrote this file
    * - 3
      - 3.009
      - 37.6
-     - 36.3
-     - 3.006
+     - 36.2
+     - 3.005
      - 37.4
      - 36.0
    * - 4
@@ -82,8 +86,34 @@ Made by ``make sweep-tau`` (``scripts/sweep_tau.py``, which also wrote this file
      - 42.9
      - 41.4
      - 4.010
-     - 42.6
-     - 40.9
+     - 42.5
+     - 40.8
+
+The whole channel in its two ranges (enc bench, transistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Peaking (us)
+     - ENC (e-)
+   * - typ
+     - 1 us range
+     - 1.010
+     - 27.5
+   * - typ
+     - 0.5 us range
+     - 0.500
+     - 26.3
+   * - slow_hot
+     - 1 us range
+     - 1.252
+     - 30.1
+   * - slow_hot
+     - 0.5 us range
+     - 0.617
+     - 28.4
 
 .. image:: sweep_tau.png
 

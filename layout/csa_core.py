@@ -7,11 +7,11 @@ sys.path[:0] = [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-PORTS = "in pre_out pre_fb ib_core ib_mf en en_b reset vdda vss".split()
+PORTS = "in pre_out pre_fb ib_core ib_mf en en_b reset vddi vdda vss".split()
 
 # transistors: PCell, "drain gate source body", w, l, ng
 MOS = {
-    "XM1": ("pmosHV", "fold in vdda vdda", "110u", "0.6u", 10),
+    "XM1": ("pmosHV", "fold in vddi vddi", "110u", "0.6u", 10),
     "XMsink": ("nmosHV", "fold sink_gate vss vss", "112u", "4u", 14),
     "XMcasn": ("nmosHV", "high_z casn_gate fold vss", "20u", "0.6u", 2),
     "XMload": ("pmosHV", "load_mid load_gate vdda vdda", "30u", "2u", 6),
@@ -21,7 +21,7 @@ MOS = {
     "XMcompn": ("nmosHV", "high_z reset comp_sw vss", "10u", "0.45u", 2),
     "XMcompp": ("pmosHV", "high_z reset_b comp_sw vdda", "20u", "0.4u", 4),
     "XCreset": ("nmosHV", "vss comp_sw vss vss", "560u", "5u", 56),
-    "XMN1": ("pmosHV", "vrep vrep vdda vdda", "18u", "0.6u", 2),
+    "XMN1": ("pmosHV", "vrep vrep vddi vddi", "18u", "0.6u", 2),
     "XMN1sink": ("nmosHV", "vrep rep_gate vss vss", "15.03u", "4u", 2),
     "XMservo": ("pmosHV", "servo_drain ib_mf servo_src servo_src", "2u", "0.5u", 1),
     "XMservosrc": ("pmosHV", "servo_src ib_core vdda vdda", "4u", "2u", 1),
@@ -78,7 +78,8 @@ RESISTORS = [("XRshift", "vfp servo_src", "59u"), ("XRd1a", "pre_fb div_a", "84.
 # MIM: top plate, bottom plate, side
 CAPACITORS = {"XCcomp": ("high_z vss", 31.5), "XCf": ("in pre_fb", 3.06)}
 
-# Rows from the bottom, each group of a p row in an n-well of its own net. The
+# Rows from the bottom, each group of a p row in an n-well of its own net. M1 and its replica MN1
+# have a well of their own on vddi, the input stage's supply. The
 # replica bank, its servo and the input sit at the left of the upper rows, next
 # to the risers, so that their tracks stay short: ib_mf carries only 0.2 nA, and
 # 59 fF on it slowed the vfp servo from 7.5 to 42 us.
@@ -89,7 +90,7 @@ ROWS = [
     ("n", [("vss", ["XCsinkfilt", "XCcasnfilt", "XMestsink", "XMN1sink", "XMsinkdio", "XMrepdio", "XMcaspref"])]),
     ("n", [("vss", ["XMpdmf", "XMshift", "XMcasn", "XMcompn", "XMpdfold", "XMsink", "XMservolim", "XMcasndio",
                     "XMsinkbyp", "XMcasnbyp", "XMinvn", "XMpdsink", "XMpdrepg", "XMpdsinkf", "XMpdcasn", "XMpdcasnr"])]),
-    ("p", [("servo_src", ["XMservo"]), ("vdda", ["replica", "XMpdvfp", "XMN1", "XM1", "XCf"]), ("pre_out", ["XMfol"]),
+    ("p", [("servo_src", ["XMservo"]), ("vdda", ["replica", "XMpdvfp"]), ("vddi", ["XMN1", "XM1", "XCf"]), ("pre_out", ["XMfol"]),
            ("floor_tail", ["XMfloorref", "XMfloorin"]),
            ("vdda", ["XMcasp", "XMcompp", "XMpdhigh", "XMpdout", "XMpdrep", "XMfolsrc", "XMservosrc",
                      "XMest", "XMpdest", "XMfloortail", "XMpdfloor", "XMload", "XMpdmid", "XMpdload", "XMcaspdio",
@@ -346,8 +347,9 @@ def capacitor(name, x, y):
     return x + side + 0.6, y + side + 2.6
 
 
-# the input between the supplies, in the risers and in every channel
-NETS = ["vss", "in", "vdda"]
+# The input runs between vss and vddi, in the risers and in every channel, because a few fF from
+# vdda to the input bring vdda's ripple to the output.
+NETS = ["vss", "in", "vddi", "vdda"]
 TERMINALS = [entry[1] for entry in MOS.values()] + [entry[1] for entry in RESISTORS] + \
     [entry[0] for entry in CAPACITORS.values()]
 NETS += sorted({net for nets in TERMINALS for net in nets.split()} - set(NETS))

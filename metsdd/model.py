@@ -59,11 +59,20 @@ def write_spiceinit(folder, osdi):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def range_parameter():
+    """The peaking range of this variant as a .param line, or none for the decks' default (tsel = 0).
+
+    signoff puts the variant's tsel in the header, but the decks' own default comes later and would
+    win, so the line goes at the end of the deck."""
+    tsel = os.environ.get("SIGNOFF_TSEL")
+    return [] if tsel is None else [f".param tsel = {float(tsel):g}"]
+
+
 def compose(template, includes, extra=""):
     """A deck from a template in benches/model, its title line first, then the includes."""
     lines = (DECKS / template).read_text().splitlines()
     head = [f".include {path}" for path in includes]
-    return "\n".join([lines[0], *head, extra, *lines[1:], ".end", ""])
+    return "\n".join([lines[0], *head, extra, *lines[1:], *range_parameter(), ".end", ""])
 
 
 def run_deck(folder, name, text, init=None):

@@ -22,6 +22,7 @@ from metsdd.measure import (
     inl_percent,
     operating_point_fallback,
     phase_margin,
+    rms_from_density,
     pulse_peak,
     step_overshoot,
     tian_loop_gain,
@@ -84,7 +85,7 @@ def injected_pulse(folder, stem):
 def channel(folder):
     figures = read_figures(folder / "figures.txt")
     charge, amplitude, t_peak, _, _ = injected_pulse(folder, "pulse")
-    supplies = read_columns(folder / "supply.txt", ["i(vdda)", "i(vddd)"])
+    supplies = read_columns(folder / "supply.txt", ["i(vdda)", "i(vddd)", "i(vddi)"])
     t = supplies["scale"]
     idle = (t > figures["t_idle_start"]) & (t < figures["t_idle_stop"])
     if idle.sum() < 3:
@@ -94,6 +95,7 @@ def channel(folder):
     vdda, vddd = figures["vdda_v"], figures["vddd_v"]
     power = vdda * (-np.mean(supplies["i(vdda)"][idle]) - figures["iref_source_a"])
     power += vddd * -np.mean(supplies["i(vddd)"][idle])
+    power += figures["vddi_v"] * -np.mean(supplies["i(vddi)"][idle])
     pulse = read_columns(folder / "pulse.txt", ["v(out)"])
     quiet = (pulse["scale"] > figures["t_idle_start"]) & (pulse["scale"] < figures["t_idle_stop"])
     drift = np.ptp(pulse["v(out)"][quiet])
@@ -296,7 +298,7 @@ def pd(folder):
     figures = read_figures(folder / "figures.txt")
     data = read_columns(
         folder / "currents.txt",
-        ["i(vdda)", "i(vddd)", "i(viref)", "v(pd)", "v(bias_en)", "v(reset)", "v(ready)"],
+        ["i(vdda)", "i(vddd)", "i(vddi)", "i(viref)", "v(pd)", "v(bias_en)", "v(reset)", "v(ready)"],
     )
     t = data["scale"]
     vddd = figures["vddd_v"]
@@ -325,15 +327,17 @@ def pd(folder):
         vdda = -window_mean(t, data["i(vdda)"], low, high) - figures["iref_source_a"]
         iref = window_mean(t, data["i(viref)"], low, high)
         vddd_pin = -window_mean(t, data["i(vddd)"], low, high)
-        windows.append((vdda - iref, vddd_pin, iref))
+        vddi_pin = -window_mean(t, data["i(vddi)"], low, high)
+        windows.append((vdda - iref, vddd_pin, vddi_pin, iref))
     totals = [sum(parts) for parts in windows]
     drift = totals[1] - totals[0]
     # the two windows must agree, or the channel was still settling into power-down
     if abs(drift) > max(0.02 * abs(totals[1]), 2e-9):
         raise MeasureError(f"pd: the current moved by {drift * 1e9:.2f} nA between the windows")
-    vdda_pin, vddd_pin, iref = windows[1]
+    vdda_pin, vddd_pin, vddi_pin, iref = windows[1]
     emit("idd_vdda_ua", vdda_pin * 1e6)
     emit("idd_vddd_ua", vddd_pin * 1e6)
+    emit("idd_vddi_ua", vddi_pin * 1e6)
     emit("idd_iref_ua", iref * 1e6)
     emit("idd_drift_ua", drift * 1e6)
     emit("idd_ua", totals[1] * 1e6)
@@ -369,16 +373,37 @@ def pileup(folder):
 
 # the frequencies at which the supply rejection is printed, Hz
 SUPPLY_FREQUENCIES = {"10khz": 1e4, "100khz": 1e5, "1mhz": 1e6}
+SUPPLY_PINS = ("vdda", "vddi", "vddd")
+RIPPLE_V = 1e-3
+
+
+def supply_gains(folder, pin):
+    """|out / pin| at each frequency of SUPPLY_FREQUENCIES, from the bench's AC run on that pin."""
+    data = read_complex(folder / f"psrr_{pin}.txt", ["out_gain"])
+    f, gain = data["scale"], np.abs(data["out_gain"])
+    gains = {}
+    for name, frequency in SUPPLY_FREQUENCIES.items():
+        if not f[0] <= frequency <= f[-1]:
+            raise MeasureError(f"psrr: {frequency:g} Hz lies outside the sweep of {pin}")
+        gains[name] = float(np.exp(np.interp(math.log(frequency), np.log(f), np.log(gain))))
+    return gains
 
 
 def psrr(folder):
-    data = read_complex(folder / "psrr.txt", ["out_gain"])
-    f, gain = data["scale"], np.abs(data["out_gain"])
-    for name, frequency in SUPPLY_FREQUENCIES.items():
-        if not f[0] <= frequency <= f[-1]:
-            raise MeasureError(f"psrr: {frequency:g} Hz lies outside the sweep")
-        value = np.exp(np.interp(math.log(frequency), np.log(f), np.log(gain)))
-        emit(f"vdda_gain_{name}_db", 20 * math.log10(value))
+    spectrum = read_columns(folder / "noise.txt", ["onoise_spectrum"])
+    noise = rms_from_density(spectrum["scale"], spectrum["onoise_spectrum"])
+    worst_gain = {}
+    for pin in SUPPLY_PINS:
+        gains = supply_gains(folder, pin)
+        for name, value in gains.items():
+            emit(f"{pin}_gain_{name}_db", 20 * math.log10(value))
+        worst_gain[pin] = max(gains.values())
+    emit("noise_uv", noise * 1e6)
+    for pin in SUPPLY_PINS:
+        emit(f"{pin}_ripple_uv", worst_gain[pin] * RIPPLE_V * 1e6)
+    emit("vdda_ripple_to_noise", worst_gain["vdda"] * RIPPLE_V / noise)
+    print("ripple is the output for 1 mV on the pin at the worst of 10 kHz, 100 kHz and 1 MHz; noise_uv is the"
+          " .noise rms at the output from 10 Hz to 100 MHz")
 
 
 def recovery(folder):
@@ -399,6 +424,24 @@ def recovery(folder):
     emit("recovery_us", settle * 1e6)
 
 
+def range_switch(folder):
+    figures = read_figures(folder / "figures.txt")
+    data = read_columns(folder / "switch.txt", ["v(out)", "v(tsel)"])
+    t, out, select = data["scale"], data["v(out)"], data["v(tsel)"]
+    middle = 0.5 * figures["vddd_v"]
+    t_up = edge_time(t, select, middle, rising=True)
+    t_down = edge_time(t, select, middle, rising=False, after=t_up)
+    # each change is judged on its own stretch of the record, against the range it went to
+    window = t < t_down
+    settle_up, _ = wake_time(t[window], out[window], figures["out_short_v"], t_up, t_up)
+    settle_down, _ = wake_time(t, out, figures["out_long_v"], t_down, t_down)
+    emit("offset_mv", (figures["out_short_v"] - figures["out_long_v"]) * 1e3)
+    emit("excursion_mv", float(np.max(np.abs(out[t > t_up] - figures["out_long_v"]))) * 1e3)
+    emit("settle_short_us", settle_up * 1e6)
+    emit("settle_long_us", settle_down * 1e6)
+    emit("settle_us", max(settle_up, settle_down) * 1e6)
+
+
 BENCHES = {
     "channel": channel,
     "enc": enc,
@@ -415,6 +458,7 @@ BENCHES = {
     "pileup": pileup,
     "psrr": psrr,
     "recovery": recovery,
+    "range_switch": range_switch,
 }
 
 

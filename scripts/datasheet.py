@@ -318,12 +318,13 @@ def plot_pileup(info):
 def plot_psrr(info):
     figure, axes = plt.subplots(figsize=(6, 3.4))
     for (corner, _), (folder, _) in info["variants"].items():
-        data = read_complex(folder / "psrr.txt", ["out_gain"])
-        axes.semilogx(data["scale"], 20 * np.log10(np.abs(data["out_gain"])), label=corner)
+        for pin, style in (("vdda", "-"), ("vddi", "--")):
+            data = read_complex(folder / f"psrr_{pin}.txt", ["out_gain"])
+            axes.semilogx(data["scale"], 20 * np.log10(np.abs(data["out_gain"])), style, label=f"{corner}, {pin}")
     for frequency in (1e4, 1e5, 1e6):
         axes.axvline(frequency, color="0.7", linewidth=0.8)
-    return finish(figure, axes, "psrr", "psrr", info, CORNERS, "frequency (Hz)", "out / vdda (dB)",
-                  "From vdda to the shaper output, awake at 10 pA (AC)", grid="both")
+    return finish(figure, axes, "psrr", "psrr", info, CORNERS, "frequency (Hz)", "out / supply (dB)",
+                  "From vdda (solid) and vddi (dashed) to the shaper output, awake at 10 pA (AC)", grid="both")
 
 
 def plot_recovery(info):
@@ -417,9 +418,10 @@ def main(jobs, only=None):
         results.append(["Gain of 1 fC 5 us after 20 fC, over a lone 1 fC", corner,
                          f"{values['gain_ratio']:.3f}"])
     for (corner, _), (_, values) in infos["psrr"]["variants"].items():
-        results.append(["vdda to out at 10 kHz, 100 kHz, 1 MHz", corner,
-                        ", ".join(f"{values[f'vdda_gain_{name}_db']:.1f}" for name in ("10khz", "100khz", "1mhz"))
-                        + " dB"])
+        for pin in ("vdda", "vddi"):
+            results.append([f"{pin} to out at 10 kHz, 100 kHz, 1 MHz", corner,
+                            ", ".join(f"{values[f'{pin}_gain_{name}_db']:.1f}" for name in ("10khz", "100khz", "1mhz"))
+                            + " dB"])
     for (corner, _), (_, values) in infos["recovery"]["variants"].items():
         results.append(["Back within 5 mV after 100 fC", corner, f"{values['recovery_us']:.1f} us"])
     write_doc(infos, figures, results)

@@ -1,6 +1,8 @@
-"""ENC against peaking time at typ and slow_hot; writes doc/sweep_tau.rst and doc/sweep_tau.png."""
+"""ENC against peaking time at typ and slow_hot, with the channel's two ranges on the transistors;
+writes doc/sweep_tau.rst and doc/sweep_tau.png."""
 
 import datetime
+import subprocess
 import sys
 from pathlib import Path
 
@@ -24,6 +26,7 @@ LIMIT_E = 60
 T_INJECT = 4e-6
 MODEL_CHARGE = 1e-15
 NOISE = "dec 20 10 100meg"
+RANGES = {0: "1 us range", 1: "0.5 us range"}
 
 
 def shaper_cards(params, scales, preamp):
@@ -114,7 +117,26 @@ def sweep(corner, base):
     run_deck(core_folder, "sweep_core", core_deck(folder, params, scales), init=folder)
     core, charge = read_points(core_folder, [f"shaped_{index}" for index in range(len(scales))])
     alone = run_model(folder / "sweep_model", params, scales)
-    return {"core": core, "model": alone, "charge": charge, "figures": figures}
+    ranges = channel_ranges(corner, base)
+    return {"core": core, "model": alone, "charge": charge, "figures": figures, "ranges": ranges}
+
+
+def channel_ranges(corner, base):
+    """ENC and peaking time of the whole transistor channel in each range, from the enc bench."""
+    out = base / f"ranges_{corner}"
+    command = ["signoff", "sim", "-j", "1", "--out", str(out), "signoff/metsdd.toml", "enc", "--corner", corner,
+               "--samples", "0", "--at", "tsel=" + ",".join(str(tsel) for tsel in RANGES)]
+    print(" ".join(command), flush=True)
+    log = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(log.stdout + log.stderr)
+    if log.returncode != 0:
+        raise SimulationError(f"the enc bench failed at {corner}; see {out / 'sim.log'}")
+    points = {}
+    for tsel in RANGES:
+        figures = read_figures(out / "spec" / "enc" / f"{corner}_tsel_{tsel:.1f}" / "post.log")
+        points[tsel] = (figures["enc_e"], figures["tpeak_us"] * 1e-6)
+    return points
 
 
 def plot(results, path):
@@ -131,6 +153,9 @@ def plot(results, path):
             axes.plot(tp, enc, marker, color=styles[corner], label=f"{corner}, {label}", markersize=4)
             miss = enc > LIMIT_E
             axes.plot(tp[miss], enc[miss], "x", color="black", markersize=9)
+        for tsel, (enc, tp) in result["ranges"].items():
+            axes.plot(tp * 1e6, enc, "D", color=styles[corner], markersize=7, markerfacecolor="none",
+                      label=f"{corner}, channel, {RANGES[tsel]}")
     axes.axhline(LIMIT_E, color="gray", linestyle=":", label=f"specification, {LIMIT_E} e-")
     axes.set_xlabel("peaking time (us)")
     axes.set_ylabel("ENC (e- rms)")
@@ -160,6 +185,10 @@ def write_doc(results, path, command):
         "the enc figure at 1 us lies above both. The peaking time is the one measured on the first",
         "column; the model alone peaks within 0.02 us of it.",
         "",
+        "The channel's own two ranges (tsel = 0 and 1) are the enc bench on the whole transistor",
+        "channel, its shaper and switches included, at 10 pA. They are the open diamonds of the plot",
+        "and the second table.",
+        "",
         f"Made by ``{command}`` (``scripts/sweep_tau.py``, which also wrote this file and",
         f"``sweep_tau.png``) on {stamp}. Points above the specification's {LIMIT_E} e- are misses.",
         "",
@@ -182,6 +211,13 @@ def write_doc(results, path, command):
                     misses.append(f"{corner}, {target:g} us ({label}): {point[0]:.1f} e-")
             if abs(alone[1] - core[1]) > 0.02e-6:
                 misses.append(f"{corner}, {target:g} us: the model alone peaks at {alone[1] * 1e6:.3f} us")
+    lines += ["", "The whole channel in its two ranges (enc bench, transistors):", "", ".. list-table::",
+              "   :header-rows: 1", "", "   * - Corner", "     - Range", "     - Peaking (us)", "     - ENC (e-)"]
+    for corner, result in results.items():
+        for tsel, (enc, tp) in result["ranges"].items():
+            lines += [f"   * - {corner}", f"     - {RANGES[tsel]}", f"     - {tp * 1e6:.3f}", f"     - {enc:.1f}"]
+            if enc > LIMIT_E:
+                misses.append(f"{corner}, {RANGES[tsel]} (channel): {enc:.1f} e-")
     lines += ["", ".. image:: sweep_tau.png", ""]
     write_with_misses(path, lines, misses)
     return misses

@@ -57,8 +57,9 @@ def pd_run(folder, ports=PORTS, log="No. of Data Rows : 10\n", vddd_ua=0.4, late
     reset = np.where((t > 7.0e-6) & (t < 8.5e-6), 0.0, VDDD)
     write_columns(
         folder / "currents.txt",
-        ["i(vdda)", "i(vddd)", "i(viref)", "v(pd)", "v(bias_en)", "v(reset)", "v(ready)"],
-        [t, np.full_like(t, vdda), -vddd_current, np.full_like(t, 2e-12), pd_level, bias_en, reset,
+        ["i(vdda)", "i(vddd)", "i(vddi)", "i(viref)", "v(pd)", "v(bias_en)", "v(reset)", "v(ready)"],
+        [t, np.full_like(t, vdda), -vddd_current, np.full_like(t, -5e-9), np.full_like(t, 2e-12), pd_level,
+         bias_en, reset,
          np.zeros_like(t)],
     )
     return folder
@@ -70,7 +71,8 @@ def test_pd_sums_the_pins(tmp_path, capsys):
     assert figures["idd_vdda_ua"] == pytest.approx(0.030, abs=2e-5)
     assert figures["idd_iref_ua"] == pytest.approx(2e-6, rel=1e-6)
     assert figures["idd_vddd_ua"] == pytest.approx(0.4, rel=2e-3)
-    assert figures["idd_ua"] == pytest.approx(0.430, rel=2e-3)
+    assert figures["idd_vddi_ua"] == pytest.approx(0.005, rel=1e-6)
+    assert figures["idd_ua"] == pytest.approx(0.435, rel=2e-3)
 
 
 def test_pd_fails_on_swapped_ports(tmp_path):
@@ -145,21 +147,40 @@ def test_pileup_ratio_of_a_squeezed_pulse(tmp_path, capsys):
 
 # supply rejection
 
-def test_psrr_reads_each_frequency(tmp_path, capsys):
+def psrr_run(folder, f, gains, noise_density=1e-7):
+    for pin, gain in gains.items():
+        write_columns(folder / f"psrr_{pin}.txt", ["real(out_gain)", "imag(out_gain)"], [f, gain, np.zeros_like(f)])
+    noise_f = np.logspace(1, 8, 141)
+    write_columns(folder / "noise.txt", ["onoise_spectrum"], [noise_f, np.full_like(noise_f, noise_density)])
+
+
+def test_psrr_reads_each_pin_and_frequency(tmp_path, capsys):
     f = np.logspace(3, 7, 81)
-    gain = 10 * (f / 1e5) / (1 + (f / 1e5) ** 2)
-    write_columns(tmp_path / "psrr.txt", ["real(out_gain)", "imag(out_gain)"], [f, gain, np.zeros_like(f)])
+    band = (f / 1e5) / (1 + (f / 1e5) ** 2)
+    psrr_run(tmp_path, f, {"vdda": 0.2 * band, "vddi": 10 * band, "vddd": 0.01 * band})
     psrr(tmp_path)
     figures = figures_of(capsys.readouterr().out)
-    assert figures["vdda_gain_100khz_db"] == pytest.approx(20 * math.log10(5), abs=1e-6)
-    assert figures["vdda_gain_10khz_db"] == pytest.approx(20 * math.log10(10 * 0.1 / 1.01), abs=1e-3)
-    assert figures["vdda_gain_1mhz_db"] == pytest.approx(20 * math.log10(10 * 10 / 101), abs=1e-3)
+    assert figures["vddi_gain_100khz_db"] == pytest.approx(20 * math.log10(5), abs=1e-6)
+    assert figures["vddi_gain_10khz_db"] == pytest.approx(20 * math.log10(10 * 0.1 / 1.01), abs=1e-3)
+    assert figures["vddi_gain_1mhz_db"] == pytest.approx(20 * math.log10(10 * 10 / 101), abs=1e-3)
+    assert figures["vdda_gain_100khz_db"] == pytest.approx(20 * math.log10(0.1), abs=1e-6)
+    # white 100 nV/rtHz from 10 Hz to 100 MHz is 1 mV rms; 1 mV on vdda gives 100 uV at 100 kHz
+    assert figures["noise_uv"] == pytest.approx(1000, rel=1e-3)
+    assert figures["vdda_ripple_uv"] == pytest.approx(100, rel=1e-6)
+    assert figures["vdda_ripple_to_noise"] == pytest.approx(0.1, rel=1e-3)
 
 
 def test_psrr_fails_on_a_short_sweep(tmp_path):
     f = np.logspace(3, 5.5, 30)
-    write_columns(tmp_path / "psrr.txt", ["real(out_gain)", "imag(out_gain)"], [f, f * 0 + 1, f * 0])
+    psrr_run(tmp_path, f, {pin: f * 0 + 1 for pin in ("vdda", "vddi", "vddd")})
     with pytest.raises(MeasureError):
+        psrr(tmp_path)
+
+
+def test_psrr_fails_without_a_pin(tmp_path):
+    f = np.logspace(3, 7, 81)
+    psrr_run(tmp_path, f, {"vdda": f * 0 + 1, "vddi": f * 0 + 1})
+    with pytest.raises(DataError):
         psrr(tmp_path)
 
 

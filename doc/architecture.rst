@@ -1,0 +1,136 @@
+Architecture
+============
+
+metsdd is one readout channel for a silicon drift detector anode. The charge amplifier (csa_core)
+integrates the anode's electrons on a 15 fF Cf, its DC feedback is the single PMOS Mf held near
+subthreshold by a replica bank and fed from a divider of N = 5 on its output, and a CR-RC shaper
+on a two-stage Miller OTA turns the step into a negative pulse near 50 mV/fC. bias_dist, reset_sw,
+three level shifters and the wake-up sequencer complete the channel. The figures of the first
+channel, and the review of its plan, are in ``design_review.rst``. This page describes the channel
+as it is built now, with the second peaking range and the input stage's own supply.
+
+.. code-block:: text
+
+    anode --- in ---+--[ csa_core ]--- pre_out ---[ shaper ]--- out
+                    +--[ reset_sw ]---+                ^
+                                                       | sel, sel_b
+    tsel ----[ level_shift ]--------------------------+
+    vddi ---- M1, MN1 and every well and plate on the input, the reset shifter
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Kind
+     - Use
+   * - vdda
+     - supply
+     - 3.0 to 3.6 V, the analog supply of everything except the input stage
+   * - vddi
+     - supply
+     - 3.0 to 3.6 V, the input stage's own supply, at the voltage of vdda; about 0.3 mA
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V, the level shifters' inputs and the sequencer
+   * - vss
+     - ground
+     - one ground, tied once to the substrate
+   * - in
+     - analog input
+     - anode, 200 fF, 1 to 100 pA drawn out of the node
+   * - out
+     - analog output
+     - shaper output, baseline at vref_sh, 1 pF load
+   * - iref
+     - analog input
+     - 2 uA from the chip's PMOS mirror, cut in power-down
+   * - bias_en, reset
+     - 1.2 V inputs
+     - from the sequencer
+   * - tsel
+     - 1.2 V input
+     - static peaking range select: 0 gives 1 us, 1 gives 0.5 us
+
+Gain
+----
+
+The extracted Cf is 15.4 fF against 15 fF drawn, so with the shaper gain C1/C2 of 2 the channel gave
+45.8 mV/fC at typ, at the bottom of its 45 to 55 window. C2 is now 2.29 pF against C1's 5 pF, a gain
+of 2.18, and R2s grows with it so that R2s C2 still equals R1s C1. The channel then gives about
+50 mV/fC at typ.
+
+The error of the shaper baseline at ready grows with the shaper gain, because from a start above
+its settled level the output approaches G·τ·N·Ut/t. At 33 us between the release and ready the
+largest error over mismatch was 4.09 mV at slow_cold and 10 pA, which the higher gain would raise to
+about 4.5 mV. ready is therefore raised 36 us after the release (T_SETTLE = 72 cycles of the 2 MHz
+clock) instead of 33 us, which brings the error back to about 4.1 mV. Ready then comes about 43 us
+after pd falls, 7 us inside the 50 us row.
+
+Second peaking range
+--------------------
+
+The channel's noise at 1 us peaking and 10 pA is about 9.7 e- series, 19.5 e- parallel and 15.4 e-
+of 1/f. With I0 near 6.6 pA the minimum of ENC lies below 1 us at every leakage from 1 to 100 pA, so
+a shorter range lowers the noise at 10 and 100 pA and halves the pile-up time. A longer range would
+not help until I0 falls, so the second range is 0.5 us.
+
+tsel, a static 1.2 V input, goes through a third level_shift instance to sel and sel_b at vdda
+levels. In the shaper, sel closes a second resistor across each of R1s and R2s:
+
+- R1f (rhigh 1 x 70 um, about 104 kohm) is in series with a PMOS switch (4/0.45) on the pre_out side,
+  where the level is 2.0 to 2.9 V and a PMOS with its gate at 0 V has 2 V of overdrive. Its well is
+  on vdda.
+- R2f (two rhigh 1 x 77 um, about 228 kohm) is in series with an NMOS switch (2/0.45) on the
+  summing-node side, where the level is vref_sh and nearly constant, so the switch resistance does
+  not follow the signal. Its body is on vss.
+
+Each switch is about 2 kohm, about 1 % of its branch, and its junctions hold well under 1 pA even
+at 70 C, which moves the summing node by microvolts. The resistors keep the ratio R1/R2 = C2/C1 in
+both ranges, so the gain changes only through the OTA's own delay. The resistors were set for a
+0.5 us peaking time at typ with the switches in place, because the OTA's closed loop adds about
+0.17 us that does not scale. Switching resistors rather than capacitors keeps the switches out of
+the signal path at high frequency. The OTA's feedback factor at its crossover falls from 0.86 to
+about 0.76 in the short range, so its phase margin rises.
+
+A change of tsel while awake couples the switch gates' charge into the summing node (a few fF on a
+3.3 V step over the 2.29 pF C2, about 3 mV at the output), which decays with the shaper's own time
+constants.
+
+The model carries the range through its fit. The model bench characterises the transistors at the
+variant's tsel, so the fitted R1 C1 and R2 C2 are those of the selected range.
+
+Input stage supply
+------------------
+
+M1's source was on vdda. The loop holds M1's source-gate voltage, so the input follows any ripple on
+that source, and the charge this takes from the anode capacitance reaches pre_out multiplied by about
+C_in/Cf. The first channel gave 14 V/V from vdda to out at 100 kHz, so 1 mV of ripple gave about
+14 mV at the output, against an rms output noise of about 0.22 mV.
+
+The input stage now has its own supply pin, vddi. It feeds M1 and the replica MN1 (source and well),
+the wells of the reset switch, the preset and the slope devices of reset_sw, the slope plate's pull-up,
+and the reset level shifter, so that the reset line and every plate and well that touch the input move
+with vddi and not with vdda. The input's tracks in the drawn core run beside vss and vddi, because a
+few fF from vdda to the input bring vdda's ripple back to the output.
+
+vddi must be at the voltage of vdda, and it carries the input stage's sensitivity: 1 mV on vddi still
+gives about 14 mV at the output, so the chip must supply vddi from a clean source (a separate
+regulator, or a filtered branch of vdda) whose ripple in the shaping band stays below about 15 uV
+rms for the ripple to stay below the channel's own noise. vdda then needs no such bound. Nothing in
+vddi draws a switched current while awake, and it draws about 0.3 mA.
+
+Verification
+------------
+
+The rows of the 1 us range run at tsel = 0. The short range has the project's rows gain_fast_typ,
+tpeak_fast_typ, gain_fast, tpeak_fast, enc_fast (10 and 100 pA), inl_fast (1 and 100 pA),
+stability_shaper_fast and model_fast, all at tsel = 1, and range_switch, a change of tsel both ways
+while awake at 10 and 100 pA. The psrr bench applies 1 V AC on vdda, vddi and vddd in turn and prints
+the gain to out at 10 kHz, 100 kHz and 1 MHz at every corner, with the rms output noise from
+.noise. The row psrr holds the output for 1 mV on vdda, at the worst of the three frequencies, to at
+most that noise at typ. The planted fault range_switch_body ties the input switch's well to its own
+gate line, which leaves the 1 us range intact and breaks the short one.
