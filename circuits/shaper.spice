@@ -16,11 +16,11 @@ XC2 out_fb summing cap_cmim w=39u l=39u $ 2.29 pF, C1/C2 = 2.18 puts the channel
 * sel parallels each resistor with a second one for 0.5 us peaking. The input switch is a PMOS because
 * pre_out sits at 2.0 to 2.9 V, the feedback switch an NMOS at the summing node, where the level is vref_sh
 * and nearly constant, so its resistance does not follow the signal.
-XR1f pre_out_fast series vss rhigh w=1u l=70u b=0 $ R1s unit; tuned with the switch for 0.5 us at typ
-XMsel1 pre_out sel_b pre_out_fast vdda sg13_hv_pmos w=4u l=0.45u ng=1 $ about 2 kohm, 1 % of the branch
-XR2fa out_fb fast_mid vss rhigh w=1u l=77u b=0 $ R2s units, so the fast pair keeps the same ratio
+XR1f pre_out_fast series vss rhigh w=1u l=70u b=0 $ 104k, set with the switch for 0.5 us at typ
+XMsel1 pre_out sel_b pre_out_fast vdda sg13_hv_pmos w=4u l=0.45u ng=1 $ about 2 kohm, 2 % of the branch; its charge lands on the follower's output
+XR2fa out_fb fast_mid vss rhigh w=1u l=77u b=0 $ 114k, R2f = 2.2 R1f as R2s = 2.2 R1s
 XR2fb fast_mid summing_fast vss rhigh w=1u l=77u b=0 $ second unit
-XMsel2 summing_fast sel summing vss sg13_hv_nmos w=2u l=0.45u ng=1 $ about 2 kohm at 1.2 V; a few fF on the summing node
+XMsel2 summing_fast sel summing vss sg13_hv_nmos w=2u l=0.45u ng=1 $ about 2 kohm at 1.2 V; 2 fF of gate on the summing node, about 3 mV at out per change, pA of leakage
 
 * bias and its filter
 * Msource is ten units of Mbias, so the bias line is filtered to keep Mbias noise off out above the loop bandwidth.

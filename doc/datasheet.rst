@@ -7,9 +7,11 @@ capacitor by a PMOS-input folded-cascode charge amplifier (csa_core). Its DC fee
 minimum-width PMOS, Mf, whose gate is set by a self-adaptive replica and whose source is fed from a
 divider on the output, so the channel stays continuously sensitive for anode leakage from 1 to
 100 pA with no reset in normal operation. A CR-RC shaper on a two-stage Miller OTA follows, with a
-1 us peaking time and a negative-going output of about 46 mV/fC. The bias comes from a 2 uA reference
-through a distribution block with power-down switches, and a small sequencer brings the channel from
-power-down to ready in about 40 us.
+peaking time of 1 us or 0.5 us chosen by the static input ``tsel``, and a negative-going output of
+about 50 mV/fC. The input stage runs from its own supply pin, ``vddi``, so that ripple on the analog
+supply stays below the channel's noise. The bias comes from a 2 uA reference through a distribution
+block with power-down switches, and a small sequencer brings the channel from power-down to ready in
+about 43 us.
 
 Every figure below names the run that made it and its netlist. "Extracted" means csa_core simulated
 from its drawn layout with the other blocks as schematics, which is how every channel bench runs.
@@ -39,11 +41,17 @@ Connecting the channel
      - 2 uA sourced into the pin from a PMOS mirror on vdda. It is cut at the pin in power-down.
    * - ``bias_en``, ``reset``
      - 1.2 V logic inputs
-     - From the sequencer ``metsdd_seq``, shifted to vdda inside the macro.
+     - From the sequencer ``metsdd_seq``, shifted to vdda (``reset`` to vddi) inside the macro.
+   * - ``tsel``
+     - 1.2 V logic input
+     - Peaking range: 0 for 1 us, 1 for 0.5 us. Static, but it may change while the channel is awake.
    * - ``vdda``
      - supply
-     - 3.0 to 3.6 V analog supply. M1's source sits on it, so ripple on vdda reaches the output (see
-       supply rejection below).
+     - 3.0 to 3.6 V analog supply of everything but the input stage.
+   * - ``vddi``
+     - supply
+     - The input stage's supply, at the voltage of vdda, about 0.3 mA. Its ripple reaches the output
+       multiplied by about 14, so it must come from a clean source (see supply rejection below).
    * - ``vddd``
      - supply
      - 1.08 to 1.32 V logic supply of the level shifters and the sequencer.
@@ -68,6 +76,8 @@ Operating range
      - Range
    * - vdda
      - 3.0 to 3.6 V
+   * - vddi
+     - equal to vdda; ripple in the shaping band below about 15 uV rms
    * - vddd
      - 1.08 to 1.32 V
    * - Temperature
@@ -97,8 +107,8 @@ well: the gate opens on the level ``!pd || bias_en``, and ``bias_en`` only falls
 sequence has finished, so only the gate's own latch sees the clock.
 
 The sequence below is counted in cycles of the 2 MHz clock. The counts are the RTL parameters
-``T_BIAS`` (11) and ``T_SETTLE`` (66). The times follow from those counts and the two-stage
-synchroniser, and agree with the wakeup bench at typ (RTL in d_cosim, ready at 40.02 us) and the pd
+``T_BIAS`` (11) and ``T_SETTLE`` (72). The times follow from those counts and the two-stage
+synchroniser, and agree with the wakeup bench at typ (RTL in d_cosim, ready at 43.02 us) and the pd
 bench at fast_hot (routed gates, bias_en up 1.2 us after rst_n with pd low, bias_en down 1.9 us after
 pd rises).
 
@@ -114,7 +124,7 @@ pd rises).
    * - ``reset`` falls (input reset released), T_BIAS cycles later
      - about 7 us
    * - ``ready`` rises, T_SETTLE cycles later
-     - about 40 us
+     - about 43 us
    * - ``pd`` rises: ``ready`` falls, then ``reset`` rises, then ``bias_en`` falls, one cycle apart
      - 1.0 to 2.5 us after ``pd`` rises
 

@@ -28,106 +28,136 @@ Results
      - Value
    * - Gain for 1 fC at 10 pA
      - typ
-     - 45.77 mV/fC
+     - 49.85 mV/fC
    * - Gain for 1 fC at 10 pA
      - slow_cold
-     - 42.09 mV/fC
+     - 45.88 mV/fC
    * - Gain for 1 fC at 10 pA
      - slow_hot
-     - 41.95 mV/fC
+     - 45.69 mV/fC
    * - Gain for 1 fC at 10 pA
      - fast_cold
-     - 50.28 mV/fC
+     - 54.76 mV/fC
    * - Gain for 1 fC at 10 pA
      - fast_hot
-     - 49.77 mV/fC
+     - 54.15 mV/fC
+   * - Gain and peaking time for 1 fC at 10 pA, 0.5 us range
+     - typ
+     - 47.63 mV/fC, 0.500 us
+   * - Gain and peaking time for 1 fC at 10 pA, 0.5 us range
+     - slow_cold
+     - 44.61 mV/fC, 0.668 us
+   * - Gain and peaking time for 1 fC at 10 pA, 0.5 us range
+     - slow_hot
+     - 43.60 mV/fC, 0.617 us
+   * - Gain and peaking time for 1 fC at 10 pA, 0.5 us range
+     - fast_cold
+     - 52.30 mV/fC, 0.386 us
+   * - Gain and peaking time for 1 fC at 10 pA, 0.5 us range
+     - fast_hot
+     - 50.39 mV/fC, 0.374 us
    * - Gain for 1 fC at 1 pA
      - typ
-     - 45.90 mV/fC
+     - 49.99 mV/fC
    * - Gain for 1 fC at 10 pA
      - typ
-     - 45.77 mV/fC
+     - 49.86 mV/fC
    * - Gain for 1 fC at 100 pA
      - typ
-     - 44.49 mV/fC
+     - 48.45 mV/fC
    * - Gain for 1 fC at 1 pA
      - slow_cold
-     - 42.29 mV/fC
+     - 46.10 mV/fC
    * - Gain for 1 fC at 10 pA
      - slow_cold
-     - 42.10 mV/fC
+     - 45.89 mV/fC
    * - Gain for 1 fC at 100 pA
      - slow_cold
-     - 40.19 mV/fC
+     - 43.80 mV/fC
    * - ENC at 10 pA (.noise)
      - typ
-     - 27.7 e-
+     - 27.5 e-
    * - ENC at 10 pA (.noise)
      - slow_hot
-     - 30.4 e-
+     - 30.1 e-
    * - Decay constant at 1 pA
      - typ
-     - 260.7 us
+     - 290.4 us
    * - Decay constant at 3 pA
      - typ
-     - 212.3 us
+     - 225.1 us
    * - Decay constant at 10 pA
      - typ
-     - 122.9 us
+     - 127.0 us
    * - Decay constant at 30 pA
      - typ
-     - 53.7 us
+     - 54.8 us
    * - Decay constant at 100 pA
      - typ
-     - 17.7 us
+     - 17.8 us
    * - Decay constant at 1 pA
      - fast_cold
-     - 183.5 us
+     - 191.3 us
    * - Decay constant at 3 pA
      - fast_cold
-     - 149.3 us
+     - 152.6 us
    * - Decay constant at 10 pA
      - fast_cold
-     - 87.9 us
+     - 89.1 us
    * - Decay constant at 30 pA
      - fast_cold
-     - 40.1 us
+     - 40.4 us
    * - Decay constant at 100 pA
      - fast_cold
      - 13.3 us
    * - Wake-up to within 5 mV at 100 pA
      - typ
-     - 40.0 us
+     - 43.0 us
    * - Wake-up to within 5 mV at 100 pA
      - slow_hot
-     - 40.0 us
+     - 43.0 us
    * - Gain of 1 fC 5 us after 20 fC, over a lone 1 fC
      - typ
      - 0.763
    * - Gain of 1 fC 5 us after 20 fC, over a lone 1 fC
      - slow_cold
-     - 0.813
+     - 0.812
    * - vdda to out at 10 kHz, 100 kHz, 1 MHz
      - typ
-     - 4.4, 22.4, 13.9 dB
+     - -26.4, -30.1, -29.0 dB
+   * - vddi to out at 10 kHz, 100 kHz, 1 MHz
+     - typ
+     - 5.0, 23.2, 14.6 dB
    * - vdda to out at 10 kHz, 100 kHz, 1 MHz
      - slow_cold
-     - 7.3, 23.1, 9.9 dB
+     - -25.9, -29.4, -29.9 dB
+   * - vddi to out at 10 kHz, 100 kHz, 1 MHz
+     - slow_cold
+     - 8.0, 23.9, 10.6 dB
    * - vdda to out at 10 kHz, 100 kHz, 1 MHz
      - slow_hot
-     - 5.6, 22.6, 11.3 dB
+     - -25.5, -48.9, -28.5 dB
+   * - vddi to out at 10 kHz, 100 kHz, 1 MHz
+     - slow_hot
+     - 6.3, 23.4, 12.0 dB
    * - vdda to out at 10 kHz, 100 kHz, 1 MHz
      - fast_cold
-     - 2.6, 21.5, 17.1 dB
+     - -27.3, -25.3, -27.6 dB
+   * - vddi to out at 10 kHz, 100 kHz, 1 MHz
+     - fast_cold
+     - 3.3, 22.3, 17.7 dB
    * - vdda to out at 10 kHz, 100 kHz, 1 MHz
      - fast_hot
-     - 0.9, 20.2, 18.2 dB
+     - -26.5, -29.7, -27.8 dB
+   * - vddi to out at 10 kHz, 100 kHz, 1 MHz
+     - fast_hot
+     - 1.5, 20.9, 18.8 dB
    * - Back within 5 mV after 100 fC
      - typ
-     - 59.1 us
+     - 61.9 us
    * - Back within 5 mV after 100 fC
      - slow_cold
-     - 54.0 us
+     - 57.4 us
 
 Figures and their runs
 ----------------------
@@ -145,6 +175,11 @@ Figures and their runs
      - typ, slow_cold, slow_hot, fast_cold, fast_hot
      - csa_core extracted, other blocks schematic
      - ``signoff sim -j 2 --samples 0 --out build/datasheet/pulse --corner typ,slow_cold,slow_hot,fast_cold,fast_hot benches/datasheet.toml channel``
+   * - ``datasheet_pulse_fast.png``
+     - pulse_fast
+     - typ, slow_cold, slow_hot, fast_cold, fast_hot
+     - csa_core extracted, other blocks schematic
+     - ``signoff sim -j 2 --samples 0 --out build/datasheet/pulse_fast --corner typ,slow_cold,slow_hot,fast_cold,fast_hot benches/datasheet.toml channel --at tsel=1.0``
    * - ``datasheet_noise.png``
      - noise
      - typ, slow_hot

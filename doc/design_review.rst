@@ -6,11 +6,12 @@ plan. Each finding of those two reviews is a failing case that they worked throu
 a numerical model of the Mf law and an ideal CR-RC; none was simulated at review time. The first
 transistor-level channel was then run as a user and a designer would run it, which gave the third
 table, and the change of the divider ratio that followed went to one more reviewer, which gave the
-fourth. Each table keeps the case, its severity, what the design does about it and the test or run
-that covers it now. A run named here is a bench of ``signoff/metsdd.toml``; "every corner" means the
-five locked corners, and "the crossings" the runs of ``make crossings`` (``doc/crossings.rst``).
-Figures of the first two tables are from the first channel on the schematic netlists; those of the
-last two name their run and netlist.
+fourth. The last table holds the cases worked for the short range, the input supply and the gain,
+a change that has had no review yet. Each table keeps the case, its severity, what the design does
+about it and the test or run that covers it now. A run named here is a bench of
+``signoff/metsdd.toml``; "every corner" means the five locked corners, and "the crossings" the runs
+of ``make crossings`` (``doc/crossings.rst``). Figures of the first two tables are from the first
+channel on the schematic netlists; those of the last three name their run and netlist.
 
 First review
 ------------
@@ -272,3 +273,93 @@ sigma(ln I0) of 0.2 at -20 C, and simulated no circuit.
      - None needed for the row; the decay is 88 to 154 us over the corners and
        68 us at the lowest mismatch sample (fast_cold), extracted.
      - ``decay``, ``core_decay``.
+
+The short range, the input supply and the gain
+----------------------------------------------
+
+The second peaking range, the input stage's own supply and the higher shaper gain change the
+architecture, and the change is written in ``doc/architecture.rst``. It has not been reviewed: no
+reviewer outside the design could be given the change and the specification in this work, so that
+review is still open and stands in ``signoff/pending``. The cases below were worked by the designer
+while the change was made. They are not a review, and each names the run that covers it. Figures are
+``signoff sim`` runs of ``signoff/metsdd.toml`` with csa_core extracted and the other blocks
+schematic, at typ unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - S1
+     - 1 mV of ripple on vdda gave 14 mV at the output (23.2 dB at 100 kHz), some 1,900 e-
+       equivalent, because the loop holds M1's source-gate voltage and M1's source was on vdda.
+     - serious
+     - M1 and MN1, every well and plate on the input, and the reset shifter are on vddi, the input
+       stage's own pin. vdda to out is now -26.4, -30.1 and -29.0 dB at 10 kHz, 100 kHz and 1 MHz,
+       48 uV for 1 mV against 220 uV rms of output noise.
+     - ``psrr`` at every corner; the row ``psrr`` at typ; ``make crossings``.
+   * - S2
+     - vddi carries the whole input sensitivity (23.2 dB at 100 kHz).
+     - serious
+     - Not removable at the input device. The datasheet bounds vddi's ripple in the shaping band to
+       about 15 uV rms, and vddi must sit at vdda's voltage.
+     - ``psrr`` prints vddi's gain at every corner. An offset between vddi and vdda has not been run.
+   * - S3
+     - After the move to vddi the extracted core still gave -11.3 dB at 100 kHz, because the input's
+       riser ran beside vdda's with 5.9 fF between them.
+     - serious
+     - The input's tracks run between vss and vddi; 0.77 fF to vdda remain.
+     - ``psrr`` on the extracted core.
+   * - S4
+     - Each short-range switch adds its on-resistance, which moves with process, supply and
+       temperature, to its branch.
+     - minor
+     - Each switch is about 2 kohm against 104 and 228 kohm, and the resistors were set with the
+       switches in place (0.500 us at typ).
+     - ``tpeak_fast_typ``, ``tpeak_fast`` at every corner; ``make crossings``.
+   * - S5
+     - A switch's junction leakage at 70 C flows through its resistor into the summing node or the
+       input network.
+     - minor
+     - Under 1 pA through at most 228 kohm moves the output by well under 1 mV; range_switch prints
+       the settled output in both ranges (equal to 10 uV at typ).
+     - ``range_switch`` at every corner, 10 and 100 pA.
+   * - S6
+     - Changing tsel while awake puts the switch gates' charge on the summing node.
+     - minor
+     - About 3 mV at the output, which decays with the shaper's own time constants (2.4 mV at typ,
+       never outside 5 mV).
+     - ``range_switch``.
+   * - S7
+     - The OTA loop changes with the resistors in parallel.
+     - minor
+     - The feedback factor at crossover falls, so the margin rises: 93.3 deg against 80.2 deg at typ.
+     - ``stability_shaper_fast``.
+   * - S8
+     - At 100 pA the parallel noise at 1 us is about 43 e-.
+     - minor
+     - The short range lowers it: 38.8 e- at typ and 42.7 e- at slow_hot, 100 pA.
+     - ``enc_fast`` at 10 and 100 pA at every corner.
+   * - S9
+     - A shaper gain of 2.18 raises the baseline error at ready by the same factor, from 4.09 mV over
+       mismatch at slow_cold, 10 pA.
+     - serious
+     - ready comes 36 us after the release instead of 33 us (T_SETTLE = 72), about 43 us after pd
+       falls. Worst of 8 samples at slow_cold, 10 pA: 3.52 mV.
+     - ``wakeup_after_ready_mismatch``; ``wakeup`` and ``startup`` for the 50 us row.
+   * - S10
+     - The model bench fitted the 1 us range when asked for the short one, because the decks'
+       default tsel came after the header's.
+     - serious
+     - The variant's tsel is written at the end of each model deck. At typ: 0.46 % in the 1 us
+       range and 0.55 % in the short one.
+     - ``model`` and ``model_fast``.
+   * - S11
+     - The third level shifter and the switches add leakage in power-down.
+     - minor
+     - 0.402 uA at fast_hot, of which vddi 0.001 uA.
+     - ``pd_current``.

@@ -234,3 +234,23 @@ The routed sequencer miscounted in the power-down bench
    step and not the netlist: on a slow edge the cells switch between the source's breakpoints, and
    the step skips over the flip-flops' transitions. The bench now drives the clock with 1 ns edges,
    as a standard-cell driver would, and counts correctly.
+
+Short range, input supply and gain
+----------------------------------
+
+Supply rejection of 14 V/V from vdda
+   M1's source was on vdda and the loop holds M1's source-gate voltage, so the input followed vdda and
+   the charge this took from the anode capacitance reached pre_out multiplied by about C_in/Cf: 23.2 dB
+   from vdda to out at 100 kHz (psrr, typ, extracted). M1, MN1, the wells and plates on the input and
+   the reset shifter moved to vddi, the input stage's own pin, which gave -18.1 dB on the schematic.
+
+The extracted core lost the rejection again
+   With M1 on vddi the extracted core still gave -11.3 dB from vdda at 100 kHz, against -18.1 dB on the
+   schematic, because the input's riser ran beside vdda's with 5.9 fF between them (extraction of the
+   drawn core). The input's tracks now run between vss and vddi, which leaves 0.77 fF to vdda and
+   -30.1 dB at 100 kHz (psrr, typ, extracted).
+
+The model fitted the 1 us range at tsel = 1
+   signoff writes the variant's tsel into the header of a command bench, but the model's decks include
+   the bench default (tsel = 0) after it, and the later line won, so both variants printed the same
+   fit. The model decks now end with the variant's tsel.

@@ -18,7 +18,7 @@ CROSSINGS = [
     ("ff_3v6_cold_wcs", "ff, 3.6 V, -20 C, wcs passives"),
     ("ss_3v0_cold_rwcs_cbcs", "ss, 3.0 V, -20 C, rhigh at wcs and cap_cmim at bcs"),
 ]
-BENCHES = ["channel", "stab_csa", "stab_shaper", "servo_step", "enc", "inl"]
+BENCHES = ["channel", "stab_csa", "stab_shaper", "servo_step", "enc", "inl", "psrr", "range_switch"]
 # decay and wake-up are the longest runs, so they go only to the two crossings where I0 and Ut lie furthest apart
 SLOW_BENCHES = ["decay", "wakeup"]
 SLOW_AT = {"ss_3v0_hot_bcs", "ff_3v6_cold_wcs"}

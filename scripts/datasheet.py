@@ -26,6 +26,7 @@ DECAY_LEAKAGES = ["1p", "3p", "10p", "30p", "100p"]
 # run name, bench, corners, sweep
 RUNS = [
     ("pulse", "channel", CORNERS, None),
+    ("pulse_fast", "channel", CORNERS, "tsel=1.0"),
     ("noise", "enc", ["typ", "slow_hot"], None),
     ("inl", "inl", ["typ", "slow_cold"], "ileak=" + ",".join(LEAKAGES)),
     ("decay", "decay_leakage", ["typ", "fast_cold"], "ileak=" + ",".join(DECAY_LEAKAGES)),
@@ -136,7 +137,7 @@ def finish(figure, axes, name, run, info, corners, xlabel, ylabel, title, grid="
     return save(figure, name)
 
 
-def plot_pulse(info):
+def plot_pulse(info, name="pulse", title="1 fC at 10 pA, shaper output"):
     figure, axes = plt.subplots(figsize=(6, 3.4))
     for (corner, _), (folder, figures) in info["variants"].items():
         data = read_columns(folder / "pulse.txt", ["v(out)", "v(pulse)"])
@@ -146,8 +147,8 @@ def plot_pulse(info):
         keep = (t > start - 0.5e-6) & (t < start + 4e-6)
         axes.plot((t[keep] - start) * 1e6, (out[keep] - base) * 1e3,
                   label=f"{corner}: {figures['gain_mv_fc']:.1f} mV/fC, {figures['tpeak_us']:.2f} us")
-    return finish(figure, axes, "pulse", "pulse", info, CORNERS, "time after injection (us)",
-                  "shaper output (mV)", "1 fC at 10 pA, shaper output")
+    return finish(figure, axes, name, name, info, CORNERS, "time after injection (us)",
+                  "shaper output (mV)", title)
 
 
 def extracted_devices(cells):
@@ -395,7 +396,10 @@ def main(jobs, only=None):
         else:
             infos[run] = collect(run, bench, corners, sweep)
 
-    figures = [(plot_pulse(infos["pulse"]), "pulse"), (plot_noise(infos["noise"]), "noise")]
+    figures = [(plot_pulse(infos["pulse"]), "pulse"),
+               (plot_pulse(infos["pulse_fast"], "pulse_fast", "1 fC at 10 pA, shaper output, 0.5 us range (tsel = 1)"),
+                "pulse_fast"),
+               (plot_noise(infos["noise"]), "noise")]
     inl_path, gain_path, gains = plot_inl(infos["inl"])
     figures += [(inl_path, "inl"), (gain_path, "inl")]
     decay_path, taus = plot_decay(infos["decay"])
@@ -406,6 +410,9 @@ def main(jobs, only=None):
     results = []
     for (corner, _), (_, values) in infos["pulse"]["variants"].items():
         results.append(["Gain for 1 fC at 10 pA", corner, f"{values['gain_mv_fc']:.2f} mV/fC"])
+    for (corner, _), (_, values) in infos["pulse_fast"]["variants"].items():
+        results.append(["Gain and peaking time for 1 fC at 10 pA, 0.5 us range", corner,
+                        f"{values['gain_mv_fc']:.2f} mV/fC, {values['tpeak_us']:.3f} us"])
     for (corner, value), gain in gains.items():
         results.append([f"Gain for 1 fC at {value[:-1]} pA", corner, f"{gain:.2f} mV/fC"])
     for (corner, _), (_, values) in infos["noise"]["variants"].items():

@@ -5,14 +5,17 @@ is a hard macro in IHP SG13G2 for a multi-channel X-ray fluorescence chip: a PMO
 charge amplifier whose DC feedback is a single PMOS (Mf) held in the gigaohm range by a self-adaptive
 replica and fed from a divider on the output, a CR-RC shaper on a two-stage Miller OTA, bias
 distribution with power-down, an input reset with a preset charge, level shifters, and a
-SystemVerilog wake-up sequencer. Everything analog is hand-written SPICE on sg13_hv MOS, cap_cmim and
+SystemVerilog wake-up sequencer. The shaper has two peaking ranges, 1 us and 0.5 us, chosen by the
+static input tsel, and the input stage runs from its own supply pin, vddi, so that ripple on vdda
+stays below the channel's noise. Everything analog is hand-written SPICE on sg13_hv MOS, cap_cmim and
 rhigh, for 3.0 to 3.6 V and -20 to 70 C.
 
 ```
  anode --- in ---+--[ csa_core ]--- pre_out ---[ shaper ]--- out
-                 +--[ reset_sw ]---+
+                 +--[ reset_sw ]---+                     ^ sel, sel_b (R1f, R2f switched in)
+ tsel ---[ level_shift ]-------------------------------+
 
- inside csa_core:   in --[M1, folded cascode, follower]-- pre_out
+ inside csa_core:   in --[M1 on vddi, folded cascode, follower]-- pre_out
                     in ---||--- pre_fb                   (Cf, 15 fF)
                     in ---[Mf]--- tap ---[Rd1]--- pre_fb (Rd1 = 4 Rd2, N = 5)
                                   tap ---[Rd2]--- vrep   (MN1 replica of M1)
@@ -21,6 +24,9 @@ rhigh, for 3.0 to 3.6 V and -20 to 70 C.
  iref ---[ bias_dist ]--- ib_core, ib_mf, ib_ota, vref_sh
  pd, clk, rst_n ---[ metsdd_seq ]--- bias_en, reset (1.2 V) ---[ level_shift ]--- en, reset (3.3 V)
 ```
+
+`doc/architecture.rst` describes the two ranges, the input supply and the gain, and
+`doc/datasheet.rst` is the datasheet.
 
 Each amplifier loop leaves its block at a port pair, pre_out and pre_fb for csa_core and out and
 out_fb for the shaper, which the level above joins. The stability testbenches put their probe
@@ -85,11 +91,11 @@ transistors; the sequencer's rows come from its RTL in Icarus and its routed net
 d_cosim, and `make test` runs the unit tests of the measurement code. `make gds` draws csa_core and
 `make layout` also runs its DRC, extraction and LVS on one core and redraws the PNG. `make seq` takes
 the sequencer through the kit's stock OpenROAD flow into `build/seq/` and writes its routed gate
-netlist as SPICE for the power-down bench. `make model` fits the behavioural model at each corner and
+netlist as CDL (OpenROAD's `write_cdl` on the kit's cell masters) for the power-down bench. `make model` fits the behavioural model at each corner and
 prints its 1 fC peak against the transistors'.
 
 Outside CI, these rewrite their tables and plots in `doc/`: `make crossings`, `make i0-spread`,
-`make wakeup-low-leakage`, `make sweep-tau` (ENC against peaking time), `make model-records` (INL
+`make wakeup-low-leakage`, `make sweep-tau` (ENC against peaking time, with the channel's two ranges on the transistors), `make model-records` (INL
 against leakage and baseline shift against count rate, on the model) and `make datasheet` (the
 datasheet's curves).
 
@@ -129,7 +135,7 @@ every part that is not built yet stands there with its reason.
 | `circuits/` | one SPICE subcircuit for each leaf block, and `metsdd_channel.spice`, the top level (wiring only) |
 | `layout/` | `csa_core.py`, the klayout.db script of the drawn core, and `plot.py`, which draws its PNG |
 | `rtl/` | `metsdd_seq.sv`, the sequencer, and its d_cosim wrapper |
-| `flow/` | the sequencer's OpenROAD flow: configuration, constraints, the flow script and the netlist converter |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints, the flow script and the routed netlist's clock-gate check |
 | `model/` | `metsdd.va`, the behavioural model in Verilog-A |
 | `benches/` | ngspice decks of the channel, one for each bench of the sign-off configurations, the model bench's decks in `model/`, and `crossings.toml` and `datasheet.toml` for the runs outside CI |
 | `scripts/` | the runs outside CI that write tables into `doc/` |
