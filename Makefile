@@ -41,17 +41,17 @@ layout: gds
 	$(KLAYOUT_PYTHON) layout/plot.py
 
 # whole channel at typical: 1 fC at 10 pA, gain, peaking time and power
-typ: cosim
+typ: cosim gds
 	$(SIGNOFF) sim $(CONFIG) channel --corner typ
 
-# ENC at typical from .noise, over the shaper peak for one delivered electron
-enc: cosim
+# ENC at typical from .noise, over the shaper peak for one delivered electron, in each range and leakage of the rows
+enc: cosim gds
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) enc --corner typ --samples 0 | tee build/enc.log
-	@grep -o "enc_e=[0-9.]*" build/enc.log | sed -e 's/enc_e=/ENC = /' -e 's/$$/ e- rms (.noise result, typ, schematic)/'
+	@sed -n -e 's/^enc \([^:]*\):.*enc_e=\([0-9.]*\).*/ENC = \2 e- rms (.noise result, \1, csa_core extracted)/p' build/enc.log
 
 # power-down to ready at 100 pA, sequencer in d_cosim
-wakeup: cosim
+wakeup: cosim gds
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner typ --samples 0
 
 test:

@@ -147,28 +147,41 @@ sequencer's rows come from its RTL in Icarus and its routed gates.
 
 .. include:: datasheet_table.rst
 
-The shaper's response to 1 fC at the five corners is below (run ``pulse`` of ``make datasheet``).
-The peak per delivered charge runs from 41.9 mV/fC at slow_hot to 50.3 mV/fC at fast_cold, and the
-peaking time from 0.68 us at fast_hot to 1.43 us at slow_cold, because nothing is trimmed and rhigh
-and cap_cmim move the shaper's time constant with the passives' corner.
+The shaper's response to 1 fC at the five corners is below, in the 1 us range (run ``pulse`` of
+``make datasheet``) and in the 0.5 us range (run ``pulse_fast``, tsel = 1). In the 1 us range the
+peak per delivered charge runs from 45.7 mV/fC at slow_hot to 54.8 mV/fC at fast_cold, and the peaking
+time from 0.69 us at fast_hot to 1.44 us at slow_cold, because nothing is trimmed and rhigh and
+cap_cmim move the shaper's time constant with the passives' corner. In the 0.5 us range the peak runs
+from 43.6 to 52.3 mV/fC and the peaking time from 0.37 to 0.67 us. The short range reads a few per
+cent lower because the OTA's own delay, which does not scale with the range, is a larger part of it.
 
 .. image:: datasheet_pulse.png
+
+.. image:: datasheet_pulse_fast.png
+
+``tsel`` may change while the channel is awake. The switch gates' charge moves the output by about
+2.4 mV, which decays with the shaper's time constants, so the baseline never leaves 5 mV of its
+settled value (run ``range_switch`` of ``signoff/metsdd.toml``, typ, 10 and 100 pA, extracted).
 
 Noise
 -----
 
 ENC is the rms output noise from 10 Hz to 100 MHz (.noise) over the shaper peak for one delivered
-electron, at the channel's own peaking time at each corner. At typ it is 27.7 e- and at slow_hot,
-where it binds, 30.4 e- (run ``noise``). The largest contributions at 1 us are Mf's shot noise, then
-M1's channel noise, then the anode's shot noise at 10 pA.
+electron, at the channel's own peaking time at each corner. In the 1 us range it is 27.5 e- at typ
+and 30.1 e- at slow_hot, where it binds (run ``noise``). The largest contributions at 1 us are Mf's
+shot noise, then M1's channel noise, then the anode's shot noise at 10 pA. The 0.5 us range trades
+the parallel noise for series noise: at 10 pA it gives 26.3 e- at typ and 28.4 e- at slow_hot, and at
+100 pA, where the 1 us range gives 52.7 e- at typ, it gives 38.8 e- (enc bench, ``signoff sim`` at
+typ and slow_hot, extracted).
 
 .. image:: datasheet_noise.png
 
 ENC against peaking time from 0.5 to 4 us comes from ``make sweep-tau``: .noise of the channel
 with the extracted core, read through the behavioural model's shaper set to each peaking time, and
 the behavioural model alone (``doc/sweep_tau.rst`` holds the table). The model's shaper adds no noise
-of its own, so these figures lie a little below the channel's own ENC at 1 us. ENC rises with
-peaking time, because Mf's and the anode's shot noise grow with it, and stays below 43 e- at 4 us.
+of its own, so these figures lie a little below the channel's own ENC. ENC rises with peaking time,
+because Mf's and the anode's shot noise grow with it, and stays below 43 e- at 4 us. The open
+diamonds are the whole transistor channel in its two ranges.
 
 .. image:: sweep_tau.png
 
@@ -178,15 +191,15 @@ Linearity, leakage and decay
 INL to 1.8 fC is the largest distance of the shaper peaks from their best straight line over 0.2
 to 1.8 fC, as a fraction of the full-scale peak. The run ``inl`` gives it at 1, 10 and 100 pA. The
 gain falls with leakage, because Mf's small-signal resistance N·Ut/(I_L + I0) shortens the
-preamplifier's decay: for 1 fC it is 45.9, 45.8 and 44.5 mV/fC at 1, 10 and 100 pA at typ, and
-42.3, 42.1 and 40.2 mV/fC at slow_cold.
+preamplifier's decay: for 1 fC it is 50.0, 49.9 and 48.5 mV/fC at 1, 10 and 100 pA at typ, and
+46.1, 45.9 and 43.8 mV/fC at slow_cold.
 
 .. image:: datasheet_inl.png
 
 .. image:: datasheet_gain_leakage.png
 
 The preamplifier's decay constant is N·Cf·Ut/(I_L + I0) with N = 5 and I0 about 6.6 pA at typ. The
-run ``decay`` measured 261, 212, 123, 53.7 and 17.7 us at 1, 3, 10, 30 and 100 pA at typ, and 183 to
+run ``decay`` measured 290, 225, 127, 54.8 and 17.8 us at 1, 3, 10, 30 and 100 pA at typ, and 191 to
 13.3 us over the same range at fast_cold.
 
 .. image:: datasheet_decay.png
@@ -199,10 +212,49 @@ Wake-up
 -------
 
 The wake-up below (run ``wakeup``, 100 pA) shows pd, the input reset, ready and the shaper output.
-The output is within 5 mV of its settled value at ready, 40.0 us after pd falls, at typ and at
+The output is within 5 mV of its settled value at ready, 43.0 us after pd falls, at typ and at
 slow_hot.
 
 .. image:: datasheet_wakeup.png
+
+Supply rejection
+----------------
+
+The loop holds M1's source-gate voltage, so whatever moves M1's source moves the input, and the charge
+this takes from the anode capacitance reaches the output multiplied by about C_in/Cf. M1 therefore
+runs from its own pin, ``vddi``, together with its replica, the wells and plates on the input and the
+reset shifter, and ``vdda`` feeds the rest. The run ``psrr`` puts a small signal on each supply pin in
+turn and takes the gain to ``out``, awake at 10 pA, at every corner (``make datasheet``, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+     - Worst over the corners
+   * - ``vdda``
+     - -26.4 dB
+     - -30.1 dB
+     - -29.0 dB
+     - -25.3 dB (fast_cold, 100 kHz)
+   * - ``vddi``
+     - 5.0 dB
+     - 23.2 dB
+     - 14.6 dB
+     - 23.9 dB (slow_cold, 100 kHz)
+
+The first three columns are typ. ``vddd`` reaches the output only through the static level
+shifters, and the same run gives less than -230 dB. At typ the channel's rms output noise is 220 uV
+(the same run's .noise, 10 Hz to 100 MHz), and 1 mV on vdda gives at most 48 uV there, so vdda
+needs no filter of its own. 1 mV on vddi gives 14.4 mV, so vddi's ripple in the shaping band
+must stay below about 15 uV rms for its share of the output to stay below the channel's noise. A
+separate regulator, or a branch of vdda filtered for the channels alone, serves; vddi draws a steady
+0.3 mA and no switched current while awake. vddi must sit at vdda's voltage, which is how every run
+here was made; an offset between the two has not been run.
+
+.. image:: datasheet_psrr.png
 
 Behaviour the specification does not bound
 ------------------------------------------
@@ -216,29 +268,23 @@ the behavioural model.
 
    * - Quantity
      - typ
-     - Worst run
+     - The other corner run
    * - Gain of 1 fC arriving 5 us after 20 fC, over a lone 1 fC (run ``pileup``)
      - 0.763
-     - 0.813 at slow_cold
-   * - Supply rejection, vdda to out at 10 kHz, 100 kHz and 1 MHz (run ``psrr``; positive means amplified)
-     - 4.4, 22.4 and 13.9 dB
-     - 23.1 dB at 100 kHz, slow_cold
+     - 0.812 at slow_cold
    * - Recovery to within 5 mV of the baseline after 100 fC (run ``recovery``)
-     - 59.1 us
-     - 54.0 us at slow_cold
+     - 61.9 us
+     - 57.4 us at slow_cold
    * - Baseline shift against the rate of 1 fC pulses (model, ``make model-records``)
      - 9.0 mV at 100 kHz, 17.9 mV at 200 kHz
      - 18.2 mV at 200 kHz, slow_cold
 
 The shaper is AC-coupled with no pole-zero cancellation, so the baseline moves with count rate and a
-pulse that rides the undershoot of a large one reads low. M1's source sits on vdda, so ripple on the
-analog supply is amplified by roughly C_in/Cf at the preamplifier, and the channel needs a quiet,
-filtered vdda. After a large charge the preamplifier clips for about 30 us before Mf brings it back.
-A filtered supply for M1 and a baseline restorer would improve these, and are not in this design.
+pulse that rides the undershoot of a large one reads low. After a large charge the preamplifier
+clips for about 30 us before Mf brings it back. A baseline restorer would improve both, and is not in
+this design.
 
 .. image:: datasheet_pileup.png
-
-.. image:: datasheet_psrr.png
 
 .. image:: datasheet_recovery.png
 
@@ -248,7 +294,8 @@ Layout
 ------
 
 csa_core is drawn (``layout/csa_core.py``): Mf at the centre of its 32 replica copies in a 3 by 11
-array, MN1 beside M1, the five divider units interleaved, and Cf and the compensation as MIMs. The
-rest of the channel is schematic in this release.
+array, MN1 beside M1 in an n-well of their own on vddi, the five divider units interleaved, and Cf and
+the compensation as MIMs. The input's tracks run between vss and vddi, which leaves 0.77 fF from vdda
+to the input in the extraction. The rest of the channel is schematic in this release.
 
 .. image:: csa_core_layout.png

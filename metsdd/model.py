@@ -388,24 +388,28 @@ TABLE = [("peak_err_pct", "Error (%)"), ("transistor_gain_mv_fc", "Transistors (
 
 
 def corner_figures(out):
-    """The model bench's figures from one `signoff sim --out OUT ... --corner C` run, with C."""
+    """The model bench's figures from one `signoff sim --out OUT ... --corner C` run, as a list of
+    (variant, figures), one for each peaking range that the run holds (C, C_tsel_1)."""
     logs = sorted(Path(out).glob("spec/model/*/command.log"))
-    if len(logs) != 1:
-        raise DataError(f"{out}: expected one model run, found {len(logs)}")
-    figures = read_figures(logs[0])
-    missing = [name for name, _ in TABLE if name not in figures]
-    if missing:
-        raise DataError(f"{logs[0]}: no {', '.join(missing)}")
-    return logs[0].parent.name, figures
+    if not logs:
+        raise DataError(f"{out}: no model run")
+    variants = []
+    for log in logs:
+        figures = read_figures(log)
+        missing = [name for name, _ in TABLE if name not in figures]
+        if missing:
+            raise DataError(f"{log}: no {', '.join(missing)}")
+        variants.append((log.parent.name, figures))
+    return variants
 
 
 def table(outs):
-    """Markdown table of the model bench at each corner; fails on a missing run or figure."""
+    """Markdown table of the model bench at each corner and range; fails on a missing run or figure."""
     rows = ["| Corner | " + " | ".join(title for _, title in TABLE) + " |",
             "|---|" + "---|" * len(TABLE)]
     for out in outs:
-        corner, figures = corner_figures(out)
-        rows.append(f"| {corner} | " + " | ".join(f"{figures[name]:.4g}" for name, _ in TABLE) + " |")
+        for variant, figures in corner_figures(out):
+            rows.append(f"| {variant} | " + " | ".join(f"{figures[name]:.4g}" for name, _ in TABLE) + " |")
     return "\n".join(rows)
 
 

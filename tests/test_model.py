@@ -122,6 +122,14 @@ def test_table_fails_on_a_missing_run(tmp_path):
         model.table([tmp_path])
     log.write_text("".join(f"{name} = {index + 1}\n" for index, (name, _) in enumerate(model.TABLE)))
     assert "| typ | 1 | 2 |" in model.table([tmp_path])
+    short = tmp_path / "spec" / "model" / "typ_tsel_1" / "command.log"
+    short.parent.mkdir()
+    short.write_text("peak_err_pct = 0.5\n")
+    with pytest.raises(DataError):
+        model.table([tmp_path])
+    short.write_text("".join(f"{name} = {index + 3}\n" for index, (name, _) in enumerate(model.TABLE)))
+    text = model.table([tmp_path])
+    assert "| typ | 1 | 2 |" in text and "| typ_tsel_1 | 3 | 4 |" in text
 
 
 def test_compose_puts_the_title_first(tmp_path):
