@@ -120,8 +120,8 @@ few fF from vdda to the input bring vdda's ripple back to the output.
 vddi must be at the voltage of vdda, and it carries the input stage's sensitivity: 1 mV on vddi still
 gives about 14 mV at the output, so the chip must supply vddi from a clean source (a separate
 regulator, or a filtered branch of vdda) whose ripple in the shaping band stays below about 15 uV
-rms for the ripple to stay below the channel's own noise. vdda then needs no such bound. Nothing in
-vddi draws a switched current while awake, and it draws about 0.3 mA.
+rms for the ripple to stay below the channel's own noise. vdda then needs no such bound. Nothing on
+vddi switches while awake, and it draws about 0.3 mA.
 
 Verification
 ------------

@@ -250,9 +250,9 @@ shifters, and the same run gives less than -230 dB. At typ the channel's rms out
 (the same run's .noise, 10 Hz to 100 MHz), and 1 mV on vdda gives at most 48 uV there, so vdda
 needs no filter of its own. 1 mV on vddi gives 14.4 mV, so vddi's ripple in the shaping band
 must stay below about 15 uV rms for its share of the output to stay below the channel's noise. A
-separate regulator, or a branch of vdda filtered for the channels alone, serves; vddi draws a steady
+separate regulator, or a branch of vdda filtered for the channels alone, serves. vddi draws a steady
 0.3 mA and no switched current while awake. vddi must sit at vdda's voltage, which is how every run
-here was made; an offset between the two has not been run.
+here was made. An offset between the two has not been run.
 
 .. image:: datasheet_psrr.png
 

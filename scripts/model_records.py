@@ -66,7 +66,7 @@ def rate_deck(params, rate, count):
     stop = T_INJECT + count * period
     lines = [model_card(params),
              "Nmodel in pre_out out channel_model",
-             f"Iinject in 0 pulse(0 {peak:g} {T_INJECT:g} {EDGE:g} {EDGE:g} 1p {period:g})",
+             f"Iinject in 0 pulse(0 {peak:g} {T_INJECT:g} {EDGE:g} {EDGE:g} 0 {period:g})",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran 20n {stop:g} 0 20n", "wrdata rate.txt v(out)", "op", "let level = v(out)",
              'echo "out_quiet_v = $&level" > quiet.txt', ".endc"]
