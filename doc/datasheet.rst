@@ -276,8 +276,8 @@ the behavioural model.
      - 61.9 us
      - 57.4 us at slow_cold
    * - Baseline shift against the rate of 1 fC pulses (model, ``make model-records``)
-     - 9.0 mV at 100 kHz, 17.9 mV at 200 kHz
-     - 18.2 mV at 200 kHz, slow_cold
+     - 9.9 mV at 100 kHz, 19.8 mV at 200 kHz
+     - 20.1 mV at 200 kHz, slow_hot
 
 The shaper is AC-coupled with no pole-zero cancellation, so the baseline moves with count rate and a
 pulse that rides the undershoot of a large one reads low. After a large charge the preamplifier

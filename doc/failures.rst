@@ -254,3 +254,9 @@ The model fitted the 1 us range at tsel = 1
    signoff writes the variant's tsel into the header of a command bench, but the model's decks include
    the bench default (tsel = 0) after it, and the later line won, so both variants printed the same
    fit. The model decks now end with the variant's tsel.
+
+The model's count-rate records stopped at slow_cold
+   With the model fitted to this channel, seven of the 40 count-rate runs of ``make model-records``
+   stopped on 'timestep too small' at the model's input, at the 1 ps top of the injected current
+   pulses. A zero top gave no pulses at all in ngspice. The runs now use gear and a 1 ns top, with the pulse height
+   set for 1 fC over the trapezoid.

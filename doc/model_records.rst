@@ -9,7 +9,7 @@ Mf's exponential law, so the INL here is Mf's share and leaves out that of the f
 the shaper.
 
 Made by ``make model-records`` (``scripts/model_records.py``, which also wrote this file and its two
-figures) on 2026-12-22 04:49 UTC. Every figure below comes from the model.
+figures) on 2026-12-22 17:15 UTC. Every figure below comes from the model.
 
 INL against leakage
 -------------------
@@ -30,34 +30,34 @@ in % of the largest peak. The specification allows 0.5 %.
      - 0.020
      - 0.036
      - 0.013
-     - 0.032
+     - 0.033
      - 0.011
    * - 3
      - 0.025
-     - 0.045
+     - 0.046
      - 0.017
      - 0.040
      - 0.014
    * - 10
-     - 0.042
+     - 0.043
      - 0.078
      - 0.030
-     - 0.066
+     - 0.067
      - 0.024
    * - 30
-     - 0.091
-     - 0.165
-     - 0.065
-     - 0.137
+     - 0.092
+     - 0.166
+     - 0.066
+     - 0.138
      - 0.051
    * - 100
-     - 0.242
-     - 0.419
-     - 0.176
-     - 0.355
-     - 0.138
+     - 0.243
+     - 0.421
+     - 0.178
+     - 0.357
+     - 0.140
 
-The largest INL is 0.419 % at slow_cold and 100 pA.
+The largest INL is 0.421 % at slow_cold and 100 pA.
 
 .. image:: model_records_inl.png
 
@@ -79,55 +79,55 @@ preceding level.
      - fast_cold: shift (mV), peak (mV)
      - fast_hot: shift (mV), peak (mV)
    * - 1
-     - 0.00, 45.96
-     - 0.00, 42.26
-     - 0.00, 42.15
-     - 0.00, 50.46
-     - 0.00, 49.98
+     - 0.00, 50.71
+     - 0.00, 46.64
+     - 0.00, 46.50
+     - 0.00, 55.67
+     - 0.00, 54.86
    * - 2
-     - 0.01, 45.96
-     - 0.01, 42.26
-     - 0.03, 42.15
-     - 0.00, 50.46
-     - 0.01, 49.98
+     - 0.01, 50.71
+     - 0.02, 46.63
+     - 0.03, 46.50
+     - 0.00, 55.67
+     - 0.01, 55.11
    * - 5
-     - 0.17, 45.94
-     - 0.22, 42.22
-     - 0.26, 42.12
-     - 0.09, 50.44
-     - 0.12, 49.96
+     - 0.19, 50.68
+     - 0.25, 46.60
+     - 0.29, 46.47
+     - 0.10, 55.65
+     - 0.13, 55.09
    * - 10
-     - 0.57, 45.88
-     - 0.76, 42.14
-     - 0.75, 42.07
-     - 0.37, 50.38
-     - 0.38, 49.92
+     - 0.62, 50.61
+     - 0.84, 46.50
+     - 0.83, 46.41
+     - 0.40, 55.59
+     - 0.42, 55.04
    * - 20
-     - 1.43, 45.76
-     - 1.96, 41.97
-     - 1.79, 41.97
-     - 1.01, 50.25
-     - 0.96, 49.84
+     - 1.57, 50.48
+     - 2.16, 46.32
+     - 1.97, 46.29
+     - 1.12, 55.44
+     - 1.06, 54.95
    * - 50
-     - 4.14, 45.45
-     - 5.82, 41.58
-     - 5.04, 41.71
-     - 3.09, 49.89
-     - 2.77, 49.62
+     - 4.57, 50.13
+     - 6.42, 45.87
+     - 5.56, 46.00
+     - 3.41, 55.03
+     - 3.05, 54.70
    * - 100
-     - 8.99, 45.13
-     - 12.74, 41.15
-     - 10.85, 41.50
-     - 6.79, 49.43
-     - 5.90, 49.34
+     - 9.92, 49.77
+     - 14.07, 45.40
+     - 11.99, 45.77
+     - 7.49, 54.51
+     - 6.51, 54.38
    * - 200
-     - 17.87, 43.74
-     - 18.23, 35.45
-     - 18.22, 38.17
-     - 14.94, 48.94
-     - 12.74, 49.12
+     - 19.77, 48.23
+     - 20.10, 39.02
+     - 20.13, 42.03
+     - 16.52, 53.97
+     - 14.09, 54.14
 
-The largest shift is 18.23 mV at slow_cold and 200 kHz.
+The largest shift is 20.13 mV at slow_hot and 200 kHz.
 
 .. image:: model_records_baseline.png
 

@@ -29,6 +29,7 @@ RATES_KHZ = [1, 2, 5, 10, 20, 50, 100, 200]
 INL_LIMIT_PCT = 0.5
 T_INJECT = 2e-6
 EDGE = 20e-9
+RATE_TOP = 1e-9
 SETTLE = 1.5e-3
 LEAST_PULSES = 12
 FAILURES = (SimulationError, MeasureError, DataError, KeyError)
@@ -62,11 +63,13 @@ def inl_point(folder, params, leakage):
 
 def rate_deck(params, rate, count):
     period = 1.0 / rate
-    peak = triangle(1e-15)
+    # A 1 ps top stopped the transient at slow_cold and a zero top gave no pulses, so each pulse has a
+    # 1 ns top and its height is set for 1 fC over the trapezoid.
+    peak = 1e-15 / (EDGE + RATE_TOP)
     stop = T_INJECT + count * period
     lines = [model_card(params),
              "Nmodel in pre_out out channel_model",
-             f"Iinject in 0 pulse(0 {peak:g} {T_INJECT:g} {EDGE:g} {EDGE:g} 0 {period:g})",
+             f"Iinject in 0 pulse(0 {peak:g} {T_INJECT:g} {EDGE:g} {EDGE:g} {RATE_TOP:g} {period:g})",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran 20n {stop:g} 0 20n", "wrdata rate.txt v(out)", "op", "let level = v(out)",
              'echo "out_quiet_v = $&level" > quiet.txt', ".endc"]
