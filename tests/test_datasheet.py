@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from metsdd.measure import MeasureError
-from metsdd.post import main, pd, pileup, psrr, recovery, window_mean
+from metsdd.post import main, pd, pileup, psrr, range_switch, recovery, window_mean
 from metsdd.spicedata import DataError
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
@@ -170,6 +170,17 @@ def test_psrr_reads_each_pin_and_frequency(tmp_path, capsys):
     assert figures["vdda_ripple_to_noise"] == pytest.approx(0.1, rel=1e-3)
 
 
+@pytest.mark.parametrize("corner_hz", [1e4, 1e6])
+def test_psrr_takes_the_worst_frequency_at_either_end(tmp_path, capsys, corner_hz):
+    f = np.logspace(3, 7, 81)
+    # falling with frequency above a corner near 10 kHz, or rising towards one near 1 MHz
+    vdda = 0.2 / (1 + f / corner_hz) if corner_hz < 1e5 else 0.2 * (f / corner_hz) / (1 + f / corner_hz)
+    psrr_run(tmp_path, f, {"vdda": vdda, "vddi": 10 + 0 * f, "vddd": 0.01 + 0 * f})
+    psrr(tmp_path)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["vdda_ripple_uv"] == pytest.approx(100, rel=1e-3)
+
+
 def test_psrr_fails_on_a_short_sweep(tmp_path):
     f = np.logspace(3, 5.5, 30)
     psrr_run(tmp_path, f, {pin: f * 0 + 1 for pin in ("vdda", "vddi", "vddd")})
@@ -182,6 +193,48 @@ def test_psrr_fails_without_a_pin(tmp_path):
     psrr_run(tmp_path, f, {"vdda": f * 0 + 1, "vddi": f * 0 + 1})
     with pytest.raises(DataError):
         psrr(tmp_path)
+
+
+# range switch
+
+def switch_run(folder, up_mv, down_mv, tail_mv=0.0, tau=2e-6):
+    """tsel up at 10 us and down at 50 us, each followed by an exponential excursion of out."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text("No. of Data Rows : 10\n")
+    (folder / "figures.txt").write_text("out_long_v = 1.2\nvddd_v = 1.2\nout_short_v = 1.2\n")
+    t = np.linspace(0, 90e-6, 9001)
+    select = np.where((t > 10e-6) & (t < 50e-6), 1.2, 0.0)
+    out = np.full_like(t, 1.2)
+    for start, size in ((10e-6, up_mv), (50e-6, down_mv)):
+        after = t > start
+        out[after] += size * 1e-3 * np.exp(-(t[after] - start) / tau) * (t[after] < start + 40e-6)
+    out[t > 85e-6] += tail_mv * 1e-3
+    write_columns(folder / "switch.txt", ["v(out)", "v(tsel)"], [t, out, select])
+    return folder
+
+
+@pytest.mark.parametrize("up_mv, down_mv", [(10.0, 4.0), (4.0, 10.0)])
+def test_range_switch_takes_the_slower_change(tmp_path, capsys, up_mv, down_mv):
+    range_switch(switch_run(tmp_path / "run", up_mv, down_mv))
+    figures = figures_of(capsys.readouterr().out)
+    # 10 mV decaying with 2 us crosses 5 mV after 2 ln 2 us; 4 mV never leaves the band
+    assert figures["settle_us"] == pytest.approx(2 * math.log(2), abs=0.02)
+    slow, quick = ("settle_short_us", "settle_long_us") if up_mv > down_mv else ("settle_long_us", "settle_short_us")
+    assert figures[slow] == pytest.approx(2 * math.log(2), abs=0.02)
+    assert figures[quick] == 0
+    assert figures["excursion_mv"] == pytest.approx(10, rel=1e-2)
+
+
+def test_range_switch_fails_on_an_unsettled_record(tmp_path):
+    with pytest.raises(MeasureError):
+        range_switch(switch_run(tmp_path / "run", 10.0, 4.0, tail_mv=1.0))
+
+
+def test_range_switch_fails_without_its_record(tmp_path):
+    folder = switch_run(tmp_path / "run", 10.0, 4.0)
+    (folder / "switch.txt").unlink()
+    with pytest.raises(DataError):
+        range_switch(folder)
 
 
 # recovery
