@@ -32,10 +32,10 @@ set wr_vecnames
 
 * Below a few pA the operating point fails on ngspice's relative current test, because only about
 * 16 nA then flows in the output divider. abstol=1e-10 finds it, and gave the same peaks at 10 pA.
+* The awake operating point failed the same way at 10 pA at one mismatch sample at slow_hot, so it
+* always takes 1e-10; the record's settled tail is checked against it.
 let leak_a = @ileak[dc]
-if leak_a < 3e-12
-  option abstol=1e-10
-end
+option abstol=1e-10
 
 * settled output from a separate operating point of the awake channel
 alter rbias_en_drive = 1e12
@@ -49,6 +49,9 @@ alter rbias_en_drive = 1k
 alter rreset_drive = 1k
 alter rbias_en_force = 1e12
 alter rreset_force = 1e12
+if leak_a >= 3e-12
+  option abstol=1e-15
+end
 
 * The d_cosim model is not evaluated in the operating point, so the transient starts with reset
 * open; the 10 us of power-down before pd falls restore the power-down state.

@@ -39,12 +39,14 @@ XMdiv10 divider9 gate vss vss sg13_hv_nmos w=1u l=2u ng=1       $ series unit
 XMmfp1 pgate_mf pgate_mf vdda vdda sg13_hv_pmos w=1u l=8u ng=1    $ 25 nA diode; 8 um2 for matching, still light enough for this slow node
 XMmfp2 ngate_mf pgate_mf vdda vdda sg13_hv_pmos w=1u l=8u ng=1    $ copies 25 nA, 1:1
 
-* ib_mf divider, second stage 1/135
+* ib_mf divider, second stage 1/90
 * The units are 3 um long and the turn-around pair 1/8 because with 0.3/1 units and a 0.5/4 pair this
 * divider's mismatch gave sigma(ln I0) of 0.27 of the channel's 0.36 at 27 C.
 * The output stack is kept short because its inner nodes are lifted when the gate line rises and can only
-* discharge through the 0.2 nA output. A stack of 25 took 9 us to settle.
-XMmfd ngate_mf ngate_mf vss vss sg13_hv_nmos w=8.1u l=3u ng=27    $ 27 units of 0.3/3, two above 125/5 to cancel the stack's DIBL
+* discharge through the 0.3 nA output. A stack of 25 took 9 us to settle.
+* 18 units give 1.5 times the current of 27, which set I0 near 6.6 pA. With that I0 a sample 2.4 sigma low
+* at slow_hot started 1.5 N*Ut below its 100 pA level after the preset and was 5.7 mV off at ready.
+XMmfd ngate_mf ngate_mf vss vss sg13_hv_nmos w=5.4u l=3u ng=18    $ 18 units of 0.3/3
 XMmfo1 ib_mf ngate_mf mf_stack1 vss sg13_hv_nmos w=0.3u l=3u ng=1     $ five units in series; one 0.3 um drain on the pin keeps 70 C junction leakage in the fA range
 XMmfo2 mf_stack1 ngate_mf mf_stack2 vss sg13_hv_nmos w=0.3u l=3u ng=1 $ series unit
 XMmfo3 mf_stack2 ngate_mf mf_stack3 vss sg13_hv_nmos w=0.3u l=3u ng=1 $ series unit

@@ -65,7 +65,7 @@ XMN1 vrep vrep vddi vddi sg13_hv_pmos w=18u l=0.6u ng=2
 XMN1sink vrep rep_gate vss vss sg13_hv_nmos w=15.03u l=4u ng=2
 
 * Mf replica bank
-* 32 copies of Mf carry ib_mf, so I0 = 0.2 nA / 32 = 6.25 pA
+* 32 copies of Mf carry ib_mf, so I0 = 0.3 nA / 32, about 9.4 pA
 XMNF1 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
 XMNF2 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
 XMNF3 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
@@ -112,7 +112,7 @@ XMshift vfp rep_gate vss vss sg13_hv_nmos w=0.8u l=4u $ 2 uA through Rshift
 XMservolim servo_drain rep_gate vss vss sg13_hv_nmos w=2u l=4u
 
 * vfp floor for start-up
-* ib_mf can only fall at 0.2 nA over its own capacitance, so it must never
+* ib_mf can only fall at 0.3 nA over its own capacitance, so it must never
 * overshoot. The floor keeps vfp above est, which is the gate voltage of the
 * whole replica width at 200 nA, about 0.24 V below the operating vfp. MNF then
 * charges ib_mf with at most about 1000 times ib_mf and the follower keeps up.

@@ -66,16 +66,28 @@ of 2.18, and R2s grows with it so that R2s C2 still equals R1s C1. The channel t
 The error of the shaper baseline at ready grows with the shaper gain, because from a start above
 its settled level the output approaches G·τ·N·Ut/t. At 33 us between the release and ready the
 largest error over mismatch was 4.09 mV at slow_cold and 10 pA, which the higher gain would raise to
-about 4.5 mV. ready is therefore raised 36 us after the release (T_SETTLE = 72 cycles of the 2 MHz
-clock) instead of 33 us, which brings the error back to about 4.1 mV. Ready then comes about 43 us
-after pd falls, 7 us inside the 50 us row.
+about 4.5 mV.
+
+The new devices also changed the mismatch draws of the fixed-seed samples, and one sample then had
+I0 2.4 sigma low (3.4 pA at slow_hot). After the preset it started about 1.5 N·Ut below its 100 pA
+level, and from below the charging current saturates at I_L + I0, so its output was still 5.7 mV off
+at ready (5.0 mV at slow_cold). Two changes close both cases:
+
+- ib_mf is 0.3 nA instead of 0.2 nA (18 units in the second divider stage of bias_dist instead of
+  27), so I0 is about 9.8 pA at typ instead of 6.6 pA. The 100 pA level then lies 0.25 to 0.4 N·Ut
+  nearer the landing for a low-I0 sample. The decay at 10 pA falls from 123 to 105 us at typ and ENC
+  rises from 27.5 to 28.7 e-, both far inside their rows. The price is a start further above the
+  1 and 10 pA levels, which raises those errors at ready by about 1 mV.
+- ready comes 39 us after the release (T_SETTLE = 78 cycles of the 2 MHz clock) instead of 33 us,
+  about 46 us after pd falls, 4 us inside the 50 us row.
 
 Second peaking range
 --------------------
 
-The channel's noise at 1 us peaking and 10 pA is about 9.7 e- series, 19.5 e- parallel and 15.4 e-
-of 1/f. With I0 near 6.6 pA the minimum of ENC lies below 1 us at every leakage from 1 to 100 pA, so
-a shorter range lowers the noise at 10 and 100 pA and halves the pile-up time. A longer range would
+The channel's noise at 1 us peaking and 10 pA was about 9.7 e- series, 19.5 e- parallel and 15.4 e-
+of 1/f with I0 near 6.6 pA. With that I0 the minimum of ENC lies below 1 us at every leakage from 1
+to 100 pA, and the higher I0 above moves it lower still, so a shorter range lowers the noise at 10
+and 100 pA and halves the pile-up time. A longer range would
 not help until I0 falls, so the second range is 0.5 us.
 
 tsel, a static 1.2 V input, goes through a third level_shift instance to sel and sel_b at vdda

@@ -11,7 +11,7 @@ peaking time of 1 us or 0.5 us chosen by the static input ``tsel``, and a negati
 about 50 mV/fC. The input stage runs from its own supply pin, ``vddi``, so that ripple on the analog
 supply stays below the channel's noise. The bias comes from a 2 uA reference through a distribution
 block with power-down switches, and a small sequencer brings the channel from power-down to ready in
-about 43 us.
+about 46 us.
 
 Every figure below names the run that made it and its netlist. "Extracted" means csa_core simulated
 from its drawn layout with the other blocks as schematics, which is how every channel bench runs.
@@ -107,8 +107,8 @@ well: the gate opens on the level ``!pd || bias_en``, and ``bias_en`` only falls
 sequence has finished, so only the gate's own latch sees the clock.
 
 The sequence below is counted in cycles of the 2 MHz clock. The counts are the RTL parameters
-``T_BIAS`` (11) and ``T_SETTLE`` (72). The times follow from those counts and the two-stage
-synchroniser, and agree with the wakeup bench at typ (RTL in d_cosim, ready at 43.02 us) and the pd
+``T_BIAS`` (11) and ``T_SETTLE`` (78). The times follow from those counts and the two-stage
+synchroniser, and agree with the wakeup bench at typ (RTL in d_cosim, ready at 46.02 us) and the pd
 bench at fast_hot (routed gates, bias_en up 1.2 us after rst_n with pd low, bias_en down 1.9 us after
 pd rises).
 
@@ -124,7 +124,7 @@ pd rises).
    * - ``reset`` falls (input reset released), T_BIAS cycles later
      - about 7 us
    * - ``ready`` rises, T_SETTLE cycles later
-     - about 43 us
+     - about 46 us
    * - ``pd`` rises: ``ready`` falls, then ``reset`` rises, then ``bias_en`` falls, one cycle apart
      - 1.0 to 2.5 us after ``pd`` rises
 

@@ -348,9 +348,18 @@ schematic, at typ unless a corner is named.
      - A shaper gain of 2.18 raises the baseline error at ready by the same factor, from 4.09 mV over
        mismatch at slow_cold, 10 pA.
      - serious
-     - ready comes 36 us after the release instead of 33 us (T_SETTLE = 72), about 43 us after pd
-       falls. Worst of 8 samples at slow_cold, 10 pA: 3.52 mV.
+     - ready comes 39 us after the release instead of 33 us (T_SETTLE = 78), about 46 us after pd
+       falls.
      - ``wakeup_after_ready_mismatch``; ``wakeup`` and ``startup`` for the 50 us row.
+   * - S12
+     - With the new devices the fixed-seed samples draw differently, and sample 5 has I0 2.4 sigma
+       low (3.4 pA at slow_hot). It lands 1.5 N·Ut below its 100 pA level and is 5.68 mV off at
+       ready at slow_hot and 5.02 mV at slow_cold, with ready at 36 us after the release.
+     - blocking
+     - ib_mf is 0.3 nA (I0 9.8 pA at typ) and ready comes 39 us after the release. Worst of 8
+       samples at slow_cold and slow_hot, 10 and 100 pA: 4.46 mV (slow_cold, 100 pA, sample 5);
+       at 10 pA 4.12 mV (slow_hot, sample 3). Every wake-up 46.0 us.
+     - ``wakeup_after_ready_mismatch``, ``wakeup_mismatch``; 1 pA in ``make wakeup-low-leakage``.
    * - S10
      - The model bench fitted the 1 us range when asked for the short one, because the decks'
        default tsel came after the header's.

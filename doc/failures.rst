@@ -260,3 +260,18 @@ The model's count-rate records stopped at slow_cold
    stopped on 'timestep too small' at the model's input, at the 1 ps top of the injected current
    pulses. A zero top gave no pulses at all in ngspice. The runs now use gear and a 1 ns top, with the pulse height
    set for 1 fC over the trapezoid.
+
+A low-I0 sample missed the baseline at ready at 100 pA
+   The new devices changed the fixed-seed mismatch draws, and one sample then had I0 of 3.4 pA at
+   slow_hot, 2.4 sigma low. The preset landed it about 1.5 N*Ut below its 100 pA level, and from below
+   the charging current saturates at I_L + I0, so with ready 36 us after the release its output was
+   5.68 mV off at slow_hot and 5.02 mV at slow_cold (wakeup, 8 samples, extracted). Raising ib_mf
+   from 0.2 to 0.3 nA (I0 from 6.6 to 9.8 pA at typ) brought them to 3.84 and 5.02 mV, and moved the
+   worst at 10 pA from 3.5 to 4.4 mV. With ready 39 us after the release as well, the worst of the 36
+   runs is 4.46 mV.
+
+The awake operating point failed at 10 pA for one sample
+   The wake-up bench's operating point of the awake channel, from which the settled level comes,
+   fell back to a transient one at slow_hot, 10 pA, sample 3, by the same relative current test as
+   at 1 pA. It now always takes abstol=1e-10, and the transient keeps 1e-15 from 3 pA up.
+

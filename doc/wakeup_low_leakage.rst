@@ -17,20 +17,20 @@ At 1 pA, every corner
      - wake_us
      - after_ready_mv
    * - typ
-     - 40.02
-     - 3.59
+     - 43.02
+     - 3.67
    * - slow_cold
-     - 40.02
-     - 3.72
+     - 43.02
+     - 3.84
    * - slow_hot
-     - 40.02
-     - 3.70
+     - 43.02
+     - 3.84
    * - fast_cold
-     - 40.02
-     - 2.91
+     - 43.02
+     - 2.93
    * - fast_hot
-     - 40.02
-     - 2.91
+     - 43.02
+     - 2.95
 
 Over mismatch
 -------------
@@ -49,102 +49,103 @@ rows with the lowest and highest I0 of each corner are marked.
      - at 100 pA
    * - typ
      - 1
-     - 7.08
-     - 3.81
-     - 3.29
-     - 0.22
-   * - typ
-     - 2 (lowest I0)
-     - 5.54
+     - 8.57
      - 3.39
-     - 2.82
+     - 2.81
      - 0.99
    * - typ
+     - 2
+     - 5.34
+     - 3.37
+     - 2.77
+     - 1.11
+   * - typ
      - 3
-     - 7.08
-     - 3.48
-     - 2.94
-     - 0.75
-   * - typ
-     - 4 (highest I0)
-     - 10.09
-     - 4.00
-     - 3.51
-     - 0.24
-   * - typ
-     - 5
-     - 7.21
-     - 3.24
-     - 2.68
-     - 1.22
-   * - typ
-     - 6
-     - 6.51
-     - 3.65
-     - 3.11
+     - 5.61
+     - 3.81
+     - 3.23
      - 0.50
    * - typ
-     - 7
-     - 6.90
-     - 3.56
-     - 3.03
-     - 0.57
+     - 4
+     - 8.33
+     - 3.95
+     - 3.40
+     - 0.18
    * - typ
-     - 8
-     - 9.64
-     - 4.20
-     - 3.70
-     - 0.34
+     - 5 (lowest I0)
+     - 3.41
+     - 2.37
+     - 1.67
+     - 3.17
+   * - typ
+     - 6
+     - 7.89
+     - 3.64
+     - 3.08
+     - 0.54
+   * - typ
+     - 7
+     - 6.13
+     - 3.06
+     - 2.44
+     - 1.64
+   * - typ
+     - 8 (highest I0)
+     - 8.97
+     - 3.67
+     - 3.11
+     - 0.45
    * - slow_hot
      - 1
-     - 6.42
-     - 3.94
-     - 3.24
-     - 2.08
+     - 7.65
+     - 3.58
+     - 2.81
+     - 2.98
    * - slow_hot
-     - 2 (lowest I0)
-     - 5.16
-     - 3.40
-     - 2.65
-     - 3.18
+     - 2
+     - 5.00
+     - 3.45
+     - 2.64
+     - 3.35
    * - slow_hot
      - 3
-     - 6.44
-     - 3.59
-     - 2.86
-     - 2.74
+     - 5.25
+     - 4.02
+     - failed
+     - 2.39
    * - slow_hot
-     - 4 (highest I0)
-     - 8.67
-     - 4.35
-     - 3.70
-     - 1.16
+     - 4
+     - 7.41
+     - 4.26
+     - 3.52
+     - 1.85
    * - slow_hot
-     - 5
-     - 6.50
-     - 3.36
-     - 2.62
-     - 3.23
+     - 5 (lowest I0)
+     - 3.40
+     - 2.42
+     - 1.52
+     - 5.68
    * - slow_hot
      - 6
-     - 6.02
-     - 3.72
-     - 3.00
-     - 2.51
+     - 7.04
+     - 3.82
+     - 3.07
+     - 2.49
    * - slow_hot
      - 7
-     - 6.27
-     - 3.62
-     - 2.90
-     - 2.61
+     - 5.70
+     - 3.14
+     - 2.32
+     - 3.95
    * - slow_hot
-     - 8
-     - 8.36
-     - 4.56
-     - 3.90
-     - 1.03
+     - 8 (highest I0)
+     - 7.90
+     - 3.87
+     - 3.12
+     - 2.35
 
 Misses
 ------
 
-None.
+- slow_hot sample 3 10pA: no figures; see build/wakeup_low_leakage/mismatch/spec/wakeup/slow_hot_ileak_10p_sample_3
+- slow_hot sample 5 100pA: 5.68 mV

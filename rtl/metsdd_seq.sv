@@ -7,7 +7,7 @@
 
 module metsdd_seq #(
   parameter int T_BIAS   = 11,  // cycles from bias_en to the reset release (5.5 us at 2 MHz)
-  parameter int T_SETTLE = 72   // cycles from the reset release to ready (36 us at 2 MHz)
+  parameter int T_SETTLE = 78   // cycles from the reset release to ready (39 us at 2 MHz)
 ) (
   input  logic clk,
   input  logic rst_n,

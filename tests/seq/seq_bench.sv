@@ -4,7 +4,7 @@
 module seq_bench;
 
   localparam int T_BIAS        = 11;
-  localparam int T_SETTLE      = 72;
+  localparam int T_SETTLE      = 78;
   localparam real PERIOD       = 500.0;  // 2 MHz
   localparam int STABLE_CYCLES = 6;      // pd settled: the longest reaction is 2 + 3 cycles
 
