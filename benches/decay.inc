@@ -17,7 +17,10 @@ set wr_vecnames
 .include benches/i0_levels.inc
 
 * tail after 1 fC
-option abstol=1e-15
+* The tail runs at abstol=1e-12. At 1e-15 and 1e-13 the transient's operating point fell back to a
+* transient one for the channel with a wrong replica count at slow_hot and at two typ samples; at typ
+* the constant moved from 104.6 to 105.4 us between 1e-15 and 1e-12.
+option abstol=1e-12
 tran 0.2u 1m 0 2u
 wrdata tail.txt v(pre_out) i(vsense) v(pulse)
 .endc

@@ -100,7 +100,7 @@ levels. In the shaper, sel closes a second resistor across each of R1s and R2s:
   summing-node side, where the level is vref_sh and nearly constant, so the switch resistance does
   not follow the signal. Its body is on vss.
 
-Each switch is about 2 kohm, about 1 % of its branch, and its junctions hold well under 1 pA even
+Each switch is about 2 kohm, 1 to 2 % of its branch, and its junctions hold well under 1 pA even
 at 70 C, which moves the summing node by microvolts. The resistors keep the ratio R1/R2 = C2/C1 in
 both ranges, so the gain changes only through the OTA's own delay. The resistors were set for a
 0.5 us peaking time at typ with the switches in place, because the OTA's closed loop adds about

@@ -149,7 +149,7 @@ sequencer's rows come from its RTL in Icarus and its routed gates.
 
 The shaper's response to 1 fC at the five corners is below, in the 1 us range (run ``pulse`` of
 ``make datasheet``) and in the 0.5 us range (run ``pulse_fast``, tsel = 1). In the 1 us range the
-peak per delivered charge runs from 45.7 mV/fC at slow_hot to 54.8 mV/fC at fast_cold, and the peaking
+peak per delivered charge runs from 45.6 mV/fC at slow_hot to 54.7 mV/fC at fast_cold, and the peaking
 time from 0.69 us at fast_hot to 1.44 us at slow_cold, because nothing is trimmed and rhigh and
 cap_cmim move the shaper's time constant with the passives' corner. In the 0.5 us range the peak runs
 from 43.6 to 52.3 mV/fC and the peaking time from 0.37 to 0.67 us. The short range reads a few per
@@ -167,12 +167,11 @@ Noise
 -----
 
 ENC is the rms output noise from 10 Hz to 100 MHz (.noise) over the shaper peak for one delivered
-electron, at the channel's own peaking time at each corner. In the 1 us range it is 27.5 e- at typ
-and 30.1 e- at slow_hot, where it binds (run ``noise``). The largest contributions at 1 us are Mf's
+electron, at the channel's own peaking time at each corner. In the 1 us range it is 28.7 e- at typ
+and 31.3 e- at slow_hot, where it binds (run ``noise``). The largest contributions at 1 us are Mf's
 shot noise, then M1's channel noise, then the anode's shot noise at 10 pA. The 0.5 us range trades
-the parallel noise for series noise: at 10 pA it gives 26.3 e- at typ and 28.4 e- at slow_hot, and at
-100 pA, where the 1 us range gives 52.7 e- at typ, it gives 38.8 e- (enc bench, ``signoff sim`` at
-typ and slow_hot, extracted).
+the parallel noise for series noise: at 10 pA it gives 26.8 e- at typ, and at 100 pA 39.2 e- at typ
+and 43.2 e- at slow_cold, the worst corner (the CI run of ``signoff run``, extracted).
 
 .. image:: datasheet_noise.png
 
@@ -191,15 +190,15 @@ Linearity, leakage and decay
 INL to 1.8 fC is the largest distance of the shaper peaks from their best straight line over 0.2
 to 1.8 fC, as a fraction of the full-scale peak. The run ``inl`` gives it at 1, 10 and 100 pA. The
 gain falls with leakage, because Mf's small-signal resistance N·Ut/(I_L + I0) shortens the
-preamplifier's decay: for 1 fC it is 50.0, 49.9 and 48.5 mV/fC at 1, 10 and 100 pA at typ, and
-46.1, 45.9 and 43.8 mV/fC at slow_cold.
+preamplifier's decay: for 1 fC it is 49.9, 49.8 and 48.4 mV/fC at 1, 10 and 100 pA at typ, and
+46.0, 45.8 and 43.7 mV/fC at slow_cold.
 
 .. image:: datasheet_inl.png
 
 .. image:: datasheet_gain_leakage.png
 
-The preamplifier's decay constant is N·Cf·Ut/(I_L + I0) with N = 5 and I0 about 6.6 pA at typ. The
-run ``decay`` measured 290, 225, 127, 54.8 and 17.8 us at 1, 3, 10, 30 and 100 pA at typ, and 191 to
+The preamplifier's decay constant is N·Cf·Ut/(I_L + I0) with N = 5 and I0 about 9.8 pA at typ. The
+run ``decay`` measured 202, 170, 105, 50.9 and 17.7 us at 1, 3, 10, 30 and 100 pA at typ, and 134 to
 13.3 us over the same range at fast_cold.
 
 .. image:: datasheet_decay.png
@@ -212,7 +211,7 @@ Wake-up
 -------
 
 The wake-up below (run ``wakeup``, 100 pA) shows pd, the input reset, ready and the shaper output.
-The output is within 5 mV of its settled value at ready, 43.0 us after pd falls, at typ and at
+The output is within 5 mV of its settled value at ready, 46.0 us after pd falls, at typ and at
 slow_hot.
 
 .. image:: datasheet_wakeup.png
@@ -235,10 +234,10 @@ turn and takes the gain to ``out``, awake at 10 pA, at every corner (``make data
      - 1 MHz
      - Worst over the corners
    * - ``vdda``
-     - -26.4 dB
-     - -30.1 dB
-     - -29.0 dB
-     - -25.3 dB (fast_cold, 100 kHz)
+     - -26.1 dB
+     - -28.8 dB
+     - -28.9 dB
+     - -24.5 dB (fast_cold, 100 kHz)
    * - ``vddi``
      - 5.0 dB
      - 23.2 dB
@@ -246,8 +245,8 @@ turn and takes the gain to ``out``, awake at 10 pA, at every corner (``make data
      - 23.9 dB (slow_cold, 100 kHz)
 
 The first three columns are typ. ``vddd`` reaches the output only through the static level
-shifters, and the same run gives less than -230 dB. At typ the channel's rms output noise is 220 uV
-(the same run's .noise, 10 Hz to 100 MHz), and 1 mV on vdda gives at most 48 uV there, so vdda
+shifters, and the same run gives less than -220 dB. At typ the channel's rms output noise is 229 uV
+(the same run's .noise, 10 Hz to 100 MHz), and 1 mV on vdda gives at most 50 uV there, so vdda
 needs no filter of its own. 1 mV on vddi gives 14.4 mV, so vddi's ripple in the shaping band
 must stay below about 15 uV rms for its share of the output to stay below the channel's noise. A
 separate regulator, or a branch of vdda filtered for the channels alone, serves. vddi draws a steady
@@ -270,13 +269,13 @@ the behavioural model.
      - typ
      - The other corner run
    * - Gain of 1 fC arriving 5 us after 20 fC, over a lone 1 fC (run ``pileup``)
-     - 0.763
-     - 0.812 at slow_cold
+     - 0.819
+     - 0.818 at slow_cold
    * - Recovery to within 5 mV of the baseline after 100 fC (run ``recovery``)
-     - 61.9 us
-     - 57.4 us at slow_cold
+     - 55.2 us
+     - 54.7 us at slow_cold
    * - Baseline shift against the rate of 1 fC pulses (model, ``make model-records``)
-     - 9.9 mV at 100 kHz, 19.8 mV at 200 kHz
+     - 9.9 mV at 100 kHz, 19.7 mV at 200 kHz
      - 20.1 mV at 200 kHz, slow_hot
 
 The shaper is AC-coupled with no pole-zero cancellation, so the baseline moves with count rate and a

@@ -28,136 +28,136 @@ Results
      - Value
    * - Gain for 1 fC at 10 pA
      - typ
-     - 49.85 mV/fC
+     - 49.80 mV/fC
    * - Gain for 1 fC at 10 pA
      - slow_cold
-     - 45.88 mV/fC
+     - 45.79 mV/fC
    * - Gain for 1 fC at 10 pA
      - slow_hot
-     - 45.69 mV/fC
+     - 45.64 mV/fC
    * - Gain for 1 fC at 10 pA
      - fast_cold
-     - 54.76 mV/fC
+     - 54.69 mV/fC
    * - Gain for 1 fC at 10 pA
      - fast_hot
-     - 54.15 mV/fC
+     - 54.11 mV/fC
    * - Gain and peaking time for 1 fC at 10 pA, 0.5 us range
      - typ
-     - 47.63 mV/fC, 0.500 us
+     - 47.61 mV/fC, 0.500 us
    * - Gain and peaking time for 1 fC at 10 pA, 0.5 us range
      - slow_cold
-     - 44.61 mV/fC, 0.668 us
+     - 44.57 mV/fC, 0.668 us
    * - Gain and peaking time for 1 fC at 10 pA, 0.5 us range
      - slow_hot
-     - 43.60 mV/fC, 0.617 us
+     - 43.57 mV/fC, 0.617 us
    * - Gain and peaking time for 1 fC at 10 pA, 0.5 us range
      - fast_cold
-     - 52.30 mV/fC, 0.386 us
+     - 52.28 mV/fC, 0.386 us
    * - Gain and peaking time for 1 fC at 10 pA, 0.5 us range
      - fast_hot
-     - 50.39 mV/fC, 0.374 us
+     - 50.37 mV/fC, 0.373 us
    * - Gain for 1 fC at 1 pA
      - typ
-     - 49.99 mV/fC
+     - 49.94 mV/fC
    * - Gain for 1 fC at 10 pA
      - typ
-     - 49.86 mV/fC
+     - 49.80 mV/fC
    * - Gain for 1 fC at 100 pA
      - typ
-     - 48.45 mV/fC
+     - 48.39 mV/fC
    * - Gain for 1 fC at 1 pA
      - slow_cold
-     - 46.10 mV/fC
+     - 46.02 mV/fC
    * - Gain for 1 fC at 10 pA
      - slow_cold
-     - 45.89 mV/fC
+     - 45.81 mV/fC
    * - Gain for 1 fC at 100 pA
      - slow_cold
-     - 43.80 mV/fC
+     - 43.71 mV/fC
    * - ENC at 10 pA (.noise)
      - typ
-     - 27.5 e-
+     - 28.7 e-
    * - ENC at 10 pA (.noise)
      - slow_hot
-     - 30.1 e-
+     - 31.3 e-
    * - Decay constant at 1 pA
      - typ
-     - 290.4 us
+     - 201.9 us
    * - Decay constant at 3 pA
      - typ
-     - 225.1 us
+     - 169.6 us
    * - Decay constant at 10 pA
      - typ
-     - 127.0 us
+     - 104.6 us
    * - Decay constant at 30 pA
      - typ
-     - 54.8 us
+     - 50.9 us
    * - Decay constant at 100 pA
      - typ
-     - 17.8 us
+     - 17.7 us
    * - Decay constant at 1 pA
      - fast_cold
-     - 191.3 us
+     - 133.7 us
    * - Decay constant at 3 pA
      - fast_cold
-     - 152.6 us
+     - 111.4 us
    * - Decay constant at 10 pA
      - fast_cold
-     - 89.1 us
+     - 74.5 us
    * - Decay constant at 30 pA
      - fast_cold
-     - 40.4 us
+     - 37.2 us
    * - Decay constant at 100 pA
      - fast_cold
      - 13.3 us
    * - Wake-up to within 5 mV at 100 pA
      - typ
-     - 43.0 us
+     - 46.0 us
    * - Wake-up to within 5 mV at 100 pA
      - slow_hot
-     - 43.0 us
+     - 46.0 us
    * - Gain of 1 fC 5 us after 20 fC, over a lone 1 fC
      - typ
-     - 0.763
+     - 0.819
    * - Gain of 1 fC 5 us after 20 fC, over a lone 1 fC
      - slow_cold
-     - 0.812
+     - 0.818
    * - vdda to out at 10 kHz, 100 kHz, 1 MHz
      - typ
-     - -26.4, -30.1, -29.0 dB
+     - -26.1, -28.8, -28.9 dB
    * - vddi to out at 10 kHz, 100 kHz, 1 MHz
      - typ
      - 5.0, 23.2, 14.6 dB
    * - vdda to out at 10 kHz, 100 kHz, 1 MHz
      - slow_cold
-     - -25.9, -29.4, -29.9 dB
+     - -25.6, -27.8, -29.8 dB
    * - vddi to out at 10 kHz, 100 kHz, 1 MHz
      - slow_cold
      - 8.0, 23.9, 10.6 dB
    * - vdda to out at 10 kHz, 100 kHz, 1 MHz
      - slow_hot
-     - -25.5, -48.9, -28.5 dB
+     - -25.1, -51.6, -28.4 dB
    * - vddi to out at 10 kHz, 100 kHz, 1 MHz
      - slow_hot
      - 6.3, 23.4, 12.0 dB
    * - vdda to out at 10 kHz, 100 kHz, 1 MHz
      - fast_cold
-     - -27.3, -25.3, -27.6 dB
+     - -27.1, -24.5, -27.4 dB
    * - vddi to out at 10 kHz, 100 kHz, 1 MHz
      - fast_cold
-     - 3.3, 22.3, 17.7 dB
+     - 3.2, 22.3, 17.7 dB
    * - vdda to out at 10 kHz, 100 kHz, 1 MHz
      - fast_hot
-     - -26.5, -29.7, -27.8 dB
+     - -26.2, -29.2, -27.6 dB
    * - vddi to out at 10 kHz, 100 kHz, 1 MHz
      - fast_hot
      - 1.5, 20.9, 18.8 dB
    * - Back within 5 mV after 100 fC
      - typ
-     - 61.9 us
+     - 55.2 us
    * - Back within 5 mV after 100 fC
      - slow_cold
-     - 57.4 us
+     - 54.7 us
 
 Figures and their runs
 ----------------------

@@ -9,7 +9,7 @@ Mf's exponential law, so the INL here is Mf's share and leaves out that of the f
 the shaper.
 
 Made by ``make model-records`` (``scripts/model_records.py``, which also wrote this file and its two
-figures) on 2026-12-22 17:15 UTC. Every figure below comes from the model.
+figures) on 2026-12-22 18:38 UTC. Every figure below comes from the model.
 
 INL against leakage
 -------------------
@@ -27,37 +27,37 @@ in % of the largest peak. The specification allows 0.5 %.
      - fast_cold (%)
      - fast_hot (%)
    * - 1
-     - 0.020
-     - 0.036
-     - 0.013
-     - 0.033
-     - 0.011
-   * - 3
-     - 0.025
-     - 0.046
-     - 0.017
-     - 0.040
-     - 0.014
-   * - 10
-     - 0.043
-     - 0.078
-     - 0.030
-     - 0.067
-     - 0.024
-   * - 30
-     - 0.092
-     - 0.166
-     - 0.066
-     - 0.138
+     - 0.028
      - 0.051
+     - 0.019
+     - 0.046
+     - 0.016
+   * - 3
+     - 0.033
+     - 0.060
+     - 0.022
+     - 0.054
+     - 0.019
+   * - 10
+     - 0.051
+     - 0.092
+     - 0.035
+     - 0.080
+     - 0.029
+   * - 30
+     - 0.099
+     - 0.179
+     - 0.071
+     - 0.151
+     - 0.056
    * - 100
-     - 0.243
-     - 0.421
-     - 0.178
-     - 0.357
-     - 0.140
+     - 0.250
+     - 0.430
+     - 0.182
+     - 0.368
+     - 0.144
 
-The largest INL is 0.421 % at slow_cold and 100 pA.
+The largest INL is 0.430 % at slow_cold and 100 pA.
 
 .. image:: model_records_inl.png
 
@@ -79,55 +79,55 @@ preceding level.
      - fast_cold: shift (mV), peak (mV)
      - fast_hot: shift (mV), peak (mV)
    * - 1
-     - 0.00, 50.71
-     - 0.00, 46.64
-     - 0.00, 46.50
-     - 0.00, 55.67
-     - 0.00, 54.86
+     - 0.00, 50.63
+     - 0.00, 46.53
+     - 0.00, 46.44
+     - 0.00, 55.58
+     - 0.00, 54.79
    * - 2
-     - 0.01, 50.71
-     - 0.02, 46.63
-     - 0.03, 46.50
-     - 0.00, 55.67
-     - 0.01, 55.11
+     - 0.01, 50.63
+     - 0.01, 46.53
+     - 0.02, 46.44
+     - 0.00, 55.58
+     - 0.01, 54.83
    * - 5
-     - 0.19, 50.68
-     - 0.25, 46.60
-     - 0.29, 46.47
-     - 0.10, 55.65
-     - 0.13, 55.09
+     - 0.16, 50.61
+     - 0.20, 46.50
+     - 0.25, 46.41
+     - 0.07, 55.56
+     - 0.11, 55.04
    * - 10
-     - 0.62, 50.61
-     - 0.84, 46.50
-     - 0.83, 46.41
-     - 0.40, 55.59
-     - 0.42, 55.04
+     - 0.57, 50.55
+     - 0.77, 46.41
+     - 0.78, 46.35
+     - 0.35, 55.51
+     - 0.39, 54.56
    * - 20
-     - 1.57, 50.48
-     - 2.16, 46.32
-     - 1.97, 46.29
-     - 1.12, 55.44
-     - 1.06, 54.95
+     - 1.51, 50.42
+     - 2.07, 46.23
+     - 1.92, 46.24
+     - 1.05, 55.36
+     - 1.02, 54.90
    * - 50
-     - 4.57, 50.13
-     - 6.42, 45.87
-     - 5.56, 46.00
-     - 3.41, 55.03
-     - 3.05, 54.70
+     - 4.50, 50.07
+     - 6.34, 45.80
+     - 5.51, 45.95
+     - 3.33, 54.96
+     - 3.01, 54.66
    * - 100
-     - 9.92, 49.77
-     - 14.07, 45.40
-     - 11.99, 45.77
-     - 7.49, 54.51
-     - 6.51, 54.38
+     - 9.87, 49.72
+     - 14.01, 45.34
+     - 11.94, 45.73
+     - 7.42, 54.44
+     - 6.47, 54.34
    * - 200
-     - 19.77, 48.23
-     - 20.10, 39.02
-     - 20.13, 42.03
-     - 16.52, 53.97
-     - 14.09, 54.14
+     - 19.74, 48.19
+     - 20.07, 39.00
+     - 20.11, 42.01
+     - 16.47, 53.92
+     - 14.05, 54.11
 
-The largest shift is 20.13 mV at slow_hot and 200 kHz.
+The largest shift is 20.11 mV at slow_hot and 200 kHz.
 
 .. image:: model_records_baseline.png
 

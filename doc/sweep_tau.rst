@@ -20,7 +20,7 @@ channel, its shaper and switches included, at 10 pA. They are the open diamonds 
 and the second table.
 
 Made by ``make sweep-tau`` (``scripts/sweep_tau.py``, which also wrote this file and
-``sweep_tau.png``) on 2026-12-22 16:10 UTC. Points above the specification's 60 e- are misses.
+``sweep_tau.png``) on 2026-12-22 18:33 UTC. Points above the specification's 60 e- are misses.
 
 .. list-table::
    :header-rows: 1
@@ -34,60 +34,60 @@ Made by ``make sweep-tau`` (``scripts/sweep_tau.py``, which also wrote this file
      - slow_hot: model alone (e-)
    * - 0.5
      - 0.499
-     - 23.5
-     - 23.5
-     - 0.497
-     - 25.5
-     - 25.5
+     - 24.1
+     - 24.0
+     - 0.498
+     - 26.0
+     - 25.9
    * - 0.75
+     - 0.751
+     - 24.8
+     - 24.5
      - 0.750
-     - 23.9
-     - 23.6
-     - 0.750
-     - 25.2
-     - 24.9
+     - 26.0
+     - 25.6
    * - 1
      - 1.001
-     - 25.2
-     - 24.6
+     - 26.4
+     - 25.9
      - 1.001
-     - 26.1
-     - 25.6
+     - 27.2
+     - 26.6
    * - 1.5
+     - 1.503
+     - 30.1
+     - 29.3
      - 1.502
-     - 28.3
-     - 27.5
-     - 1.502
-     - 28.8
-     - 28.0
+     - 30.4
+     - 29.5
    * - 2
      - 2.004
-     - 31.6
-     - 30.6
-     - 2.002
-     - 31.8
-     - 30.7
+     - 33.7
+     - 32.8
+     - 2.003
+     - 33.7
+     - 32.7
    * - 2.5
      - 2.506
-     - 34.7
-     - 33.5
+     - 37.2
+     - 36.1
      - 2.504
-     - 34.7
-     - 33.4
+     - 36.9
+     - 35.7
    * - 3
      - 3.009
-     - 37.6
-     - 36.2
+     - 40.4
+     - 39.2
      - 3.005
-     - 37.4
-     - 36.0
+     - 40.0
+     - 38.6
    * - 4
-     - 4.015
-     - 42.9
-     - 41.4
+     - 4.014
+     - 46.3
+     - 44.9
      - 4.010
-     - 42.5
-     - 40.8
+     - 45.5
+     - 44.0
 
 The whole channel in its two ranges (enc bench, transistors):
 
@@ -100,20 +100,20 @@ The whole channel in its two ranges (enc bench, transistors):
      - ENC (e-)
    * - typ
      - 1 us range
-     - 1.010
-     - 27.5
+     - 1.009
+     - 28.7
    * - typ
      - 0.5 us range
      - 0.500
-     - 26.3
+     - 26.8
    * - slow_hot
      - 1 us range
-     - 1.252
-     - 30.1
+     - 1.251
+     - 31.3
    * - slow_hot
      - 0.5 us range
      - 0.617
-     - 28.4
+     - 29.0
 
 .. image:: sweep_tau.png
 

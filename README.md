@@ -41,39 +41,53 @@ extracted from that layout, with the other blocks as schematics.
 
 ## Results
 
-The figures below come from `signoff run signoff/metsdd.toml` as `make check` runs it, with csa_core
-extracted from its layout and the other blocks schematic. "Corners" spans the five locked corners
+The figures below come from `signoff run signoff/metsdd.toml` as `make check` runs it, here the run of
+`.ci/run` on a clean clone of commit 0e25f2e, with csa_core extracted from its layout and the other
+blocks schematic. "Corners" spans the five locked corners
 (typ, slow_cold, slow_hot, fast_cold, fast_hot).
 
 | Row | Limit | typ | Worst over the corners |
 |---|---|---|---|
-| Shaper peak for 1 fC delivered (gain_typ, gain) | 45 to 55 at typ, 40 to 60 | 45.8 mV/fC | 41.9 (slow_hot) to 50.3 |
-| Peaking time for 1 fC (tpeak_typ, tpeak) | 0.9 to 1.1 us at typ, 0.55 to 1.7 us | 1.00 us | 0.68 (fast_hot) to 1.43 |
-| ENC at 10 pA, from .noise (enc) | at most 60 e- | 27.7 e- | 30.4 (slow_hot) |
-| INL to 1.8 fC at 10 pA (inl) | at most 0.5 % | 0.032 % | 0.058 (slow_cold) |
-| Decay constant after 1 fC at 10 pA (decay) | 30 to 300 us | 123 us | 88 (fast_cold) to 154 (slow_hot); 68 in mismatch (fast_cold) |
-| Wake-up from power-down at 100 pA (wakeup) | at most 50 us | 40.0 us | 40.0 in every run, mismatch included |
-| Supply ramp to ready at 100 pA (startup) | at most 50 us | 42.5 us | 42.5 |
+| Shaper peak for 1 fC delivered (gain_typ, gain) | 45 to 55 at typ, 40 to 60 | 49.8 mV/fC | 45.6 (slow_hot) to 54.7 (fast_cold) |
+| Peaking time for 1 fC (tpeak_typ, tpeak) | 0.9 to 1.1 us at typ, 0.55 to 1.7 us | 1.01 us | 0.69 (fast_hot) to 1.44 (slow_cold) |
+| ENC at 10 pA, from .noise (enc) | at most 60 e- | 28.7 e- | 31.3 (slow_hot) |
+| INL to 1.8 fC at 10 pA (inl) | at most 0.5 % | 0.038 % | 0.069 (slow_cold) |
+| Decay constant after 1 fC at 10 pA (decay) | 30 to 300 us | 105 us | 74 (fast_cold) to 129 (slow_hot); 59 in mismatch (fast_cold) |
+| Wake-up from power-down at 100 pA (wakeup) | at most 50 us | 46.0 us | 46.0 in every run, mismatch included |
+| Supply ramp to ready at 100 pA (startup) | at most 50 us | 48.5 us | 48.5 |
 | Power (power) | at most 2 mW | 1.59 mW | |
-| Power-down current at fast_hot, routed sequencer on the kit's cell SPICE (pd_current) | at most 1 uA | | 0.397 uA (vddd 0.391, vdda 0.006) |
-| Charge amplifier phase margin, lower of awake and reset (stability_csa) | at least 45 deg | 63.4 deg | 54.9 (slow_cold, reset) |
-| Shaper phase margin (stability_shaper) | at least 45 deg | 79.4 deg | 77.7 (fast_cold) |
-| ENC, stretch (enc_stretch) | at most 35 e- at typ | 27.7 e- | |
-| INL, stretch (inl_stretch) | at most 0.1 % at typ | 0.032 % | |
-| INL at 1 and 100 pA (the project's inl_leakage) | at most 0.5 % | 0.014 / 0.18 % | 0.31 (slow_cold, 100 pA) |
-| Wake-up at 10 pA (the project's wakeup_leakage) | at most 50 us | 40.0 us | 40.0 |
-| Baseline error at or after ready, 100 pA (wakeup_after_ready) | at most 5 mV | 0.59 mV | 2.53 (slow_hot) |
-| The same at 10 pA (wakeup_after_ready_leakage) | at most 5 mV | 3.05 mV | 3.05 (typ) |
-| The same over 8 mismatch samples at slow_cold and slow_hot, 10 and 100 pA (wakeup_after_ready_mismatch) | at most 5 mV | | 4.09 (slow_cold, 10 pA) |
-| Overshoot of vfp after a 10 % step of the replica current (servo_overshoot) | at most 25 % | 0.06 % | 0.12 (slow_hot) |
-| Model against transistors, shaper peak for 1 fC (model) | at most 3 % | 0.42 % | 0.49 (slow_hot) |
-| Sequencer bench (seq_bench): failures, checks | 0, at least 20 | 0, 18636 | |
+| Power-down current at fast_hot, routed sequencer on the kit's cell SPICE (pd_current) | at most 1 uA | | 0.408 uA (vddd 0.401, vdda 0.006, vddi 0.001) |
+| Charge amplifier phase margin, lower of awake and reset (stability_csa) | at least 45 deg | 63.2 deg | 54.8 (slow_cold, reset) |
+| Shaper phase margin (stability_shaper) | at least 45 deg | 80.2 deg | 78.6 (fast_cold) |
+| ENC, stretch (enc_stretch) | at most 35 e- at typ | 28.7 e- | |
+| INL, stretch (inl_stretch) | at most 0.1 % at typ | 0.038 % | |
+| INL at 1 and 100 pA (the project's inl_leakage) | at most 0.5 % | 0.021 / 0.19 % | 0.32 (slow_cold, 100 pA) |
+| Wake-up at 10 pA (the project's wakeup_leakage) | at most 50 us | 46.0 us | 46.0 |
+| Baseline error at or after ready, 100 pA (wakeup_after_ready) | at most 5 mV | 0.37 mV | 0.63 (slow_hot) |
+| The same at 10 pA (wakeup_after_ready_leakage) | at most 5 mV | 3.48 mV | 3.87 (slow_hot) |
+| The same over 8 mismatch samples at slow_cold and slow_hot, 10 and 100 pA (wakeup_after_ready_mismatch) | at most 5 mV | | 4.46 (slow_cold, 100 pA, sample 5) |
+| Overshoot of vfp after a 10 % step of the replica current (servo_overshoot) | at most 25 % | 0.01 % | 0.02 (fast_hot) |
+| Model against transistors, shaper peak for 1 fC (model) | at most 3 % | 0.42 % | 0.48 (slow_hot) |
+| 0.5 us range: shaper peak for 1 fC (gain_fast_typ, gain_fast) | 45 to 55 at typ, 40 to 60 | 47.6 mV/fC | 43.6 (slow_hot) to 52.3 (fast_cold) |
+| 0.5 us range: peaking time (tpeak_fast_typ, tpeak_fast) | 0.45 to 0.55 us at typ, 0.275 to 0.85 us | 0.500 us | 0.37 (fast_hot) to 0.67 (slow_cold) |
+| 0.5 us range: ENC at 10 and 100 pA, from .noise (enc_fast) | at most 60 e- | 26.8 / 39.2 e- | 43.2 (slow_cold, 100 pA) |
+| 0.5 us range: INL at 1 and 100 pA (inl_fast) | at most 0.5 % | 0.018 / 0.088 % | 0.14 (slow_cold, 100 pA) |
+| 0.5 us range: shaper phase margin (stability_shaper_fast) | at least 45 deg | 93.3 deg | 87.6 (fast_hot) |
+| 0.5 us range: model against transistors (model_fast) | at most 3 % | 0.52 % | 1.17 (fast_hot) |
+| tsel changed while awake, both ways, back within 5 mV, 10 and 100 pA (range_switch) | at most 20 us | 0 us | 0 (the output never leaves 5 mV) |
+| Output for 1 mV on vdda at 10 kHz, 100 kHz and 1 MHz, over the rms output noise (psrr) | at most 1 at typ | 0.22 | 0.26 (fast_cold, stretch row psrr_corners) |
+| Sequencer bench (seq_bench): failures, checks | 0, at least 20 | 0, 20388 | |
 | Sequencer reset test (seq_reset): unknown outputs, samples | 0, at least 10 | 0, 218 | |
-| Sequencer flow (seq_flow): setup and hold slack, slow and fast | at least 0 ns | | setup 149.9 ns; hold 0.238 (slow), 0.102 ns (fast) |
+| Sequencer flow (seq_flow): setup and hold slack, slow and fast | at least 0 ns | | setup 149.9 ns; hold 0.242 (slow), 0.104 ns (fast) |
 | Sequencer flow: derate, route violations | at least 5 %, 0 | 5 %, 0 | |
 
+The rows of the 1 us range run at tsel = 0 and those of the 0.5 us range at tsel = 1. The psrr bench
+also prints the gain from each supply pin: at typ, vdda to out is -26.1, -28.8 and -28.9 dB at
+10 kHz, 100 kHz and 1 MHz, and vddi, which carries the input stage, 5.0, 23.2 and 14.6 dB, so
+vddi needs a clean source (the datasheet's supply rejection section).
+
 I0, the current of Mf in each direction at zero leakage, is fitted from the DC level of pre_out at
-10, 30 and 100 pA: 6.6 pA at typ and 6.0 to 7.4 pA over the corners (decay bench). The drawn core
+10, 30 and 100 pA: 9.8 pA at typ and 9.0 to 11.0 pA over the corners (decay bench). The drawn core
 alone is checked by `signoff run signoff/csa_core.toml`: DRC in both of the kit's decks, LVS, and the
 decay row on the extracted core. Outside CI, `doc/crossings.rst` holds the crossings of the ranges,
 `doc/i0_spread.rst` the spread of I0 over mismatch (sigma of ln I0 0.22 at 27 C and 0.27 at -20 C)
