@@ -359,7 +359,8 @@ schematic, at typ unless a corner is named.
      - ib_mf is 0.3 nA (I0 9.8 pA at typ) and ready comes 39 us after the release. Worst of 8
        samples at slow_cold and slow_hot, 10 and 100 pA: 4.46 mV (slow_cold, 100 pA, sample 5);
        at 10 pA 4.12 mV (slow_hot, sample 3). Every wake-up 46.0 us.
-     - ``wakeup_after_ready_mismatch``, ``wakeup_mismatch``; 1 pA in ``make wakeup-low-leakage``.
+     - ``wakeup_after_ready_mismatch``, ``wakeup_mismatch``. The 1 pA case of ``make
+       wakeup-low-leakage`` has not been run since the change.
    * - S10
      - The model bench fitted the 1 us range when asked for the short one, because the decks'
        default tsel came after the header's.

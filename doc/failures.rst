@@ -275,3 +275,12 @@ The awake operating point failed at 10 pA for one sample
    fell back to a transient one at slow_hot, 10 pA, sample 3, by the same relative current test as
    at 1 pA. It now always takes abstol=1e-10, and the transient keeps 1e-15 from 3 pA up.
 
+
+Two planted faults gave no figure
+   In the first whole run of this channel, the fault with the input switch's well on its own gate
+   line forward-biased the switch at tsel = 1, and at slow_cold the channel's operating point then
+   fell back to a transient one, so the row had no figure and the fault did not count as caught. The
+   fault is now a slip that leaves the channel working: the feedback switch takes its gate from
+   sel_b, which lifts the 0.5 us gain to 66 to 79 mV/fC at every corner. The replica-count fault's
+   decay tail fell back the same way at slow_hot, at abstol=1e-15 and 1e-13, while the DC sweep at
+   1e-10 converged. The tail now runs at 1e-12, which moved the decay at typ from 104.6 to 105.4 us.

@@ -91,8 +91,11 @@ I0, the current of Mf in each direction at zero leakage, is fitted from the DC l
 alone is checked by `signoff run signoff/csa_core.toml`: DRC in both of the kit's decks, LVS, and the
 decay row on the extracted core. Outside CI, `doc/crossings.rst` holds the crossings of the ranges,
 `doc/i0_spread.rst` the spread of I0 over mismatch (sigma of ln I0 0.22 at 27 C and 0.27 at -20 C)
-and `doc/wakeup_low_leakage.rst` the wake-up at 1 pA and over mismatch (at most 3.72 mV at ready over
-the corners at 1 pA, and 4.56 mV over 8 samples at slow_hot). `doc/datasheet.rst` is the datasheet. The model row compares the behavioural model
+and `doc/wakeup_low_leakage.rst` the wake-up at 1 pA and over mismatch. These three were last run
+before ib_mf was raised from 0.2 to 0.3 nA and ready moved to 39 us after the release, so they do
+not describe the present channel; in particular the 1 pA wake-up has not been run since, and with
+the higher I0 it is expected to come out about 1 mV worse (4.6 mV at slow_hot, sample 1, in a
+partial run with ready still 36 us after the release). `doc/datasheet.rst` is the datasheet. The model row compares the behavioural model
 (`model/metsdd.va`), fitted at each corner from simulations of the extracted channel, with those
 transistors; the sequencer's rows come from its RTL in Icarus and its routed netlist.
 
