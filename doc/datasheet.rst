@@ -140,7 +140,7 @@ Performance
 
 The table holds every row of the specification, and the project's own rows after them, as the
 whole sign-off run (``signoff run signoff/metsdd.toml``, which ``make check`` and CI run) measured
-them, here in the CI run of commit ad79d30 on a clean clone. Each figure is the one at the typical corner and the worst over the five corners and the
+them, here in the run of ``.ci/run`` on a clean clone of commit 8f732c6. Each figure is the one at the typical corner and the worst over the five corners and the
 mismatch samples, with where it occurred. Channel figures come from csa_core extracted with the other
 blocks schematic. The model row compares the behavioural model with that same netlist, and the
 sequencer's rows come from its RTL in Icarus and its routed gates.

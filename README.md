@@ -42,7 +42,7 @@ extracted from that layout, with the other blocks as schematics.
 ## Results
 
 The figures below come from `signoff run signoff/metsdd.toml` as `make check` runs it, here the run of
-`.ci/run` on a clean clone of commit 0e25f2e, with csa_core extracted from its layout and the other
+`.ci/run` on a clean clone of commit 8f732c6 (spec check), with csa_core extracted from its layout and the other
 blocks schematic. "Corners" spans the five locked corners
 (typ, slow_cold, slow_hot, fast_cold, fast_hot).
 
