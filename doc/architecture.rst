@@ -7,7 +7,9 @@ subthreshold by a replica bank and fed from a divider of N = 5 on its output, an
 on a two-stage Miller OTA turns the step into a negative pulse near 50 mV/fC. bias_dist, reset_sw,
 three level shifters and the wake-up sequencer complete the channel. The figures of the first
 channel, and the review of its plan, are in ``design_review.rst``. This page describes the channel
-as it is built now, with the second peaking range and the input stage's own supply.
+as it is built now, with the second peaking range and the input stage's own supply. Its figures come
+from ``signoff sim`` runs of the benches in ``signoff/metsdd.toml`` at typ unless a corner is named,
+with csa_core extracted from its layout and the other blocks schematic.
 
 .. code-block:: text
 
