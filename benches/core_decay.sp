@@ -3,5 +3,6 @@
 .include circuits/bias_dist.spice
 .include circuits/reset_sw.spice
 .include circuits/shaper.spice
+.include circuits/supply_mon.spice
 .include benches/decay.inc
 .end

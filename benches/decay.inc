@@ -16,11 +16,29 @@ set wr_vecnames
 
 .include benches/i0_levels.inc
 
-* tail after 1 fC
-* The tail runs at abstol=1e-12. At 1e-15 and 1e-13 the transient's operating point fell back to a
-* transient one for the channel with a wrong replica count at slow_hot and at two typ samples; at typ
-* the constant moved from 104.6 to 105.4 us between 1e-15 and 1e-12.
-option abstol=1e-12
+* tail after 1 fC, and the same record with no injection
+* Both transients take their operating point at abstol=1e-10, as the DC levels do, and run their
+* steps at 1e-15 from 10 ns on. At 1e-15 throughout, the operating point fell back to a transient one
+* for the channel with a wrong replica count; at 1e-12 throughout, pre_out drifted by 0.1 mV over the
+* record. The stop stays set until deleted, so each resume needs 'delete all' first. The run with no
+* injection starts from the same point, and the fit takes the difference of the two.
+let tail_leak = @ileak[dc]
+echo "tail_leak_a = $&tail_leak" >> figures.txt
+echo "t_stop = 1e-3" >> figures.txt
+option abstol=1e-10
+stop when time > 10n
 tran 0.2u 1m 0 2u
+delete all
+option abstol=1e-15
+resume
 wrdata tail.txt v(pre_out) i(vsense) v(pulse)
+
+alter @vpulse[pulse] = [ 0 0 20u 20n 20n 1 2 ]
+option abstol=1e-10
+stop when time > 10n
+tran 0.2u 1m 0 2u
+delete all
+option abstol=1e-15
+resume
+wrdata reference.txt v(pre_out)
 .endc

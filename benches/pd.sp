@@ -9,20 +9,18 @@
 .include circuits/metsdd_channel.spice
 * The standard cells stopped on 'timestep too small' at the default reltol.
 .option method=gear reltol=1e-4
-.save i(vdda) i(vddd) i(vddi) i(viref) v(pd) v(bias_en) v(reset) v(ready)
+.save i(vdda) i(vddd) i(vddi) i(viref) v(pd) v(bias_en) v(reset) v(ready) v(clock)
 
 * routed sequencer on the kit's standard cells, from OpenROAD's write_cdl, ports in alphabetical order
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/seq/metsdd_seq.spice
-xseq bias_en clock pd ready reset rst_n vddd 0 metsdd_seq
+xseq bias_en clock pd ready reset rst_n supply_ok vddd 0 metsdd_seq
 Cready ready 0 5f
 
-* 2 MHz clock with 1 ns edges, rising at every multiple of 500 ns
-* The edges are those of a standard-cell driver, inside the cells' characterised 2.5 ns. With slower
-* edges the cells switch between the source's breakpoints, and the transient's steps then skipped
-* over the flip-flops' transitions and miscounted (2.5 ns edges miscounted with 1 ns steps and
-* counted correctly with 20 ps steps).
-Vclock clock_source 0 pulse(0 {vddd} 0 1n 1n 249n 500n)
+* 2 MHz clock with 2.5 ns edges, the slowest that the clk pin accepts, rising at every multiple of
+* 500 ns. The clock gate's latch and AND gate draw crowbar current on every edge through power-down,
+* and that charge grows with the edge time.
+Vclock clock_source 0 pulse(0 {vddd} 0 2.5n 2.5n 247.5n 500n)
 Rclock clock_source clock 1k
 Cclock clock 0 5f
 
@@ -48,8 +46,10 @@ set wr_vecnames
 let window_start = 21.1u
 let window = 1u
 let t_stop = window_start + 2 * window + 50n
-tran 10n $&t_stop 0 20n
-wrdata currents.txt i(vdda) i(vddd) i(vddi) i(viref) v(pd) v(bias_en) v(reset) v(ready)
+* The standard cells need a 1 ns maximum step. With 20 ns, flip-flops changed state with their clock
+* steady, a different one in each of two runs.
+tran 1n $&t_stop 0 1n
+wrdata currents.txt i(vdda) i(vddd) i(vddi) i(viref) v(pd) v(bias_en) v(reset) v(ready) v(clock)
 
 let vddd_v = @vddd[dc]
 let iref_source_a = @iref_core[dc]

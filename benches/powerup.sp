@@ -5,18 +5,34 @@
 .param iref_value = 2u
 .param iref_start = 0
 .param t_ramp = 2u
+* skew delays vddi (positive) or vdda (negative) against vddd and the other analog supply
+.param skew = 0
+.param t_vdda = {max(0, -skew)}
+.param t_vddi = {max(0, skew)}
+.param t_later = {max(t_vdda, t_vddi)}
+Vskew skew 0 {skew}
+Vt_later t_later 0 {t_later}
+Vt_run t_run 0 {t_later + 140u}
 .include benches/fixture.inc
 .include benches/channel_closed.inc
 .include benches/sequencer.inc
 .include circuits/metsdd_channel.spice
 .option method=gear
-.save v(out) v(ready)
+.save v(out) v(ready) v(pre_out) i(vdda) i(vddi)
+.include benches/junctions_save.inc
 
-* Supplies and the reference ramp up together over 2 us. The operating point takes the dc values,
-* the transient starts from zero. The system releases rst_n at 3 us and holds pd low throughout.
-Vdda vdda 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
+* The anode's own junction stops the input near vss while nothing returns the leakage; an ideal
+* source alone drove it to -8 V with the input stage unpowered.
+Danode 0 in anode_junction
+.model anode_junction d(is=1e-14)
+
+* Supplies and the reference ramp up over 2 us, vddd at once and each analog supply after its own
+* delay. A supply that is still down is held at 0 V by its source, which shows any current that the
+* other domain pushes into it. The operating point takes the dc values, the transient starts from
+* zero. The system releases rst_n at 3 us and holds pd low throughout.
+Vdda vdda 0 dc {vdd} pwl(0 0 {t_vdda + 1p} 0 {t_vdda + 1p + t_ramp} {vdd})
 Vddd vddd 0 dc {vddd} pwl(0 0 {t_ramp} {vddd})
-Vddi vddi 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
+Vddi vddi 0 dc {vdd} pwl(0 0 {t_vddi + 1p} 0 {t_vddi + 1p + t_ramp} {vdd})
 Vrst_n rst_n_source 0 pwl(0 0 3u 0 3.02u {vddd})
 Rrst_n rst_n_source rst_n 1k
 Vpd pd 0 0
@@ -32,16 +48,45 @@ alter rbias_en_force = 1
 alter rreset_force = 1
 op
 let settled = v(out)
+let settled_pre_out = v(pre_out)
 echo "out_settled_v = $&settled" > figures.txt
+echo "pre_out_settled_v = $&settled_pre_out" >> figures.txt
 alter rbias_en_drive = 1k
 alter rreset_drive = 1k
 alter rbias_en_force = 1e12
 alter rreset_force = 1e12
 
-tran 10n 140u 0 20n
-wrdata wake.txt v(out) v(ready)
+let t_run = @vt_run[dc]
+tran 10n $&t_run 0 20n
+wrdata wake.txt v(out) v(ready) v(pre_out)
+let t_later = @vt_later[dc]
 let vddd_v = @vddd[dc]
-echo "t_start = 0" >> figures.txt
+echo "t_start = $&t_later" >> figures.txt
 echo "vddd_v = $&vddd_v" >> figures.txt
+
+* Largest current pushed into the source of the supply that is still down (positive into the source)
+let into_vdda = 0
+let into_vddi = 0
+if t_later > 0
+  meas tran into_vdda_max max i(vdda) from=0 to=$&t_later
+  meas tran into_vddi_max max i(vddi) from=0 to=$&t_later
+  let into_vdda = into_vdda_max
+  let into_vddi = into_vddi_max
+end
+* current drawn from the supply that is up, over the last 2 us before the other comes
+let idle_vdda = 0
+let idle_vddi = 0
+if t_later > 0
+  let window_start = t_later - 2u
+  meas tran idle_vdda_avg avg i(vdda) from=$&window_start to=$&t_later
+  meas tran idle_vddi_avg avg i(vddi) from=$&window_start to=$&t_later
+  let idle_vdda = -idle_vdda_avg
+  let idle_vddi = -idle_vddi_avg
+end
+echo "idle_vdda_a = $&idle_vdda" >> figures.txt
+echo "idle_vddi_a = $&idle_vddi" >> figures.txt
+echo "into_vdda_a = $&into_vdda" >> figures.txt
+echo "into_vddi_a = $&into_vddi" >> figures.txt
+.include benches/junctions.inc
 .endc
 .end

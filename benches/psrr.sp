@@ -33,6 +33,15 @@ let out_gain = v(out)
 wrdata psrr_vddi.txt real(out_gain) imag(out_gain)
 alter vddi acmag = 0
 
+* vdda and vddi from one regulator, moving together
+alter vdda acmag = 1
+alter vddi acmag = 1
+ac dec 20 1k 10meg
+let out_gain = v(out)
+wrdata psrr_common.txt real(out_gain) imag(out_gain)
+alter vdda acmag = 0
+alter vddi acmag = 0
+
 alter vddd acmag = 1
 ac dec 20 1k 10meg
 let out_gain = v(out)

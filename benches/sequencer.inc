@@ -8,8 +8,8 @@ Vclock clock_source 0 pulse(0 {vddd} 0 20n 20n 230n 500n)
 Rclock clock_source clock 1k
 Cclock clock 0 5f
 
-aseq_in [clock rst_n pd] [clock_d rst_n_d pd_d] to_logic
-aseq [clock_d rst_n_d pd_d] [bias_en_d reset_d ready_d] sequencer_rtl
+aseq_in [clock rst_n pd supply_ok] [clock_d rst_n_d pd_d supply_ok_d] to_logic
+aseq [clock_d rst_n_d pd_d supply_ok_d] [bias_en_d reset_d ready_d] sequencer_rtl
 aseq_out [bias_en_d reset_d ready_d] [bias_en_drive reset_drive ready] to_level
 
 * outputs through a gate's resistance to the channel's control pins

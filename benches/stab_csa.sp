@@ -8,7 +8,7 @@
 .include circuits/metsdd_channel.spice
 
 * probe_x is pre_out, the follower output; the shaper loop stays closed
-xch in out out probe_x pre_fb iref bias_en reset tsel vddi vdda vddd 0 metsdd_channel
+xch in out out probe_x pre_fb iref bias_en reset tsel supply_ok vddi vdda vddd 0 metsdd_channel
 Vprobe probe_x pre_fb dc 0 ac 0
 Iprobe 0 probe_x dc 0 ac 0
 

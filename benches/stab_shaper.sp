@@ -8,7 +8,7 @@
 .include circuits/metsdd_channel.spice
 
 * probe_x is the OTA output; the 1 pF load stays on it
-xch in probe_x out_fb pre_out pre_out iref bias_en reset tsel vddi vdda vddd 0 metsdd_channel
+xch in probe_x out_fb pre_out pre_out iref bias_en reset tsel supply_ok vddi vdda vddd 0 metsdd_channel
 Vprobe probe_x out_fb dc 0 ac 0
 Iprobe 0 probe_x dc 0 ac 0
 Vout probe_x out 0

@@ -2,7 +2,7 @@
 .param ileak = 100p
 .param t_inject = 1
 .param vinj = 0
-.param t_start = 10u
+.param t_start = 9.885u
 * The Mf tail after the release is slower at low leakage, so the record is longer there, for the
 * settled check at its end.
 .param t_run = {t_start + 130u + min(800u, max(0, 2e-15 / ileak - 20u))}
@@ -20,7 +20,8 @@ Vt_run t_run 0 {t_run}
 * the reset level that the sequencer shows while rst_n is low, and fades out over the first 0.4 us.
 Breset_hold reset 0 i = {(v(reset) - vddd) / 100 * max(0, 1 - time / 0.4u)}
 
-* reset is released by the system at 0.5 us; pd falls at t_start
+* reset is released by the system at 0.5 us; pd falls at t_start, in the middle of the clock's low
+* phase, so that no clock edge coincides with it
 Vrst_n rst_n_source 0 pwl(0 0 0.5u 0 0.52u {vddd})
 Rrst_n rst_n_source rst_n 1k
 Vpd pd_source 0 pwl(0 {vddd} {t_start} {vddd} {t_start + 20n} 0)
@@ -44,7 +45,9 @@ alter rbias_en_force = 1
 alter rreset_force = 1
 op
 let settled = v(out)
+let settled_pre_out = v(pre_out)
 echo "out_settled_v = $&settled" > figures.txt
+echo "pre_out_settled_v = $&settled_pre_out" >> figures.txt
 alter rbias_en_drive = 1k
 alter rreset_drive = 1k
 alter rbias_en_force = 1e12
@@ -57,12 +60,12 @@ end
 * open; the 10 us of power-down before pd falls restore the power-down state.
 let t_run = @vt_run[dc]
 tran 10n $&t_run 0 20n
-wrdata wake.txt v(out) v(ready)
-let t_start = 10u
+wrdata wake.txt v(out) v(ready) v(pre_out)
+let t_start = 9.885u
 let vddd_v = @vddd[dc]
 echo "t_start = $&t_start" >> figures.txt
 echo "vddd_v = $&vddd_v" >> figures.txt
-meas tran pd_in_v find v(in) at=9.9u
-meas tran pd_pre_out_v find v(pre_out) at=9.9u
+meas tran pd_in_v find v(in) at=9.8u
+meas tran pd_pre_out_v find v(pre_out) at=9.8u
 .endc
 .end

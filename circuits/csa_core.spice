@@ -1,6 +1,6 @@
 * csa_core: charge-sensitive preamplifier core with self-adaptive Mf feedback
 
-.subckt csa_core in pre_out pre_fb ib_core ib_mf en en_b reset vddi vdda vss
+.subckt csa_core in pre_out pre_fb ib_core ib_mf en en_b en_i en_i_b reset vddi vdda vss
 
 * input device
 * 110/0.6 gives about 200 fF of gate capacitance, matched to the anode for flicker noise. Its source and
@@ -21,9 +21,15 @@ XMcasp high_z casp_gate load_mid vdda sg13_hv_pmos w=20u l=1u ng=2
 
 * output follower
 * body tied to the source to save the body-effect headroom at pre_out
-XMfol vss high_z pre_out pre_out sg13_hv_pmos w=20u l=0.5u ng=2
-* 25 uA, 2.5 times the pin diode
-XMfolsrc pre_out ib_core vdda vdda sg13_hv_pmos w=25u l=2u ng=5
+XMfol fol_drain high_z pre_out pre_out sg13_hv_pmos w=20u l=0.5u ng=2
+* The switch opens the follower in power-down. With vdda down and vddi up, high_z sits near vss and
+* the follower would otherwise pull pre_out and the input low, which turns M1 on into the folding node.
+XMfolsw fol_drain en_i vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ about 1 kohm, 25 mV at 25 uA on the drain side
+* pre_out is a diffusion in wells on vddi (the reset switch), so the follower's source and its gate
+* line sit on vddi too, and no vdda well ever holds pre_out.
+XMfolsrc pre_out fol_gate vddi vddi sg13_hv_pmos w=25u l=2u ng=5 $ 25 uA, five times its diode
+XMfolref fol_gate fol_gate vddi vddi sg13_hv_pmos w=5u l=2u ng=1 $ 5 uA diode, same length as the source
+XMfolfeed fol_gate sink_raw vss vss sg13_hv_nmos w=2u l=4u $ half the 4/4 sink reference, 5 uA
 
 * compensation
 * 1.5 pF sets the awake crossover near 4 MHz, for a 10-90 % rise below 100 ns
@@ -44,7 +50,9 @@ XCf in pre_fb cap_cmim w=3.06u l=3.06u
 
 * DC feedback
 * 0.3 um wide rather than 0.15 um to keep sigma(ln I0) near 0.2 at -20 C
-XMf in vfp tap vdda sg13_hv_pmos w=0.3u l=2u
+* Mf, its replica bank and est are in a well on vddi, because their diffusions are the input, the
+* divider and vrep, which MN1 holds near vddi.
+XMf in vfp tap vddi sg13_hv_pmos w=0.3u l=2u
 
 * output divider, N = 5
 * Five equal 250 kohm units, four of them in Rd1, so the ratio holds over corners.
@@ -66,38 +74,38 @@ XMN1sink vrep rep_gate vss vss sg13_hv_nmos w=15.03u l=4u ng=2
 
 * Mf replica bank
 * 32 copies of Mf carry ib_mf, so I0 = 0.3 nA / 32, about 9.4 pA
-XMNF1 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF2 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF3 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF4 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF5 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF6 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF7 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF8 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF9 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF10 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF11 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF12 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF13 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF14 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF15 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF16 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF17 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF18 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF19 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF20 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF21 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF22 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF23 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF24 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF25 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF26 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF27 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF28 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF29 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF30 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF31 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
-XMNF32 ib_mf vfp vrep vdda sg13_hv_pmos w=0.3u l=2u
+XMNF1 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF2 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF3 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF4 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF5 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF6 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF7 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF8 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF9 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF10 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF11 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF12 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF13 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF14 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF15 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF16 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF17 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF18 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF19 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF20 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF21 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF22 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF23 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF24 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF25 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF26 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF27 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF28 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF29 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF30 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF31 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
+XMNF32 ib_mf vfp vrep vddi sg13_hv_pmos w=0.3u l=2u
 
 * vfp servo
 * The follower drives vfp at low impedance and turns MNF hard on after power-down.
@@ -117,11 +125,14 @@ XMservolim servo_drain rep_gate vss vss sg13_hv_nmos w=2u l=4u
 * whole replica width at 200 nA, about 0.24 V below the operating vfp. MNF then
 * charges ib_mf with at most about 1000 times ib_mf and the follower keeps up.
 * 9.6/2 is the width of the whole bank at Mf's length, 0.3/15 sinks about 200 nA
-XMest est est vrep vdda sg13_hv_pmos w=9.6u l=2u
+XMest est est vrep vddi sg13_hv_pmos w=9.6u l=2u
 XMestsink est rep_gate vss vss sg13_hv_nmos w=0.3u l=15u
 * 6 uA pair, more than the 3 uA the follower can pull down
 XMfloortail floor_tail ib_core vdda vdda sg13_hv_pmos w=6u l=2u
-XMfloorref vss est floor_tail floor_tail sg13_hv_pmos w=4u l=1u
+XMfloorref floor_drain est floor_tail floor_tail sg13_hv_pmos w=4u l=1u
+* est is on vddi, so with vddi down it turns the reference side fully on against the power-down
+* pull-up of floor_tail; the switch opens that path in power-down.
+XMfloorsw floor_drain en vss vss sg13_hv_nmos w=1u l=0.45u
 XMfloorin servo_src vfp floor_tail floor_tail sg13_hv_pmos w=4u l=1u
 
 * bias input and references
@@ -170,18 +181,26 @@ XMpdload load_gate en vdda vdda sg13_hv_pmos w=1u l=0.4u
 XMpdcasp casp_gate en vdda vdda sg13_hv_pmos w=1u l=0.4u
 XMpdmid load_mid en vdda vdda sg13_hv_pmos w=1u l=0.4u
 XMpdhigh high_z en vdda vdda sg13_hv_pmos w=1u l=0.4u
-XMpdout pre_out en vdda vdda sg13_hv_pmos w=1u l=0.4u
-XMpdrep vrep en vdda vdda sg13_hv_pmos w=1u l=0.4u
+* Nets with a diffusion in a vddi well are held at vddi, never vdda, and every clamp of the vddi
+* domain takes en_i or en_i_b from the shifter on vddi, so that the clamps of each domain work with
+* the other domain's supply still down.
+XMpdout pre_out en_i vddi vddi sg13_hv_pmos w=1u l=0.4u
+XMpdrep vrep en_i vddi vddi sg13_hv_pmos w=1u l=0.4u
+XMpdfolg fol_gate en_i vddi vddi sg13_hv_pmos w=1u l=0.4u
 XMpdvfp vfp en vdda vdda sg13_hv_pmos w=0.3u l=1u
-XMpdest est en vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMpdest est en_i vddi vddi sg13_hv_pmos w=1u l=0.4u
 XMpdfloor floor_tail en vdda vdda sg13_hv_pmos w=1u l=0.4u
 XMpdsink sink_raw en_b vss vss sg13_hv_nmos w=1u l=0.45u
 XMpdrepg rep_gate en_b vss vss sg13_hv_nmos w=1u l=0.45u
 XMpdsinkf sink_gate en_b vss vss sg13_hv_nmos w=1u l=0.45u
 XMpdcasn casn_gate en_b vss vss sg13_hv_nmos w=1u l=0.45u
 XMpdcasnr casn_raw en_b vss vss sg13_hv_nmos w=1u l=0.45u
-XMpdfold fold en_b vss vss sg13_hv_nmos w=1u l=0.45u
+* fold is M1's drain on vddi and the cascode's source on the vdda side, so either domain clamps it
+XMpdfold fold en_i_b vss vss sg13_hv_nmos w=1u l=0.45u
+XMpdfolda fold en_b vss vss sg13_hv_nmos w=1u l=0.45u
 * long channel keeps its leakage well below ib_mf when awake
+* This clamp stays on en_b. With vdda down vfp sits low and the whole replica bank conducts, so a clamp
+* driven from vddi drew 50 uA from vddi; unclamped, ib_mf rises to vddi and draws nothing.
 XMpdmf ib_mf en_b vss vss sg13_hv_nmos w=0.3u l=2u
 
 .ends csa_core

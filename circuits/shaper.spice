@@ -1,6 +1,6 @@
 * shaper: CR-RC shaper on a two-stage Miller OTA
 
-.subckt shaper pre_out out out_fb ib_ota vref_sh en en_b sel sel_b vdda vss
+.subckt shaper pre_out out out_fb ib_ota vref_sh en en_b sel sel_b vddi vdda vss
 
 * input network
 XR1s pre_out series vss rhigh w=1u l=113.5u b=0 $ 168k, R1s*C1 = 0.84 us, the OTA loop adds the rest of the 1 us peaking time
@@ -17,7 +17,10 @@ XC2 out_fb summing cap_cmim w=39u l=39u $ 2.29 pF, C1/C2 = 2.18 puts the channel
 * pre_out sits at 2.0 to 2.9 V, the feedback switch an NMOS at the summing node, where the level is vref_sh
 * and nearly constant, so its resistance does not follow the signal.
 XR1f pre_out_fast series vss rhigh w=1u l=70u b=0 $ 104k, set with the switch for 0.5 us at typ
-XMsel1 pre_out sel_b pre_out_fast vdda sg13_hv_pmos w=4u l=0.45u ng=1 $ about 2 kohm, 2 % of the branch; its charge lands on the follower's output
+* The input switch's well is on vddi, not vdda, because pre_out is driven from vddi alone and would
+* forward-bias a vdda well while vdda is still low. A well on pre_out itself was forward-biased by
+* 0.57 V at the wake-up, when pre_out falls by a volt while the switch is off.
+XMsel1 pre_out sel_b pre_out_fast vddi sg13_hv_pmos w=4u l=0.45u ng=1 $ about 2 kohm, 2 % of the branch; its charge lands on the follower's output
 XR2fa out_fb fast_mid vss rhigh w=1u l=77u b=0 $ 114k, R2f = 2.2 R1f as R2s = 2.2 R1s
 XR2fb fast_mid summing_fast vss rhigh w=1u l=77u b=0 $ second unit
 XMsel2 summing_fast sel summing vss sg13_hv_nmos w=2u l=0.45u ng=1 $ about 2 kohm at 1.2 V; 2 fF of gate on the summing node, about 3 mV at out per change, pA of leakage

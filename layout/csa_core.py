@@ -7,7 +7,7 @@ sys.path[:0] = [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-PORTS = "in pre_out pre_fb ib_core ib_mf en en_b reset vddi vdda vss".split()
+PORTS = "in pre_out pre_fb ib_core ib_mf en en_b en_i en_i_b reset vddi vdda vss".split()
 
 # transistors: PCell, "drain gate source body", w, l, ng
 MOS = {
@@ -16,8 +16,11 @@ MOS = {
     "XMcasn": ("nmosHV", "high_z casn_gate fold vss", "20u", "0.6u", 2),
     "XMload": ("pmosHV", "load_mid load_gate vdda vdda", "30u", "2u", 6),
     "XMcasp": ("pmosHV", "high_z casp_gate load_mid vdda", "20u", "1u", 2),
-    "XMfol": ("pmosHV", "vss high_z pre_out pre_out", "20u", "0.5u", 2),
-    "XMfolsrc": ("pmosHV", "pre_out ib_core vdda vdda", "25u", "2u", 5),
+    "XMfol": ("pmosHV", "fol_drain high_z pre_out pre_out", "20u", "0.5u", 2),
+    "XMfolsw": ("nmosHV", "fol_drain en_i vss vss", "4u", "0.45u", 1),
+    "XMfolsrc": ("pmosHV", "pre_out fol_gate vddi vddi", "25u", "2u", 5),
+    "XMfolref": ("pmosHV", "fol_gate fol_gate vddi vddi", "5u", "2u", 1),
+    "XMfolfeed": ("nmosHV", "fol_gate sink_raw vss vss", "2u", "4u", 1),
     "XMcompn": ("nmosHV", "high_z reset comp_sw vss", "10u", "0.45u", 2),
     "XMcompp": ("pmosHV", "high_z reset_b comp_sw vdda", "20u", "0.4u", 4),
     "XCreset": ("nmosHV", "vss comp_sw vss vss", "560u", "5u", 56),
@@ -27,10 +30,11 @@ MOS = {
     "XMservosrc": ("pmosHV", "servo_src ib_core vdda vdda", "4u", "2u", 1),
     "XMshift": ("nmosHV", "vfp rep_gate vss vss", "0.8u", "4u", 1),
     "XMservolim": ("nmosHV", "servo_drain rep_gate vss vss", "2u", "4u", 1),
-    "XMest": ("pmosHV", "est est vrep vdda", "9.6u", "2u", 1),
+    "XMest": ("pmosHV", "est est vrep vddi", "9.6u", "2u", 1),
     "XMestsink": ("nmosHV", "est rep_gate vss vss", "0.3u", "15u", 1),
     "XMfloortail": ("pmosHV", "floor_tail ib_core vdda vdda", "6u", "2u", 1),
-    "XMfloorref": ("pmosHV", "vss est floor_tail floor_tail", "4u", "1u", 1),
+    "XMfloorref": ("pmosHV", "floor_drain est floor_tail floor_tail", "4u", "1u", 1),
+    "XMfloorsw": ("nmosHV", "floor_drain en vss vss", "1u", "0.45u", 1),
     "XMfloorin": ("pmosHV", "servo_src vfp floor_tail floor_tail", "4u", "1u", 1),
     "XMbias": ("pmosHV", "ib_core ib_core vdda vdda", "10u", "2u", 2),
     "XMsinkref": ("pmosHV", "sink_raw ib_core vdda vdda", "10u", "2u", 2),
@@ -57,17 +61,19 @@ MOS = {
     "XMpdcasp": ("pmosHV", "casp_gate en vdda vdda", "1u", "0.4u", 1),
     "XMpdmid": ("pmosHV", "load_mid en vdda vdda", "1u", "0.4u", 1),
     "XMpdhigh": ("pmosHV", "high_z en vdda vdda", "1u", "0.4u", 1),
-    "XMpdout": ("pmosHV", "pre_out en vdda vdda", "1u", "0.4u", 1),
-    "XMpdrep": ("pmosHV", "vrep en vdda vdda", "1u", "0.4u", 1),
+    "XMpdout": ("pmosHV", "pre_out en_i vddi vddi", "1u", "0.4u", 1),
+    "XMpdrep": ("pmosHV", "vrep en_i vddi vddi", "1u", "0.4u", 1),
+    "XMpdfolg": ("pmosHV", "fol_gate en_i vddi vddi", "1u", "0.4u", 1),
     "XMpdvfp": ("pmosHV", "vfp en vdda vdda", "0.3u", "1u", 1),
-    "XMpdest": ("pmosHV", "est en vdda vdda", "1u", "0.4u", 1),
+    "XMpdest": ("pmosHV", "est en_i vddi vddi", "1u", "0.4u", 1),
     "XMpdfloor": ("pmosHV", "floor_tail en vdda vdda", "1u", "0.4u", 1),
     "XMpdsink": ("nmosHV", "sink_raw en_b vss vss", "1u", "0.45u", 1),
     "XMpdrepg": ("nmosHV", "rep_gate en_b vss vss", "1u", "0.45u", 1),
     "XMpdsinkf": ("nmosHV", "sink_gate en_b vss vss", "1u", "0.45u", 1),
     "XMpdcasn": ("nmosHV", "casn_gate en_b vss vss", "1u", "0.45u", 1),
     "XMpdcasnr": ("nmosHV", "casn_raw en_b vss vss", "1u", "0.45u", 1),
-    "XMpdfold": ("nmosHV", "fold en_b vss vss", "1u", "0.45u", 1),
+    "XMpdfold": ("nmosHV", "fold en_i_b vss vss", "1u", "0.45u", 1),
+    "XMpdfolda": ("nmosHV", "fold en_b vss vss", "1u", "0.45u", 1),
     "XMpdmf": ("nmosHV", "ib_mf en_b vss vss", "0.3u", "2u", 1),
 }
 
@@ -78,8 +84,9 @@ RESISTORS = [("XRshift", "vfp servo_src", "59u"), ("XRd1a", "pre_fb div_a", "84.
 # MIM: top plate, bottom plate, side
 CAPACITORS = {"XCcomp": ("high_z vss", 31.5), "XCf": ("in pre_fb", 3.06)}
 
-# Rows from the bottom, each group of a p row in an n-well of its own net. M1 and its replica MN1
-# have a well of their own on vddi, the input stage's supply. The
+# Rows from the bottom, each group of a p row in an n-well of its own net. Every device with a
+# diffusion on the input, the divider, vrep or pre_out shares one well on vddi, the input stage's
+# supply, with M1 and its replica MN1. The
 # replica bank, its servo and the input sit at the left of the upper rows, next
 # to the risers, so that their tracks stay short: ib_mf carries only 0.2 nA, and
 # 59 fF on it slowed the vfp servo from 7.5 to 42 us.
@@ -87,13 +94,14 @@ ROWS = [
     ("p", [("vdda", ["XMloadfilt"])]),
     ("p", [("sink_raw", ["XMsinkfilt"]), ("casn_raw", ["XMcasnfilt"])]),
     ("n", [("vss", ["XCreset"])]),
-    ("n", [("vss", ["XCsinkfilt", "XCcasnfilt", "XMestsink", "XMN1sink", "XMsinkdio", "XMrepdio", "XMcaspref"])]),
-    ("n", [("vss", ["XMpdmf", "XMshift", "XMcasn", "XMcompn", "XMpdfold", "XMsink", "XMservolim", "XMcasndio",
+    ("n", [("vss", ["XCsinkfilt", "XCcasnfilt", "XMestsink", "XMN1sink", "XMsinkdio", "XMrepdio", "XMcaspref", "XMfolfeed", "XMfolsw", "XMfloorsw"])]),
+    ("n", [("vss", ["XMpdmf", "XMshift", "XMcasn", "XMcompn", "XMpdfold", "XMpdfolda", "XMsink", "XMservolim", "XMcasndio",
                     "XMsinkbyp", "XMcasnbyp", "XMinvn", "XMpdsink", "XMpdrepg", "XMpdsinkf", "XMpdcasn", "XMpdcasnr"])]),
-    ("p", [("servo_src", ["XMservo"]), ("vdda", ["replica", "XMpdvfp"]), ("vddi", ["XMN1", "XM1", "XCf"]), ("pre_out", ["XMfol"]),
-           ("floor_tail", ["XMfloorref", "XMfloorin"]),
-           ("vdda", ["XMcasp", "XMcompp", "XMpdhigh", "XMpdout", "XMpdrep", "XMfolsrc", "XMservosrc",
-                     "XMest", "XMpdest", "XMfloortail", "XMpdfloor", "XMload", "XMpdmid", "XMpdload", "XMcaspdio",
+    ("p", [("servo_src", ["XMservo"]),
+           ("vddi", ["replica", "XMest", "XMpdest", "XMpdrep", "XMN1", "XM1", "XCf", "XMpdout", "XMfolsrc", "XMfolref",
+                     "XMpdfolg"]),
+           ("pre_out", ["XMfol"]), ("floor_tail", ["XMfloorref", "XMfloorin"]),
+           ("vdda", ["XMpdvfp", "XMcasp", "XMcompp", "XMpdhigh", "XMservosrc", "XMfloortail", "XMpdfloor", "XMload", "XMpdmid", "XMpdload", "XMcaspdio",
                      "XMpdcasp", "XMbias", "XMpdbias", "XMsinkref", "XMrepref", "XMcasnref",
                      "XMloadbyp", "XMinvp", "XCloadfilt"])]),
 ]
@@ -106,7 +114,7 @@ STUB_PITCH = 0.6
 TRACK_PITCH = 0.5
 TAP_PITCH = 20.0
 GRID = 0.005
-# a free track on either side: the input, and ib_mf, whose 0.2 nA cannot drive coupled charge
+# a free track on either side: the input, and ib_mf, whose 0.3 nA cannot drive coupled charge
 SPACED = {"in", "ib_mf"}
 
 layout = db.Layout()
@@ -238,7 +246,7 @@ def mos_row(kind, groups, x, y):
             # of the input and of the Mf bias up to the channel stay short.
             if name == "replica":
                 right, top_y = replica_array(x + 2.0, y + 9.0)
-                body = "vdda"
+                body = "vddi"
             elif name in CAPACITORS:
                 right, top_y = capacitor(name, x + 2.2, y + 5.0)
                 body = net
@@ -310,7 +318,7 @@ def replica_array(x, y):
     end = x + 10 * pitch + 2.68
     for tap_x in (x - 2.0, end + 1.0):
         place("ntap1", tap_x, y + 0.2, w="1u", l="1u")
-        terminal("vdda", tap_x + 0.5, y + 0.7, "Metal1")
+        terminal("vddi", tap_x + 0.5, y + 0.7, "Metal1")
     rect("NWell", x - 3.24, y - 1.04, end + 2.24, y + 2.44)
     return end + 2.0, bar + 0.6
 
@@ -348,8 +356,9 @@ def capacitor(name, x, y):
 
 
 # The input runs between vss and vddi, in the risers and in every channel, because a few fF from
-# vdda to the input bring vdda's ripple to the output.
-NETS = ["vss", "in", "vddi", "vdda"]
+# vdda to the input bring vdda's ripple to the output. pre_fb and pre_out follow vddi, away from the
+# vdda-side nodes that float while vdda is still down and vddi comes up.
+NETS = ["vss", "in", "vddi", "pre_fb", "pre_out", "vdda"]
 TERMINALS = [entry[1] for entry in MOS.values()] + [entry[1] for entry in RESISTORS] + \
     [entry[0] for entry in CAPACITORS.values()]
 NETS += sorted({net for nets in TERMINALS for net in nets.split()} - set(NETS))

@@ -6,6 +6,7 @@ Run from the project root as `python3 -m metsdd.post BENCH`; the folder comes fr
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +29,7 @@ from metsdd.measure import (
     tian_loop_gain,
     wake_time,
 )
+from metsdd.junctions import NetlistError, junctions, read_record
 from metsdd.spicedata import DataError, read_columns, read_complex, read_figures
 
 # The channel's gain lies near 50 mV/fC at every corner; an INL run far from it measured something else.
@@ -188,7 +190,13 @@ def i0(folder):
 def decay(folder):
     figures = read_figures(folder / "figures.txt")
     data = read_columns(folder / "tail.txt", ["v(pre_out)", "i(vsense)", "v(pulse)"])
-    t, v = data["scale"], data["v(pre_out)"]
+    reference = read_columns(folder / "reference.txt", ["v(pre_out)"])
+    t = data["scale"]
+    for name, record in (("tail", t), ("reference", reference["scale"])):
+        if record[-1] < 0.999 * figures["t_stop"]:
+            raise MeasureError(f"decay: the {name} record ends at {record[-1] * 1e6:.1f} us")
+    # the record with no injection carries the same start and drift, so only the pulse's own tail is left
+    v = data["v(pre_out)"] - np.interp(t, reference["scale"], reference["v(pre_out)"])
     t_inject, charge = injection(t, data["v(pulse)"], data["i(vsense)"])
     # The baseline must end before the edge starts: a sample on the edge shifts it by a tenth of a
     # millivolt, which moves the fitted constant by several per cent.
@@ -199,24 +207,56 @@ def decay(folder):
     step = float(np.max(v[t > t_inject]) - baseline)
     tau, used = fit_decay(t, v, baseline, step, t_after=t_inject)
     i0, n_ut = fitted_i0(figures)
+    # small-signal value: Cf from the step and the delivered charge, Mf's resistance N*Ut/(I_L + I0) from
+    # the DC levels
+    tau_small_signal = charge / step * n_ut / (figures["tail_leak_a"] + i0)
     emit("charge_fc", charge * 1e15)
     emit("step_mv", step * 1e3)
     emit("fit_samples", used)
     emit("tau_us", tau * 1e6)
+    emit("tau_small_signal_us", tau_small_signal * 1e6)
+    emit("tau_error_pct", abs(tau / tau_small_signal - 1) * 100)
     emit("i0_pa", i0 * 1e12)
     emit("n_ut_mv", n_ut * 1e3)
 
 
 def wakeup(folder):
     figures = read_figures(folder / "figures.txt")
-    data = read_columns(folder / "wake.txt", ["v(out)", "v(ready)"])
+    data = read_columns(folder / "wake.txt", ["v(out)", "v(ready)", "v(pre_out)"])
     t = data["scale"]
     t_start = figures["t_start"]
     t_ready = edge_time(t, data["v(ready)"], 0.5 * figures["vddd_v"], rising=True, after=t_start)
     wake, after_ready = wake_time(t, data["v(out)"], figures["out_settled_v"], t_start, t_ready)
+    # The shaper is AC-coupled, so a preamplifier stuck far from its level can leave out clean; pre_out
+    # is judged against its own settled level from the same operating point.
+    pre_out_error = np.abs(data["v(pre_out)"][t >= t_ready] - figures["pre_out_settled_v"])
     emit("ready_us", (t_ready - t_start) * 1e6)
     emit("wake_us", wake * 1e6)
     emit("after_ready_mv", after_ready * 1e3)
+    emit("pre_out_after_ready_mv", float(np.max(pre_out_error)) * 1e3)
+    return figures
+
+
+def powerup(folder):
+    figures = wakeup(folder)
+    listed = junctions()
+    record = read_record(folder / "junctions.txt", listed)
+    between = [(diffusion, well, names) for diffusion, well, names, crossing in listed if crossing]
+    if not between:
+        raise MeasureError("powerup: the schematics give no junction between the vdda and vddi domains")
+    for label, chosen in (("between the domains", between), ("of any well", [entry[:3] for entry in listed])):
+        diffusion, well, names = max(chosen, key=lambda entry: record[entry[:2]])
+        print(f"largest forward voltage {label}: {diffusion} in the well on {well} ({', '.join(names)})")
+    emit("junctions", len(listed))
+    emit("junctions_between", len(between))
+    emit("forward_all_mv", max(record.values()) * 1e3)
+    emit("forward_mv", max(record[(diffusion, well)] for diffusion, well, _ in between) * 1e3)
+    # current that the domain which is up pushes into the source of the one still down
+    emit("into_vdda_ua", max(figures["into_vdda_a"], 0.0) * 1e6)
+    emit("into_vddi_ua", max(figures["into_vddi_a"], 0.0) * 1e6)
+    # supply current of the domain that is up while the other is still down (zero with no skew)
+    emit("idle_vdda_ua", figures["idle_vdda_a"] * 1e6)
+    emit("idle_vddi_ua", figures["idle_vddi_a"] * 1e6)
 
 
 def stability(folder):
@@ -265,7 +305,11 @@ def margins(folder):
 
 
 # the routed sequencer's subcircuit, as the power-down bench instantiates it
-SEQUENCER_PORTS = ["bias_en", "clk", "pd", "ready", "reset", "rst_n", "VDD", "VSS"]
+SEQUENCER_PORTS = ["bias_en", "clk", "pd", "ready", "reset", "rst_n", "supply_ok", "VDD", "VSS"]
+RTL = Path(__file__).resolve().parent.parent / "rtl" / "metsdd_seq.sv"
+# The sequencer drops bias_en on the fourth gated edge after pd: two synchroniser stages, then the
+# closing states. One edge more is allowed for pd arriving just before an edge.
+CLOSE_EDGES = 5
 
 
 def sequencer_ports(folder):
@@ -291,6 +335,39 @@ def window_mean(t, value, start, stop):
     return float(np.trapezoid(values, times) / (stop - start))
 
 
+def rtl_parameter(name, path=RTL):
+    """The default of an integer parameter of the sequencer's RTL."""
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", Path(path).read_text())
+    if len(found) != 1:
+        raise DataError(f"{path}: parameter {name} found {len(found)} times")
+    return int(found[0])
+
+
+def rising_edges(t, clock, level):
+    """Times at which the clock crosses the level upwards, interpolated."""
+    below = clock < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    return t[index] + (level - clock[index]) * (t[index + 1] - t[index]) / (clock[index + 1] - clock[index])
+
+
+def check_sequence(t, clock, pd_level, bias_en, reset, vddd, t_bias):
+    """The routed sequencer's steps: T_BIAS clock edges from bias_en to the release, and bias_en low
+    within CLOSE_EDGES edges of pd. Returns (edges to the release, edges to bias_en low)."""
+    middle = 0.5 * vddd
+    edges = rising_edges(t, clock, middle)
+    t_bias_en = edge_time(t, bias_en, middle, rising=True)
+    t_release = edge_time(t, reset, middle, rising=False, after=t_bias_en)
+    t_pd = edge_time(t, pd_level, middle, rising=True, after=t_release)
+    t_off = edge_time(t, bias_en, middle, rising=False, after=t_pd)
+    to_release = int(np.sum((edges > t_bias_en) & (edges < t_release)))
+    to_off = int(np.sum((edges > t_pd) & (edges < t_off)))
+    if to_release != t_bias:
+        raise MeasureError(f"pd: {to_release} clock edges from bias_en to the release, the RTL asks for {t_bias}")
+    if to_off > CLOSE_EDGES:
+        raise MeasureError(f"pd: bias_en fell {to_off} clock edges after pd, more than {CLOSE_EDGES}")
+    return to_release, to_off
+
+
 def pd(folder):
     ports = sequencer_ports(folder)
     if ports != SEQUENCER_PORTS:
@@ -298,7 +375,7 @@ def pd(folder):
     figures = read_figures(folder / "figures.txt")
     data = read_columns(
         folder / "currents.txt",
-        ["i(vdda)", "i(vddd)", "i(vddi)", "i(viref)", "v(pd)", "v(bias_en)", "v(reset)", "v(ready)"],
+        ["i(vdda)", "i(vddd)", "i(vddi)", "i(viref)", "v(pd)", "v(bias_en)", "v(reset)", "v(ready)", "v(clock)"],
     )
     t = data["scale"]
     vddd = figures["vddd_v"]
@@ -318,6 +395,8 @@ def pd(folder):
         raise MeasureError("pd: bias_en or ready is high in power-down")
     if np.any(data["v(reset)"][late] < 0.9 * vddd):
         raise MeasureError("pd: the reset is open in power-down")
+    to_release, to_off = check_sequence(t, data["v(clock)"], data["v(pd)"], data["v(bias_en)"], data["v(reset)"],
+                                        vddd, rtl_parameter("T_BIAS"))
 
     # Sources return negative current when they deliver power. vdda also feeds the bench's reference
     # branch; only the mirror's output into the iref pin belongs to the channel.
@@ -340,6 +419,8 @@ def pd(folder):
     emit("idd_vddi_ua", vddi_pin * 1e6)
     emit("idd_iref_ua", iref * 1e6)
     emit("idd_drift_ua", drift * 1e6)
+    emit("edges_to_release", to_release)
+    emit("edges_to_off", to_off)
     emit("idd_ua", totals[1] * 1e6)
 
 
@@ -375,6 +456,8 @@ def pileup(folder):
 SUPPLY_FREQUENCIES = {"10khz": 1e4, "100khz": 1e5, "1mhz": 1e6}
 SUPPLY_PINS = ("vdda", "vddi", "vddd")
 RIPPLE_V = 1e-3
+# The ripple that the datasheet allows on vddi, rms, alone or with vdda moving with it (one regulator)
+VDDI_RIPPLE_V = 10e-6
 
 
 def supply_gains(folder, pin):
@@ -402,8 +485,15 @@ def psrr(folder):
     for pin in SUPPLY_PINS:
         emit(f"{pin}_ripple_uv", worst_gain[pin] * RIPPLE_V * 1e6)
     emit("vdda_ripple_to_noise", worst_gain["vdda"] * RIPPLE_V / noise)
+    common = supply_gains(folder, "common")
+    for name, value in common.items():
+        emit(f"common_gain_{name}_db", 20 * math.log10(value))
+    vddi_gain = max(worst_gain["vddi"], max(common.values()))
+    emit("vddi_budget_ripple_uv", vddi_gain * VDDI_RIPPLE_V * 1e6)
+    emit("vddi_ripple_to_noise", vddi_gain * VDDI_RIPPLE_V / noise)
     print("ripple is the output for 1 mV on the pin at the worst of 10 kHz, 100 kHz and 1 MHz; noise_uv is the"
-          " .noise rms at the output from 10 Hz to 100 MHz")
+          " .noise rms at the output from 10 Hz to 100 MHz; common is vdda and vddi moving together; the vddi"
+          f" budget is {VDDI_RIPPLE_V * 1e6:g} uV rms on vddi alone or with vdda")
 
 
 def recovery(folder):
@@ -448,7 +538,7 @@ BENCHES = {
     "inl": inl,
     "decay": decay,
     "wakeup": wakeup,
-    "powerup": wakeup,
+    "powerup": powerup,
     "stab_csa": stability,
     "stab_shaper": stability,
     "servo_step": servo_step,
@@ -473,7 +563,7 @@ def main(argv):
     try:
         check_run_log(folder)
         BENCHES[argv[1]](folder)
-    except (MeasureError, DataError, KeyError) as error:
+    except (MeasureError, DataError, NetlistError, KeyError) as error:
         print(f"post {argv[1]}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,9 +1,9 @@
 // Wake-up sequencer of the metsdd channel.
-// When pd falls, the sequencer enables the bias, holds the input reset for T_BIAS cycles while the bias
-// settles, releases it, waits T_SETTLE cycles for the baseline and then raises ready. A rise of pd drops
-// ready first, then closes the reset and removes the bias. Nothing is clocked in power-down: every
-// flip-flop, the pd synchroniser's included, runs on a gated clock that stops while pd is high and the
-// power-down sequence has finished.
+// When pd falls with supply_ok high, the sequencer enables the bias, holds the input reset for T_BIAS
+// cycles while the bias settles, releases it, waits T_SETTLE cycles for the baseline and then raises
+// ready. A rise of pd, or a fall of supply_ok, drops ready first, then closes the reset and removes the
+// bias. Nothing is clocked in power-down: every flip-flop, the synchroniser's included, runs on a gated
+// clock that stops while the channel is asked to sleep and the power-down sequence has finished.
 
 module metsdd_seq #(
   parameter int T_BIAS   = 11,  // cycles from bias_en to the reset release (5.5 us at 2 MHz)
@@ -12,6 +12,7 @@ module metsdd_seq #(
   input  logic clk,
   input  logic rst_n,
   input  logic pd,
+  input  logic supply_ok,
   output logic bias_en,
   output logic reset,
   output logic ready
@@ -40,14 +41,21 @@ module metsdd_seq #(
   assign {bias_en, released, ready, closing} = state;
   assign reset = !released;
 
+  // sleep request
+  // supply_ok comes from the channel's supply monitor, so a channel whose vdda or vddi is not yet up
+  // stays in power-down, and one that loses either supply goes back to it.
+  logic sleep;
+
+  assign sleep = pd || !supply_ok;
+
   // clock gate
-  // The enable is the level !pd || bias_en, latched while clk is low so the gated clock has no
-  // glitch. A pd pulse at any point of the sequence is therefore seen through the synchroniser. pd is
-  // asynchronous here: the first gated pulse after pd falls can be short, which only the
+  // The enable is the level !sleep || bias_en, latched while clk is low so the gated clock has no
+  // glitch. A sleep pulse at any point of the sequence is therefore seen through the synchroniser.
+  // sleep is asynchronous here: the first gated pulse after it falls can be short, which only the
   // synchroniser's first stage sees with a changing input.
   logic clock_enable, enable_latched, gated_clk;
 
-  assign clock_enable = !pd || bias_en;
+  assign clock_enable = !sleep || bias_en;
 
   always_latch begin
     if (!clk) enable_latched = clock_enable;
@@ -55,7 +63,7 @@ module metsdd_seq #(
 
   assign gated_clk = clk & enable_latched;
 
-  // pd synchroniser, carrying !pd so that it resets into power-down at 0
+  // sleep synchroniser, carrying !sleep so that it resets into power-down at 0
   logic wake_meta, wake_sync;
 
   always_ff @(posedge gated_clk or negedge rst_n) begin
@@ -63,7 +71,7 @@ module metsdd_seq #(
       wake_meta <= 1'b0;
       wake_sync <= 1'b0;
     end else begin
-      wake_meta <= !pd;
+      wake_meta <= !sleep;
       wake_sync <= wake_meta;
     end
   end

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from metsdd.measure import MeasureError
-from metsdd.post import main, pd, pileup, psrr, range_switch, recovery, window_mean
+from metsdd.post import main, pd, pileup, psrr, range_switch, recovery, rtl_parameter, window_mean
 from metsdd.spicedata import DataError
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
@@ -36,31 +36,46 @@ def test_window_mean_rejects_a_window_past_the_record():
 
 # power-down current
 
-PORTS = "bias_en clk pd ready reset rst_n VDD VSS"
+PORTS = "bias_en clk pd ready reset rst_n supply_ok VDD VSS"
 VDDD = 1.32
+PERIOD = 500e-9
 
 
-def pd_run(folder, ports=PORTS, log="No. of Data Rows : 10\n", vddd_ua=0.4, late_step_ua=0.0, bias_rises=True):
+def logic(t, rise, fall=None):
+    """A level high from rise to fall, with 2.5 ns edges."""
+    up = np.clip((t - rise) / 2.5e-9, 0, 1)
+    down = np.ones_like(t) if fall is None else 1 - np.clip((t - fall) / 2.5e-9, 0, 1)
+    return VDDD * np.minimum(up, down)
+
+
+def pd_run(folder, ports=PORTS, log="No. of Data Rows : 10\n", vddd_ua=0.4, late_step_ua=0.0, bias_rises=True,
+           release_edges=11, off_edges=4):
+    """A pd record: the clock rises every 500 ns, bias_en 1 ns after the edge at 1.5 us, the release
+    release_edges edges later, pd at 7.6 us and bias_en low off_edges edges after it."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log").write_text(log)
     (folder / "run.sp").write_text(f"* deck\n.SUBCKT metsdd_seq {ports}\n.ENDS metsdd_seq\n")
     (folder / "figures.txt").write_text(
-        "window_start = 1.01e-05\nwindow = 2e-06\nt_pd = 7.1e-06\nvddd_v = 1.32\niref_source_a = 2e-06\n"
+        "window_start = 1.11e-05\nwindow = 1.5e-06\nt_pd = 7.6e-06\nvddd_v = 1.32\niref_source_a = 2e-06\n"
     )
-    t = np.linspace(0, 14.1e-6, 2821)
+    t = np.linspace(0, 14.1e-6, 28201)
     # a clock-rate swing on vddd far above the mean, which whole periods must average out
     vddd_current = vddd_ua * 1e-6 + 50e-6 * np.sin(2 * np.pi * 2e6 * t)
     vddd_current = vddd_current + np.where(t > 12.1e-6, late_step_ua * 1e-6, 0.0)
     vdda = -(2e-6 + 30e-9 + 2e-12)
-    pd_level = np.where(t > 7.1e-6, VDDD, 0.0)
-    bias_en = np.where((t > 1.5e-6) & (t < 9.0e-6), VDDD, 0.0) if bias_rises else np.zeros_like(t)
-    reset = np.where((t > 7.0e-6) & (t < 8.5e-6), 0.0, VDDD)
+    phase = np.mod(t, PERIOD)
+    clock = VDDD * np.clip(np.minimum(phase, PERIOD / 2 + 2.5e-9 - phase) / 2.5e-9, 0, 1)
+    t_bias = 3 * PERIOD + 1e-9
+    t_off = 8.0e-6 + (off_edges - 1) * PERIOD + 1e-9
+    t_release = t_bias + release_edges * PERIOD
+    pd_level = logic(t, 7.6e-6)
+    bias_en = logic(t, t_bias, t_off) if bias_rises else np.zeros_like(t)
+    reset = VDDD - logic(t, t_release, t_off - PERIOD)
     write_columns(
         folder / "currents.txt",
-        ["i(vdda)", "i(vddd)", "i(vddi)", "i(viref)", "v(pd)", "v(bias_en)", "v(reset)", "v(ready)"],
+        ["i(vdda)", "i(vddd)", "i(vddi)", "i(viref)", "v(pd)", "v(bias_en)", "v(reset)", "v(ready)", "v(clock)"],
         [t, np.full_like(t, vdda), -vddd_current, np.full_like(t, -5e-9), np.full_like(t, 2e-12), pd_level,
-         bias_en, reset,
-         np.zeros_like(t)],
+         bias_en, reset, np.zeros_like(t), clock],
     )
     return folder
 
@@ -73,11 +88,39 @@ def test_pd_sums_the_pins(tmp_path, capsys):
     assert figures["idd_vddd_ua"] == pytest.approx(0.4, rel=2e-3)
     assert figures["idd_vddi_ua"] == pytest.approx(0.005, rel=1e-6)
     assert figures["idd_ua"] == pytest.approx(0.435, rel=2e-3)
+    assert figures["edges_to_release"] == 11
+    assert figures["edges_to_off"] == 4
+
+
+@pytest.mark.parametrize("release_edges", [10, 12])
+def test_pd_fails_on_a_one_cycle_miscount(tmp_path, release_edges):
+    with pytest.raises(MeasureError, match="clock edges from bias_en to the release"):
+        pd(pd_run(tmp_path / "run", release_edges=release_edges))
+
+
+def test_pd_fails_on_a_late_power_down(tmp_path):
+    with pytest.raises(MeasureError, match="bias_en fell"):
+        pd(pd_run(tmp_path / "run", off_edges=6))
+
+
+def test_pd_fails_without_the_clock(tmp_path):
+    folder = pd_run(tmp_path / "run")
+    path = folder / "currents.txt"
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in path.read_text().splitlines()) + "\n")
+    with pytest.raises(DataError):
+        pd(folder)
+
+
+def test_rtl_parameter_reads_the_default_and_fails_on_a_missing_one(tmp_path):
+    assert rtl_parameter("T_BIAS") == 11
+    (tmp_path / "seq.sv").write_text("module m #(parameter int OTHER = 3) ();\nendmodule\n")
+    with pytest.raises(DataError):
+        rtl_parameter("T_BIAS", tmp_path / "seq.sv")
 
 
 def test_pd_fails_on_swapped_ports(tmp_path):
     with pytest.raises(MeasureError):
-        pd(pd_run(tmp_path / "run", ports="bias_en clk pd reset ready rst_n VDD VSS"))
+        pd(pd_run(tmp_path / "run", ports="bias_en clk pd reset ready rst_n supply_ok VDD VSS"))
 
 
 def test_pd_fails_without_the_sequencer(tmp_path):
@@ -157,7 +200,7 @@ def psrr_run(folder, f, gains, noise_density=1e-7):
 def test_psrr_reads_each_pin_and_frequency(tmp_path, capsys):
     f = np.logspace(3, 7, 81)
     band = (f / 1e5) / (1 + (f / 1e5) ** 2)
-    psrr_run(tmp_path, f, {"vdda": 0.2 * band, "vddi": 10 * band, "vddd": 0.01 * band})
+    psrr_run(tmp_path, f, {"vdda": 0.2 * band, "vddi": 10 * band, "vddd": 0.01 * band, "common": 12 * band})
     psrr(tmp_path)
     figures = figures_of(capsys.readouterr().out)
     assert figures["vddi_gain_100khz_db"] == pytest.approx(20 * math.log10(5), abs=1e-6)
@@ -168,6 +211,25 @@ def test_psrr_reads_each_pin_and_frequency(tmp_path, capsys):
     assert figures["noise_uv"] == pytest.approx(1000, rel=1e-3)
     assert figures["vdda_ripple_uv"] == pytest.approx(100, rel=1e-6)
     assert figures["vdda_ripple_to_noise"] == pytest.approx(0.1, rel=1e-3)
+    # the vddi budget on the worse of vddi alone and both supplies together: 10 uV times 6 at 100 kHz
+    assert figures["common_gain_100khz_db"] == pytest.approx(20 * math.log10(6), abs=1e-4)
+    assert figures["vddi_budget_ripple_uv"] == pytest.approx(60, rel=1e-6)
+    assert figures["vddi_ripple_to_noise"] == pytest.approx(0.06, rel=1e-3)
+
+
+@pytest.mark.parametrize("vddi, common", [(10, 12), (12, 10)])
+def test_psrr_vddi_budget_takes_the_worse_case_in_either_order(tmp_path, capsys, vddi, common):
+    f = np.logspace(3, 7, 81)
+    psrr_run(tmp_path, f, {"vdda": 0.2 + 0 * f, "vddi": vddi + 0 * f, "vddd": 0.01 + 0 * f, "common": common + 0 * f})
+    psrr(tmp_path)
+    assert figures_of(capsys.readouterr().out)["vddi_budget_ripple_uv"] == pytest.approx(120, rel=1e-6)
+
+
+def test_psrr_fails_without_the_common_run(tmp_path):
+    f = np.logspace(3, 7, 81)
+    psrr_run(tmp_path, f, {"vdda": 0.2 + 0 * f, "vddi": 10 + 0 * f, "vddd": 0.01 + 0 * f})
+    with pytest.raises(DataError):
+        psrr(tmp_path)
 
 
 @pytest.mark.parametrize("corner_hz", [1e4, 1e6])
@@ -175,7 +237,7 @@ def test_psrr_takes_the_worst_frequency_at_either_end(tmp_path, capsys, corner_h
     f = np.logspace(3, 7, 81)
     # falling with frequency above a corner near 10 kHz, or rising towards one near 1 MHz
     vdda = 0.2 / (1 + f / corner_hz) if corner_hz < 1e5 else 0.2 * (f / corner_hz) / (1 + f / corner_hz)
-    psrr_run(tmp_path, f, {"vdda": vdda, "vddi": 10 + 0 * f, "vddd": 0.01 + 0 * f})
+    psrr_run(tmp_path, f, {"vdda": vdda, "vddi": 10 + 0 * f, "vddd": 0.01 + 0 * f, "common": 10 + 0 * f})
     psrr(tmp_path)
     figures = figures_of(capsys.readouterr().out)
     assert figures["vdda_ripple_uv"] == pytest.approx(100, rel=1e-3)
@@ -183,14 +245,14 @@ def test_psrr_takes_the_worst_frequency_at_either_end(tmp_path, capsys, corner_h
 
 def test_psrr_fails_on_a_short_sweep(tmp_path):
     f = np.logspace(3, 5.5, 30)
-    psrr_run(tmp_path, f, {pin: f * 0 + 1 for pin in ("vdda", "vddi", "vddd")})
+    psrr_run(tmp_path, f, {pin: f * 0 + 1 for pin in ("vdda", "vddi", "vddd", "common")})
     with pytest.raises(MeasureError):
         psrr(tmp_path)
 
 
 def test_psrr_fails_without_a_pin(tmp_path):
     f = np.logspace(3, 7, 81)
-    psrr_run(tmp_path, f, {"vdda": f * 0 + 1, "vddi": f * 0 + 1})
+    psrr_run(tmp_path, f, {"vdda": f * 0 + 1, "vddi": f * 0 + 1, "common": f * 0 + 1})
     with pytest.raises(DataError):
         psrr(tmp_path)
 

@@ -46,8 +46,13 @@ def test_bench_catches_the_planted_fault(tmp_path):
 
 
 def test_bench_catches_a_gate_that_never_wakes_the_synchroniser(tmp_path):
-    # an enable of not pd alone: the synchroniser never sees pd rise
-    rtl = slip(tmp_path, "assign clock_enable = !pd || bias_en;", "assign clock_enable = !pd;")
+    # an enable of not sleep alone: the synchroniser never sees the sleep request rise
+    rtl = slip(tmp_path, "assign clock_enable = !sleep || bias_en;", "assign clock_enable = !sleep;")
+    assert run("seq_bench", rtl, tmp_path)["failures"] > 0
+
+
+def test_bench_catches_a_sequencer_that_ignores_supply_ok(tmp_path):
+    rtl = slip(tmp_path, "assign sleep = pd || !supply_ok;", "assign sleep = pd;")
     assert run("seq_bench", rtl, tmp_path)["failures"] > 0
 
 

@@ -9,7 +9,7 @@
 .include benches/static_controls.inc
 .include circuits/metsdd_channel.spice
 
-xch in out out pre_out pre_fb iref bias_en reset tsel vddi vdda vddd 0 metsdd_channel
+xch in out out pre_out pre_fb iref bias_en reset tsel supply_ok vddi vdda vddd 0 metsdd_channel
 Lbreak pre_out pre_fb 1e9
 Cbreak pre_fb 0 1
 Iprobe 0 in dc 0 ac 1

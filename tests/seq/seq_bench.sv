@@ -11,25 +11,30 @@ module seq_bench;
   logic clk = 1'b0;
   logic rst_n;
   logic pd;
+  logic supply_ok = 1'b1;
   logic bias_en, reset, ready;
 
   int failures = 0;
   int checks   = 0;
 
   metsdd_seq #(.T_BIAS(T_BIAS), .T_SETTLE(T_SETTLE)) dut (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .pd     (pd),
-    .bias_en(bias_en),
-    .reset  (reset),
-    .ready  (ready)
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .pd       (pd),
+    .supply_ok(supply_ok),
+    .bias_en  (bias_en),
+    .reset    (reset),
+    .ready    (ready)
   );
+
+  // A supply that is not yet up asks for power-down exactly as pd does.
+  wire sleep = pd || !supply_ok;
 
   always #(PERIOD / 2) clk = ~clk;
 
   // reference model
   // The channel is asleep, awake (age counts cycles since the bias came on) or closing. Clock edges
-  // reach the sequencer only while pd is low or the power-down has not finished.
+  // reach the sequencer only while sleep is low or the power-down has not finished.
   typedef enum {ASLEEP, AWAKE, CLOSING} mode_t;
 
   mode_t       mode;
@@ -44,8 +49,8 @@ module seq_bench;
       close_step   <= 0;
       first_stage  <= 1'b1;
       second_stage <= 1'b1;
-    end else if (!pd || mode != ASLEEP) begin
-      first_stage  <= pd;
+    end else if (!sleep || mode != ASLEEP) begin
+      first_stage  <= sleep;
       second_stage <= first_stage;
       case (mode)
         ASLEEP:
@@ -87,7 +92,7 @@ module seq_bench;
   int      stable_cycles;
   int      gated_edges = 0;
 
-  always @(pd or rst_n) last_change = $realtime;
+  always @(pd or supply_ok or rst_n) last_change = $realtime;
   always @(posedge dut.gated_clk) gated_edges++;
 
   always @(negedge clk) begin
@@ -104,16 +109,16 @@ module seq_bench;
       // no stranded channel once pd has settled
       if (stable_cycles >= STABLE_CYCLES && rst_n) begin
         checks++;
-        if (bias_en !== !pd) begin
+        if (bias_en !== !sleep) begin
           failures++;
-          $display("FAIL at %0.3f us: stranded, pd = %b and bias_en = %b for %0d cycles", $realtime / 1000.0, pd,
-                   bias_en, stable_cycles);
+          $display("FAIL at %0.3f us: stranded, pd = %b, supply_ok = %b and bias_en = %b for %0d cycles",
+                   $realtime / 1000.0, pd, supply_ok, bias_en, stable_cycles);
         end
       end
 
       // no clock in power-down
-      if (stable_cycles == STABLE_CYCLES && pd) gated_edges = 0;
-      if (stable_cycles == 4 * STABLE_CYCLES && pd) begin
+      if (stable_cycles == STABLE_CYCLES && sleep) gated_edges = 0;
+      if (stable_cycles == 4 * STABLE_CYCLES && sleep) begin
         checks++;
         if (gated_edges != 0) begin
           failures++;
@@ -138,6 +143,17 @@ module seq_bench;
     @(posedge clk);
     #(phase) pd = !pd;
     #(width) pd = !pd;
+  endtask
+
+  task automatic set_supply(input logic level, input real phase);
+    @(posedge clk);
+    #(phase) supply_ok = level;
+  endtask
+
+  task automatic pulse_supply(input real width, input real phase);
+    @(posedge clk);
+    #(phase) supply_ok = !supply_ok;
+    #(width) supply_ok = !supply_ok;
   endtask
 
   task automatic wait_ready;
@@ -248,6 +264,53 @@ module seq_bench;
       #(phases[i]) rst_n = 1'b1;
       wait_ready();
     end
+
+    // a supply late at power-up: pd low throughout, supply_ok rising at every phase
+    power_down(130.0);
+    foreach (phases[i]) begin
+      set_supply(1'b0, phases[i]);
+      wait_asleep();
+      set_pd(1'b0, phases[(i + 3) % 6]);
+      wait_asleep();
+      set_supply(1'b1, phases[i]);
+      wait_ready();
+      power_down(phases[(i + 1) % 6]);
+    end
+
+    // a supply lost while ready, in the bias phase and in the settle phase, and brief drops
+    foreach (phases[i]) begin
+      wake_up(phases[i]);
+      set_supply(1'b0, phases[i]);
+      wait_asleep();
+      set_supply(1'b1, phases[(i + 2) % 6]);
+      wait_ready();
+      set_supply(1'b0, phases[i]);
+      wait_asleep();
+      set_supply(1'b1, phases[i]);
+      cycles(3 + 1 + i);
+      set_supply(1'b0, phases[i]);
+      wait_asleep();
+      set_supply(1'b1, phases[i]);
+      cycles(3 + T_BIAS + 10 * (i + 1));
+      set_supply(1'b0, phases[i]);
+      wait_asleep();
+      set_supply(1'b1, phases[i]);
+      wait_ready();
+      foreach (widths[w]) begin
+        pulse_supply(widths[w], phases[i]);
+        wait_ready();
+      end
+    end
+
+    // supply_ok and pd both low, then pd raised while the supply is still down
+    set_supply(1'b0, 20.0);
+    wait_asleep();
+    set_pd(1'b1, 240.0);
+    wait_asleep();
+    set_supply(1'b1, 370.0);
+    wait_asleep();
+    set_pd(1'b0, 480.0);
+    wait_ready();
 
     power_down(130.0);
 

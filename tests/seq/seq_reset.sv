@@ -8,18 +8,20 @@ module seq_reset;
   logic clk = 1'b0;
   logic rst_n;
   logic pd;
+  logic supply_ok;
   logic bias_en, reset, ready;
 
   int unknown_outputs = 0;
   int samples         = 0;
 
   metsdd_seq dut (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .pd     (pd),
-    .bias_en(bias_en),
-    .reset  (reset),
-    .ready  (ready)
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .pd       (pd),
+    .supply_ok(supply_ok),
+    .bias_en  (bias_en),
+    .reset    (reset),
+    .ready    (ready)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -39,6 +41,7 @@ module seq_reset;
     // Nothing is driven before 1 ns, so the flip-flops and the clock-gate latch hold X. A reset
     // given in the declaration makes no negedge in Icarus, so it is driven here.
     pd = 1'bx;
+    supply_ok = 1'bx;
     #1 rst_n = 1'b0;
     #1 sample("in reset");
 
@@ -50,6 +53,10 @@ module seq_reset;
     pd = 1'b1;
     repeat (2) @(negedge clk) sample("in reset");
     pd = 1'b0;
+    repeat (2) @(negedge clk) sample("in reset");
+    supply_ok = 1'b0;
+    repeat (2) @(negedge clk) sample("in reset");
+    supply_ok = 1'b1;
     repeat (2) @(negedge clk) sample("in reset");
 
     // release into power-down, then wake up to ready
