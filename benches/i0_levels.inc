@@ -8,7 +8,7 @@ let level_0 = v(pre_out)[0]
 let level_1 = v(pre_out)[4]
 let level_2 = v(pre_out)[18]
 let points = length(v(pre_out))
-echo "sweep_points = $&points" > figures.txt
+echo "sweep_points = $&points" >> figures.txt
 echo "leak_0_a = 10e-12" >> figures.txt
 echo "pre_out_0_v = $&level_0" >> figures.txt
 echo "leak_1_a = 30e-12" >> figures.txt

@@ -7,6 +7,10 @@
 * settled check at its end.
 .param t_run = {t_start + 130u + min(800u, max(0, 2e-15 / ileak - 20u))}
 Vt_run t_run 0 {t_run}
+* i0_force below 1 widens the diode of bias_dist's second ib_mf divider stage (5.4 um over i0_force),
+* which lowers ib_mf and I0 as a low mismatch sample would; 1 leaves the channel as drawn
+.param i0_force = 1
+Vi0_force i0_force 0 {i0_force}
 .include benches/supplies.inc
 .include benches/fixture.inc
 .include benches/channel_closed.inc
@@ -37,16 +41,25 @@ set wr_vecnames
 * always takes 1e-10; the record's settled tail is checked against it.
 let leak_a = @ileak[dc]
 option abstol=1e-10
+let i0_force = @vi0_force[dc]
+if i0_force < 1
+  let mfd_w = 5.4e-6 / i0_force
+  alter @n.xch.xbias.xmmfd.nsg13_hv_nmos[w] = $&mfd_w
+end
 
 * settled output from a separate operating point of the awake channel
 alter rbias_en_drive = 1e12
 alter rreset_drive = 1e12
 alter rbias_en_force = 1
 alter rreset_force = 1
+echo "* wake-up" > figures.txt
+if i0_force < 1
+  .include benches/i0_levels.inc
+end
 op
 let settled = v(out)
 let settled_pre_out = v(pre_out)
-echo "out_settled_v = $&settled" > figures.txt
+echo "out_settled_v = $&settled" >> figures.txt
 echo "pre_out_settled_v = $&settled_pre_out" >> figures.txt
 alter rbias_en_drive = 1k
 alter rreset_drive = 1k

@@ -5,11 +5,12 @@ metsdd is one readout channel for a silicon drift detector anode. The charge amp
 integrates the anode's electrons on a 15 fF Cf, its DC feedback is the single PMOS Mf held near
 subthreshold by a replica bank and fed from a divider of N = 5 on its output, and a CR-RC shaper
 on a two-stage Miller OTA turns the step into a negative pulse near 50 mV/fC. bias_dist, reset_sw,
-three level shifters and the wake-up sequencer complete the channel. The figures of the first
-channel, and the review of its plan, are in ``design_review.rst``. This page describes the channel
-as it is built now, with the second peaking range and the input stage's own supply. Its figures come
-from ``signoff sim`` runs of the benches in ``signoff/metsdd.toml`` at typ unless a corner is named,
-with csa_core extracted from its layout and the other blocks schematic.
+four level shifters, a supply monitor and the wake-up sequencer complete the channel. The figures of
+the first channel, and the review of its plan, are in ``design_review.rst``. This page describes the
+channel as it is built now, with the second peaking range, the input stage's own supply and the two
+supply domains that may come up in either order. Its figures come from ``signoff sim`` runs of the
+benches in ``signoff/metsdd.toml`` at typ unless a corner is named, with csa_core extracted from its
+layout and the other blocks schematic.
 
 .. code-block:: text
 
@@ -17,7 +18,9 @@ with csa_core extracted from its layout and the other blocks schematic.
                     +--[ reset_sw ]---+                ^
                                                        | sel, sel_b
     tsel ----[ level_shift ]--------------------------+
-    vddi ---- M1, MN1 and every well and plate on the input, the reset shifter
+    vddi ---- M1, MN1, Mf and its replica bank, the follower, every well and plate on the input,
+              the reset shifter and a second bias_en shifter
+    vdda, vddi ---[ supply_mon ]--- supply_ok (1.2 V) ---> metsdd_seq
 
 Pins
 ----
@@ -53,6 +56,9 @@ Pins
    * - bias_en, reset
      - 1.2 V inputs
      - from the sequencer
+   * - supply_ok
+     - 1.2 V output
+     - high once vdda and vddi are both up, to the sequencer's input of that name
    * - tsel
      - 1.2 V input
      - static peaking range select: 0 gives 1 us, 1 gives 0.5 us
@@ -97,7 +103,7 @@ levels. In the shaper, sel closes a second resistor across each of R1s and R2s:
 
 - R1f (rhigh 1 x 70 um, about 104 kohm) is in series with a PMOS switch (4/0.45) on the pre_out side,
   where the level is 2.0 to 2.9 V and a PMOS with its gate at 0 V has 2 V of overdrive. Its well is
-  on vdda.
+  on vddi, like every other diffusion on pre_out (see below).
 - R2f (two rhigh 1 x 77 um, about 228 kohm) is in series with an NMOS switch (2/0.45) on the
   summing-node side, where the level is vref_sh and nearly constant, so the switch resistance does
   not follow the signal. Its body is on vss.
@@ -132,10 +138,52 @@ with vddi and not with vdda. The input's tracks in the drawn core run beside vss
 few fF from vdda to the input bring vdda's ripple back to the output.
 
 vddi must be at the voltage of vdda, and it carries the input stage's sensitivity: 1 mV on vddi still
-gives about 14 mV at the output, so the chip must supply vddi from a clean source (a separate
-regulator, or a filtered branch of vdda) whose ripple in the shaping band stays below about 15 uV
-rms for the ripple to stay below the channel's own noise. vdda then needs no such bound. Nothing on
-vddi switches while awake, and it draws about 0.3 mA.
+gives about 14 mV at the output. The channel allows 10 uV rms of ripple on vddi between 10 kHz and
+1 MHz, which gives at most 0.62 of the rms output noise at typ (row psrr_vddi), so vddi needs a clean
+source of its own: a separate low-noise regulator, or one regulator for both pins whose output meets
+that bound, because with vdda and vddi moving together the output is the same 14 mV per mV. A filter
+from vdda to vddi on the chip is not offered: with any RC that fits on the chip, 1 mV on vdda reaches
+the output as about 14 mV, and an off-chip filter needs about 1.3 kHz (1.2 uF behind 100 ohm), whose
+30 mV drop no bench has run. vdda needs no bound of its own. Nothing on vddi switches while awake.
+
+Supply domains and power-up order
+---------------------------------
+
+A real chip brings vdda, vddi and vddd up in any order, and either analog supply may sit at 0 V, or
+float, while the other is up. Two things must then hold. The channel must not report ready before
+the input stage is working, and no p+ diffusion may be forward-biased into a well of the other
+domain.
+
+The supply monitor (supply_mon, on vddd) raises supply_ok once vdda and vddi are both above about
+1.9 to 2.2 V, with about 0.35 V of hysteresis. Each supply has a PMOS detector with its gate on vddd
+and a long NMOS sink of a few tens of nA, and a NAND and inverter on vddd combine the two. The
+sequencer treats a low supply_ok exactly as a high pd: it holds the channel in power-down, and it
+starts the wake-up through its synchroniser when supply_ok rises. ready therefore comes the same
+T_BIAS and T_SETTLE cycles after the later supply as after a fall of pd. The monitor draws about
+0.04 uA from each analog supply at fast_hot and nothing from vddd while both are up.
+
+The domains are split along the nets. Every net with a p+ diffusion on the input, the divider, vrep,
+ib_mf, est or pre_out sits in a well on vddi: M1, MN1, Mf and its 32 replica copies, est's device,
+the follower's current source and its 5 uA gate line, the reset switch, the preset and slope devices,
+and the short range's input switch. Their power-down pull-ups go to vddi and take their gate from a
+fourth level shifter on vddi (en_i, en_i_b), so each domain's clamps hold while the other supply is
+still down. The follower's drain has a switch on en_i, so that with vdda down the follower cannot
+pull pre_out and the input low. The vfp floor's reference device, whose gate is est, has a switch
+on en in its drain, so that with vddi down it cannot fight the floor's pull-up. The folding node,
+which is M1's drain on vddi and the cascode's source on the vdda side, has a clamp from each domain.
+ib_mf keeps its clamp on en_b: with vdda down vfp is low and the replica bank conducts, so ib_mf is
+left to rise to vddi.
+
+The power-up bench ramps vddd at once and each analog supply after its own delay, with the supply
+that is still down held at 0 V by its source, which is the harshest case for a forward bias.
+``metsdd.junctions`` reads every PMOS of the schematics and lists each p+ diffusion with its well,
+and marks a junction as lying between the domains when its well is on one analog supply and the
+other can drive its diffusion through transistor channels and resistors. On the channel before this
+change that gave 15 junctions, among them pre_out, vrep and the input in vdda wells. Now it gives
+four: the folding node in M1's vddi well, and high_z, load_mid and comp_sw in vdda wells, which the
+folded cascode's channels join to the input stage. The bench records the largest forward voltage of
+every junction over the whole run, and the row domain_forward_bias holds those four to 300 mV in
+both orders at every corner.
 
 Verification
 ------------
@@ -146,5 +194,7 @@ stability_shaper_fast and model_fast, all at tsel = 1, and range_switch, a chang
 while awake at 10 and 100 pA. The psrr bench applies 1 V AC on vdda, vddi and vddd in turn and prints
 the gain to out at 10 kHz, 100 kHz and 1 MHz at every corner, with the rms output noise from
 .noise. The row psrr holds the output for 1 mV on vdda, at the worst of the three frequencies, to at
-most that noise at typ. The planted fault range_switch_body ties the input switch's well to its own
-gate line, which leaves the 1 us range intact and breaks the short one.
+most that noise at typ, in both ranges and at 10 and 100 pA, and psrr_vddi holds the output for the
+vddi budget to the same noise. The planted fault range_switch_select gives the feedback switch its
+gate from sel_b instead of sel, which leaves the 1 us range intact and lifts the short range's gain
+out of its window.

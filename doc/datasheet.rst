@@ -41,7 +41,11 @@ Connecting the channel
      - 2 uA sourced into the pin from a PMOS mirror on vdda. It is cut at the pin in power-down.
    * - ``bias_en``, ``reset``
      - 1.2 V logic inputs
-     - From the sequencer ``metsdd_seq``, shifted to vdda (``reset`` to vddi) inside the macro.
+     - From the sequencer ``metsdd_seq``, shifted to vdda and vddi (``reset`` to vddi only) inside
+       the macro.
+   * - ``supply_ok``
+     - 1.2 V logic output
+     - High once vdda and vddi are both up. Connect it to the sequencer's ``supply_ok``.
    * - ``tsel``
      - 1.2 V logic input
      - Peaking range: 0 for 1 us, 1 for 0.5 us. Static, but it may change while the channel is awake.
@@ -52,6 +56,7 @@ Connecting the channel
      - supply
      - The input stage's supply, at the voltage of vdda, about 0.3 mA. Its ripple reaches the output
        multiplied by about 14, so it must come from a clean source (see supply rejection below).
+       vdda, vddi and vddd may come up in any order (see power-up below).
    * - ``vddd``
      - supply
      - 1.08 to 1.32 V logic supply of the level shifters and the sequencer.
@@ -61,10 +66,13 @@ Connecting the channel
 
 The sequencer ``metsdd_seq`` is placed beside the channel on the kit's 1.2 V standard cells. Its ports
 are ``clk`` (2 MHz), ``rst_n`` (asynchronous, active low, resets into power-down), ``pd`` (asynchronous,
-high for power-down), and the outputs ``bias_en``, ``reset`` and ``ready``. Drive ``clk`` from a
-standard cell, with transitions inside the cells' characterised 2.5 ns; the power-down current was
-simulated with 1 ns edges. Routed on the kit's stock OpenROAD flow it is 70 cells, 13 of them
-flip-flops, with 0.1 ns of hold slack at the fast corner and 150 ns of setup slack.
+high for power-down), ``supply_ok`` (asynchronous, from the channel; low acts as a high ``pd``), and
+the outputs ``bias_en``, ``reset`` and ``ready``. Drive ``clk`` from a standard cell with transitions
+of at most 2.5 ns, the slowest that the cells are characterised for. The clock keeps running through
+power-down, and the clock gate's latch and AND gate draw crowbar current on every edge that grows with
+the edge time, so the power-down current below is simulated with 2.5 ns edges, and the flow times the
+design with that transition on ``clk``. Routed on the kit's stock OpenROAD flow it is 65 cells, 13 of
+them flip-flops, with 0.13 ns of hold slack at the fast corner and 150 ns of setup slack.
 
 Operating range
 ---------------
@@ -77,7 +85,7 @@ Operating range
    * - vdda
      - 3.0 to 3.6 V
    * - vddi
-     - equal to vdda; ripple in the shaping band below about 15 uV rms
+     - equal to vdda; ripple from 10 kHz to 1 MHz at most 10 uV rms
    * - vddd
      - 1.08 to 1.32 V
    * - Temperature
@@ -91,7 +99,7 @@ Operating range
    * - Reference current
      - 2 uA
    * - Sequencer clock
-     - 2 MHz
+     - 2 MHz, transitions of at most 2.5 ns
 
 The corners of the sign-off are typ (tt, 3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, wcs
 passives, 1.08 V logic, -20 and 70 C), and fast_cold and fast_hot (ff, 3.6 V, bcs passives, 1.32 V
@@ -101,16 +109,17 @@ Power-down and wake-up
 ----------------------
 
 In power-down the sequencer holds ``reset`` high and ``bias_en`` low. The reference current is cut at
-the ``iref`` pin, every mirror is off, Mf's gate is pulled to vdda and pre_out sits at a defined level,
-so a long power-down leaves the channel in one known DC state. The sequencer's clock is gated off as
-well: the gate opens on the level ``!pd || bias_en``, and ``bias_en`` only falls once the power-down
-sequence has finished, so only the gate's own latch sees the clock.
+the ``iref`` pin, every mirror is off, Mf's gate is pulled to vdda and pre_out to vddi, so a long
+power-down leaves the channel in one known DC state. The sequencer's clock is gated off as well: the
+gate opens on the level ``!sleep || bias_en``, where sleep is ``pd`` or a low ``supply_ok``, and
+``bias_en`` only falls once the power-down sequence has finished, so only the gate's own latch sees
+the clock.
 
 The sequence below is counted in cycles of the 2 MHz clock. The counts are the RTL parameters
 ``T_BIAS`` (11) and ``T_SETTLE`` (78). The times follow from those counts and the two-stage
-synchroniser, and agree with the wakeup bench at typ (RTL in d_cosim, ready at 46.02 us) and the pd
-bench at fast_hot (routed gates, bias_en up 1.2 us after rst_n with pd low, bias_en down 1.9 us after
-pd rises).
+synchroniser, and agree with the wakeup bench at typ (RTL in d_cosim, pd falling in the middle of the
+clock's low phase, ready at 45.6 us) and the pd bench at fast_hot (routed gates, 11 clock edges from
+bias_en to the release, bias_en low on the fourth edge after pd).
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +143,54 @@ on the input that lands pre_out just below its 100 pA level, and Mf brings it to
 the leakage present. The shaper's baseline is within 5 mV of its settled value at ``ready``. A
 ``pd`` pulse of any length is followed: a pulse shorter than the synchroniser may be ignored, and any
 longer one runs the sequence to its end or back to power-down.
+
+Power-up
+--------
+
+vdda, vddi and vddd may come up in any order. The channel's supply monitor raises ``supply_ok`` once
+vdda and vddi are both above about 1.9 to 2.2 V (about 0.35 V of hysteresis), and the sequencer holds
+the channel in power-down until then, so the sequence above starts from the later of the two. Until
+vddd and ``rst_n`` are up the sequencer does nothing, and the system releases ``rst_n`` once vddd is
+up. Each analog domain has its own power-down clamps, driven from a level shifter on its own supply,
+so the domain that is up holds its nets at their power-down levels while the other is down, and no p+
+diffusion of one domain is forward-biased into a well of the other by more than 0.21 V.
+
+The run ``powerup`` (100 pA, every corner, csa_core extracted) ramps vddd at once and each analog
+supply over 2 us, with the later one held at 0 V by its source for 10 us. The table gives the worst
+of the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - ready after the later supply
+     - pre_out from settled at or after ready
+     - Largest forward voltage between the domains
+     - Peak current into the source of the supply that is down
+     - Current from the supply that is up, before the other comes
+   * - all together
+     - 48.5 us (rst_n at 3 us)
+     - 8.9 mV
+     - 0.09 V
+     -
+     -
+   * - vddi 10 us after vdda
+     - 47.0 us
+     - 9.1 mV
+     - 0.21 V (slow_hot)
+     - 5.3 uA into vddi
+     - 2.1 to 2.2 uA from vdda
+   * - vdda 10 us after vddi
+     - 47.0 us
+     - 8.2 mV
+     - 0.20 V (slow_cold)
+     - 4.5 uA into vdda
+     - 0.4 to 0.5 uA from vddi
+
+The peak current into the source of the supply that is down is the largest sample over its 10 us at
+0 V, and comes while the other supply ramps; the bench does not print its steady value. Power-down
+with one supply left off for good has not been run, nor a supply that is down modelled as a
+regulator's open or 1 kohm output.
 
 Performance
 -----------
@@ -211,8 +268,12 @@ Wake-up
 -------
 
 The wake-up below (run ``wakeup``, 100 pA) shows pd, the input reset, ready and the shaper output.
-The output is within 5 mV of its settled value at ready, 46.0 us after pd falls, at typ and at
-slow_hot.
+The output is within 5 mV of its settled value at ready, about 46 us after pd falls, at typ and at
+slow_hot. The plot is from the channel before the split of the supply domains; ``signoff run`` of
+this channel gives 45.6 us at every corner, with the shaper output at most 0.73 mV and pre_out at
+most 9.7 mV from settled at or after ready at 100 pA. At 10 pA the shaper output is at most 4.4 mV
+off at ready over mismatch, while pre_out is still 60 to 150 mV above its settled level, because Mf
+carries only I_L + I0 and the shaper does not pass the slow tail.
 
 .. image:: datasheet_wakeup.png
 
@@ -221,9 +282,10 @@ Supply rejection
 
 The loop holds M1's source-gate voltage, so whatever moves M1's source moves the input, and the charge
 this takes from the anode capacitance reaches the output multiplied by about C_in/Cf. M1 therefore
-runs from its own pin, ``vddi``, together with its replica, the wells and plates on the input and the
-reset shifter, and ``vdda`` feeds the rest. The run ``psrr`` puts a small signal on each supply pin in
-turn and takes the gain to ``out``, awake at 10 pA, at every corner (``make datasheet``, extracted):
+runs from its own pin, ``vddi``, together with its replica, Mf and its replica bank, the follower, the
+wells and plates on the input and the reset shifter, and ``vdda`` feeds the rest. The run ``psrr``
+puts a small signal on each supply pin in turn, and on vdda and vddi together, and takes the gain to
+``out``, awake at 10 pA in the 1 us range (``signoff run``, every corner, extracted):
 
 .. list-table::
    :header-rows: 1
@@ -234,24 +296,38 @@ turn and takes the gain to ``out``, awake at 10 pA, at every corner (``make data
      - 1 MHz
      - Worst over the corners
    * - ``vdda``
-     - -26.1 dB
-     - -28.8 dB
-     - -28.9 dB
-     - -24.5 dB (fast_cold, 100 kHz)
+     - -25.8 dB
+     - -21.5 dB
+     - -27.1 dB
+     - -19.9 dB (fast_cold, 100 kHz)
    * - ``vddi``
+     - 4.9 dB
+     - 23.0 dB
+     - 14.4 dB
+     - 23.7 dB (slow_cold, 100 kHz)
+   * - ``vdda`` and ``vddi`` together
      - 5.0 dB
-     - 23.2 dB
-     - 14.6 dB
-     - 23.9 dB (slow_cold, 100 kHz)
+     - 23.1 dB
+     - 14.5 dB
+     - 23.8 dB (slow_cold, 100 kHz)
 
 The first three columns are typ. ``vddd`` reaches the output only through the static level
 shifters, and the same run gives less than -220 dB. At typ the channel's rms output noise is 229 uV
-(the same run's .noise, 10 Hz to 100 MHz), and 1 mV on vdda gives at most 50 uV there, so vdda
-needs no filter of its own. 1 mV on vddi gives 14.4 mV, so vddi's ripple in the shaping band
-must stay below about 15 uV rms for its share of the output to stay below the channel's noise. A
-separate regulator, or a branch of vdda filtered for the channels alone, serves. vddi draws a steady
-0.3 mA and no switched current while awake. vddi must sit at vdda's voltage, which is how every run
-here was made. An offset between the two has not been run.
+(the same run's .noise, 10 Hz to 100 MHz), and 1 mV on vdda gives at most 84 uV there, so vdda
+needs no filter of its own (row psrr, both ranges, 10 and 100 pA, at most 0.37 of the noise).
+
+vddi carries the whole input sensitivity: 1 mV on vddi gives about 14 mV at the output. Its ripple
+from 10 kHz to 1 MHz must stay at or below 10 uV rms, which gives at most 143 uV, 0.62 of the noise
+at typ (row psrr_vddi, the worst of vddi alone and both pins together, both ranges, 10 and 100 pA).
+vddi needs a low-noise regulator of its own, or one regulator for vdda and vddi whose output meets
+the 10 uV bound, because the two pins moving together give the output the same 14 mV per mV. A
+filter from vdda on the chip does not serve: with any RC that fits on the chip the channel sees
+vdda's ripple as it would see vddi's. vddi draws a steady 0.3 mA and no switched current while
+awake. vddi must sit at vdda's voltage, which is how every run here was made; the review found a
+50 mV offset between the two harmless at typ, on the channel before the split of the domains.
+
+The plot below is from the channel before the split of the domains (``make datasheet``) and has not
+been redrawn.
 
 .. image:: datasheet_psrr.png
 

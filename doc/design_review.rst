@@ -7,7 +7,9 @@ a numerical model of the Mf law and an ideal CR-RC; none was simulated at review
 transistor-level channel was then run as a user and a designer would run it, which gave the third
 table, and the change of the divider ratio that followed went to one more reviewer, which gave the
 fourth. The last table holds the cases worked for the short range, the input supply and the gain,
-a change that has had no review yet. Each table keeps the case, its severity, what the design does
+and the table after it the review of that change, which ran the channel beyond its rows and found
+faults between the two supply domains. The repairs of those faults change the architecture again,
+and that change has had no review outside the design yet. Each table keeps the case, its severity, what the design does
 about it and the test or run that covers it now. A run named here is a bench of
 ``signoff/metsdd.toml``; "every corner" means the five locked corners, and "the crossings" the runs
 of ``make crossings`` (``doc/crossings.rst``). Figures of the first two tables are from the first
@@ -278,10 +280,9 @@ The short range, the input supply and the gain
 ----------------------------------------------
 
 The second peaking range, the input stage's own supply and the higher shaper gain change the
-architecture, and the change is written in ``doc/architecture.rst``. It has not been reviewed: no
-reviewer outside the design could be given the change and the specification in this work, so that
-review is still open and stands in ``signoff/pending``. The cases below were worked by the designer
-while the change was made. They are not a review, and each names the run that covers it. Figures are
+architecture, and the change is written in ``doc/architecture.rst``. The cases below were worked by
+the designer while the change was made. They are not a review, and each names the run that covers
+it. The review of the change by a reviewer outside the design came later and is the next table. Figures are
 ``signoff sim`` runs of ``signoff/metsdd.toml`` with csa_core extracted and the other blocks
 schematic, at typ unless a corner is named.
 
@@ -373,3 +374,113 @@ schematic, at typ unless a corner is named.
      - minor
      - 0.402 uA at fast_hot, of which vddi 0.001 uA.
      - ``pd_current``.
+
+Review of the second range and the input supply
+-----------------------------------------------
+
+One reviewer outside the design read the requirements and the change for the short range, vddi and
+the shaper gain. Its serious findings are RV12 and RV13. It also ran the channel beyond its rows with
+``signoff sim`` at typ and the corners named, csa_core extracted and the other blocks schematic,
+which gave the other cases. The fixes below change the architecture: a supply monitor, an input of
+the sequencer, a fourth level shifter, and a new split of csa_core and the shaper between the vdda
+and vddi domains (``doc/architecture.rst``, supply domains and power-up order). That change has had
+no review by a reviewer outside the design, because none could be started in this work; it stands in
+``signoff/pending``. Figures in the fix column come from ``signoff run signoff/metsdd.toml`` (every
+corner, csa_core extracted, the other blocks schematic) unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - RV11
+     - With vddi ramped 10 us after vdda (typ, 100 pA) the reset shifter on vddi never raised rst,
+       pre_out sat 588 mV above its settled level until 1.71 ms, and ready still rose at 48.5 us
+       with the AC-coupled shaper output clean.
+     - serious
+     - supply_mon raises supply_ok once vdda and vddi are both up, and the sequencer treats a low
+       supply_ok as a high pd, so the whole sequence starts after the later supply. ready comes
+       47.0 us after the later supply in either order at every corner, with pre_out at most
+       9.1 mV from its settled level at or after ready. The startup row keeps 48.5 us: its margin
+       is set by T_SETTLE, which the low-I0 mismatch sample needs (S12), so the fix gives none of it
+       back.
+     - Rows ``supply_order`` and ``supply_order_pre_out`` (powerup with vddi 10 us after vdda and
+       vdda 10 us after vddi, 100 pA, every corner), ``startup_pre_out`` and ``wakeup_pre_out``
+       (pre_out within 20 mV at or after ready, 100 pA); ``seq_bench`` drops and restores supply_ok
+       at every phase and in every state.
+   * - RV12
+     - With one analog supply down, the power-down clamps and the replica pulled pre_out, vrep and
+       the input into wells of the other domain: 457 uA from vdda into vddi's wells with vddi at
+       0 V, and 889 uA from vddi into vdda's with vdda at 0 V (typ).
+     - serious
+     - Every net with a p+ diffusion on the input, the divider, vrep, ib_mf, est or pre_out is in a
+       well on vddi (Mf and its 32 copies, est's device, the follower's source, the short range's
+       input switch), their pull-ups go to vddi, and the clamps of each domain take their gates from
+       a shifter in that domain. Switches in the follower's drain and in the floor's reference
+       branch open them in power-down. Of the channel's 63 p+ junctions, the netlist now puts four
+       between the domains (the folding node in M1's well, high_z, load_mid and comp_sw in vdda
+       wells), against 15 before. Their largest forward voltage in either order is 212 mV
+       (slow_hot, vddi late), and the source of the supply that is down takes at most 5.3 uA, for a few
+       microseconds while the other ramps. The bench's anode now has a junction of its own, which
+       stops the input near vss while the input stage is unpowered.
+     - Row ``domain_forward_bias`` (powerup, both orders, every corner, the supply that is down held
+       at 0 V); ``tests/test_junctions.py`` checks the listing on a small netlist with a known
+       answer and that the bench's generated includes match the schematics. Power-down with one
+       supply left off for good, and the supply modelled as a regulator's 1 kohm or open output,
+       have not been run.
+   * - RV13
+     - psrr moved vdda alone, while the datasheet offered a filtered branch of vdda as vddi, with
+       which 1 mV on vdda gives about 14 mV at the output.
+     - serious
+     - The offer is withdrawn. The datasheet allows 10 uV rms on vddi from 10 kHz to 1 MHz and
+       states that one regulator for both pins must meet that bound. The psrr bench adds a case with
+       vdda and vddi moving together, which gives the same gain as vddi alone.
+     - Row ``psrr_vddi`` (10 uV rms on vddi alone or with vdda, worst of 10 kHz, 100 kHz and 1 MHz,
+       against the rms output noise, typ, both ranges, 10 and 100 pA): at most 0.62 at typ.
+   * - RV14
+     - The decay bench read 105.4 us at typ against 100.7 us from the DC levels, because pre_out
+       drifted about 0.1 mV over the 1 ms record at abstol = 1e-12.
+     - minor
+     - Both transients take their operating point at abstol = 1e-10 and step at 1e-15 from 10 ns on,
+       and the fit takes the difference from a run of the same deck with no injection. The bench
+       prints the small-signal value, Cf from the step and the delivered charge times N·Ut/(I_L + I0)
+       from the DC levels: 101.5 against 100.2 us at typ (1.4 %).
+     - Row ``decay_small_signal`` (at most 2 % at typ); ``tests/test_junctions.py`` fits a tail with
+       a known constant through a drift that the reference run carries.
+   * - RV15
+     - Overload, count rate and leakage steps were measured but bounded nowhere.
+     - minor
+     - Not repaired here. The figures go into the datasheet with the macro.
+     - None yet.
+   * - RV16
+     - No fault: ENC, gain and peaking time recomputed independently, and a 50 mV offset between vddi
+       and vdda.
+     - none
+     - None needed.
+     - As listed in the review.
+   * - RV17
+     - The pd current was 0.408 uA with 1 ns clock edges and 1.095 uA with 20 ns at fast_hot, and the
+       pd bench's 20 ns maximum step miscounted cells; its post checked only the end of the sequence,
+       and the wake-up bench's pd fell on a clock edge.
+     - serious
+     - The clk pin accepts edges up to 2.5 ns, stated in the datasheet and set on clk in the flow's
+       constraints (``set_input_transition``). The pd bench runs that edge with a 1 ns maximum step:
+       0.493 uA at fast_hot, with the supply monitor's 0.08 uA included. Its post counts T_BIAS clock
+       edges from bias_en to the release (read from the RTL) and bias_en low within 5 edges of pd.
+       pd now falls in the middle of the clock's low phase in the wake-up bench.
+     - ``pd_current``; ``tests/test_datasheet.py`` feeds the pd post records with one edge too few
+       and too many and a late power-down, and each fails.
+
+The review also noted three smaller points, acted on as follows.
+
+- The baseline error at ready grows steeply as I0 falls. The wake-up bench takes ``i0_force``, which
+  widens the diode of bias_dist's second ib_mf divider stage and prints the I0 it gives, and the
+  stretch row ``wakeup_low_i0`` runs it at slow_hot, 100 pA, with I0 about 3 sigma of mismatch low.
+- ``doc/architecture.rst`` named the planted fault range_switch_body, which the configuration no
+  longer plants; it now names range_switch_select.
+- The psrr rows ran at tsel = 0 and 10 pA only. ``psrr``, ``psrr_corners`` and ``psrr_vddi`` now run
+  in both ranges at 10 and 100 pA.

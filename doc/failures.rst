@@ -284,3 +284,45 @@ Two planted faults gave no figure
    sel_b, which lifts the 0.5 us gain to 66 to 79 mV/fC at every corner. The replica-count fault's
    decay tail fell back the same way at slow_hot, at abstol=1e-15 and 1e-13, while the DC sweep at
    1e-10 converged. The tail now runs at 1e-12, which moved the decay at typ from 104.6 to 105.4 us.
+
+Supply domains and power-up order
+---------------------------------
+
+The shaper's range switch forward-biased its own well at the wake-up
+   With pre_out driven from vddi alone, the input switch of the short range was first given a well
+   on pre_out. With tsel = 0 the switch is off, and when pre_out fell by about a volt at the wake-up
+   the far side, held by C1 through R1f, stayed high and forward-biased the drain by 0.57 V
+   (powerup, typ). The well is now on vddi, which the shaper takes as a pin, so it never sits below
+   either side.
+
+With vdda down the follower pulled the input low
+   In the first order tried with vdda 10 us late, high_z sat near vss, so the follower conducted from
+   pre_out to vss against the 1 um pull-up on vddi. pre_out stayed at 1.22 V, the input at 1.54 V,
+   M1 turned on into the folding node, and a cascode leak from there lifted load_mid 0.33 V above the
+   vdda well. An NMOS switch in the follower's drain, on en_i, opens the follower in power-down.
+
+A clamp of ib_mf drew 50 uA from vddi
+   When every clamp of the vddi domain took its gate from the new shifter on vddi, the one on ib_mf
+   held the replica bank's drains at vss while vfp sat low with vdda down, so the whole bank
+   conducted. That clamp stays on en_b; unclamped, ib_mf rises to vddi and draws nothing.
+
+The vfp floor drew 149 uA from vdda with vddi down
+   est, the floor's reference, moved into the vddi domain with the replica bank. With vddi down it
+   sat at vss and turned the floor's reference device fully on against the power-down pull-up of
+   floor_tail. An NMOS switch on en in that device's drain opens the path in power-down.
+
+Layout coupling lifted load_mid above a vdda still down
+   The tracks of pre_fb and load_mid ran side by side in the top row's channel, 13 fF apart, so as
+   vddi came up first pre_fb lifted the floating load_mid 0.29 to 0.33 V above the vdda well
+   (powerup, extracted, typ to fast_cold). A free track on either side of pre_fb left 5 fF and 0.33 V
+   at fast_cold. Two clamps driven from vddi made it worse: an NMOS to vss, and one to the vdda rail
+   itself, each placed in an NMOS row whose channel then ran load_mid's track beside fold's, en_i_b's
+   or rep_gate's with 30 to 54 fF, which gave 0.38 to 0.45 V. The tracks of pre_fb and pre_out now
+   run next to vddi, ahead of every vdda-side net, and the largest forward voltage between the
+   domains fell to at most 0.21 V at every corner in both orders.
+
+The decay tail stopped after 10 ns
+   Taking the operating point at abstol=1e-10 and the steps at 1e-15 uses a stop at 10 ns and a
+   resume. The stop condition stays set, so the first resume stopped again at once and the tail held
+   20 points. The bench now deletes the stop before it resumes, and the post fails a record that
+   ends early.

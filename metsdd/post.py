@@ -234,6 +234,10 @@ def wakeup(folder):
     emit("wake_us", wake * 1e6)
     emit("after_ready_mv", after_ready * 1e3)
     emit("pre_out_after_ready_mv", float(np.max(pre_out_error)) * 1e3)
+    # a forced run with a lowered ib_mf also records the I0 that it gave
+    if "sweep_points" in figures:
+        current, _ = fitted_i0(figures)
+        emit("i0_pa", current * 1e12)
     return figures
 
 

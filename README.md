@@ -4,10 +4,12 @@ metsdd is a low-noise charge-sensitive readout channel for one anode of a silico
 is a hard macro in IHP SG13G2 for a multi-channel X-ray fluorescence chip: a PMOS-input folded-cascode
 charge amplifier whose DC feedback is a single PMOS (Mf) held in the gigaohm range by a self-adaptive
 replica and fed from a divider on the output, a CR-RC shaper on a two-stage Miller OTA, bias
-distribution with power-down, an input reset with a preset charge, level shifters, and a
-SystemVerilog wake-up sequencer. The shaper has two peaking ranges, 1 us and 0.5 us, chosen by the
-static input tsel, and the input stage runs from its own supply pin, vddi, so that ripple on vdda
-stays below the channel's noise. Everything analog is hand-written SPICE on sg13_hv MOS, cap_cmim and
+distribution with power-down, an input reset with a preset charge, level shifters, a supply
+monitor, and a SystemVerilog wake-up sequencer. The shaper has two peaking ranges, 1 us and 0.5 us,
+chosen by the static input tsel, and the input stage runs from its own supply pin, vddi, so that
+ripple on vdda stays below the channel's noise. vdda, vddi and vddd may come up in any order: the
+sequencer holds the channel in power-down until the monitor sees both analog supplies up, and each
+domain keeps its own nets and wells. Everything analog is hand-written SPICE on sg13_hv MOS, cap_cmim and
 rhigh, for 3.0 to 3.6 V and -20 to 70 C.
 
 ```
@@ -22,11 +24,12 @@ rhigh, for 3.0 to 3.6 V and -20 to 70 C.
                     Mf gate = vfp, from MNF (32 copies of Mf) fed ib_mf
 
  iref ---[ bias_dist ]--- ib_core, ib_mf, ib_ota, vref_sh
- pd, clk, rst_n ---[ metsdd_seq ]--- bias_en, reset (1.2 V) ---[ level_shift ]--- en, reset (3.3 V)
+ vdda, vddi ---[ supply_mon ]--- supply_ok (1.2 V)
+ pd, clk, rst_n, supply_ok ---[ metsdd_seq ]--- bias_en, reset (1.2 V) ---[ level_shift ]--- en, en_i, rst (3.3 V)
 ```
 
-`doc/architecture.rst` describes the two ranges, the input supply and the gain, and
-`doc/datasheet.rst` is the datasheet.
+`doc/architecture.rst` describes the two ranges, the input supply, the gain and the two supply
+domains, and `doc/datasheet.rst` is the datasheet.
 
 Each amplifier loop leaves its block at a port pair, pre_out and pre_fb for csa_core and out and
 out_fb for the shaper, which the level above joins. The stability testbenches put their probe
