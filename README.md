@@ -159,7 +159,7 @@ every part that is not built yet stands there with its reason.
 | `model/` | `metsdd.va`, the behavioural model in Verilog-A |
 | `benches/` | ngspice decks of the channel, one for each bench of the sign-off configurations, the model bench's decks in `model/`, and `crossings.toml` and `datasheet.toml` for the runs outside CI |
 | `scripts/` | the runs outside CI that write tables into `doc/` |
-| `metsdd/` | measurement code (charge, peaks, ENC, decay fit, I0, INL, loop gain, wake-up time, power-down current), the model bench (`model.py`) and the model's records |
+| `metsdd/` | measurement code (charge, peaks, ENC, decay fit, I0, INL, loop gain, wake-up time, power-down current and sequence), the listing of the channel's p+ junctions and their domains (`junctions.py`, which also writes `benches/junctions.inc` and `benches/junctions_save.inc`), the model bench (`model.py`) and the model's records |
 | `tests/` | pytest, with its own inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the sequencer's Icarus bench and reset test in `tests/seq/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review table, the design failures met, the tables and plots of the runs outside CI and the layout's PNG |
