@@ -24,7 +24,7 @@ XMcasp high_z casp_gate load_mid vdda sg13_hv_pmos w=20u l=1u ng=2
 XMfol fol_drain high_z pre_out pre_out sg13_hv_pmos w=20u l=0.5u ng=2
 * The switch opens the follower in power-down. With vdda down and vddi up, high_z sits near vss and
 * the follower would otherwise pull pre_out and the input low, which turns M1 on into the folding node.
-XMfolsw fol_drain en_i vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ about 1 kohm, 25 mV at 25 uA on the drain side
+XMfolsw fol_drain en_i vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ about 360 ohm at typ, 9 mV at 25 uA on the drain side
 * pre_out is a diffusion in wells on vddi (the reset switch), so the follower's source and its gate
 * line sit on vddi too, and no vdda well ever holds pre_out.
 XMfolsrc pre_out fol_gate vddi vddi sg13_hv_pmos w=25u l=2u ng=5 $ 25 uA, five times its diode

@@ -15,6 +15,10 @@ about 46 us.
 
 Every figure below names the run that made it and its netlist. "Extracted" means csa_core simulated
 from its drawn layout with the other blocks as schematics, which is how every channel bench runs.
+The plots, and the figures quoted beside them from ``make datasheet``, ``make sweep-tau`` and
+``make model-records``, were made on the channel before the split of the supply domains and have not
+been redrawn; the table of rows and the power-up, supply rejection and power-down figures come from
+the CI run of 14f423e.
 
 Connecting the channel
 ----------------------
@@ -197,7 +201,7 @@ Performance
 
 The table holds every row of the specification, and the project's own rows after them, as the
 whole sign-off run (``signoff run signoff/metsdd.toml``, which ``make check`` and CI run) measured
-them, here in the run of ``.ci/run`` on a clean clone of commit 8f732c6. Each figure is the one at the typical corner and the worst over the five corners and the
+them, here in the run of ``.ci/run`` on a clean clone of commit 14f423e. Each figure is the one at the typical corner and the worst over the five corners and the
 mismatch samples, with where it occurred. Channel figures come from csa_core extracted with the other
 blocks schematic. The model row compares the behavioural model with that same netlist, and the
 sequencer's rows come from its RTL in Icarus and its routed gates.
@@ -205,11 +209,12 @@ sequencer's rows come from its RTL in Icarus and its routed gates.
 .. include:: datasheet_table.rst
 
 The shaper's response to 1 fC at the five corners is below, in the 1 us range (run ``pulse`` of
-``make datasheet``) and in the 0.5 us range (run ``pulse_fast``, tsel = 1). In the 1 us range the
-peak per delivered charge runs from 45.6 mV/fC at slow_hot to 54.7 mV/fC at fast_cold, and the peaking
-time from 0.69 us at fast_hot to 1.44 us at slow_cold, because nothing is trimmed and rhigh and
-cap_cmim move the shaper's time constant with the passives' corner. In the 0.5 us range the peak runs
-from 43.6 to 52.3 mV/fC and the peaking time from 0.37 to 0.67 us. The short range reads a few per
+``make datasheet``, on the channel before the split of the supply domains) and in the 0.5 us range
+(run ``pulse_fast``, tsel = 1). In the CI run of 14f423e the peak per delivered charge in the 1 us
+range runs from 45.8 mV/fC at slow_hot to 55.0 mV/fC at fast_cold, and the peaking time from 0.69 us
+at fast_hot to 1.44 us at slow_cold, because nothing is trimmed and rhigh and cap_cmim move the
+shaper's time constant with the passives' corner. In the 0.5 us range the peak runs from 43.7 to
+52.5 mV/fC and the peaking time from 0.37 to 0.67 us. The short range reads a few per
 cent lower because the OTA's own delay, which does not scale with the range, is a larger part of it.
 
 .. image:: datasheet_pulse.png
@@ -224,11 +229,12 @@ Noise
 -----
 
 ENC is the rms output noise from 10 Hz to 100 MHz (.noise) over the shaper peak for one delivered
-electron, at the channel's own peaking time at each corner. In the 1 us range it is 28.7 e- at typ
-and 31.3 e- at slow_hot, where it binds (run ``noise``). The largest contributions at 1 us are Mf's
-shot noise, then M1's channel noise, then the anode's shot noise at 10 pA. The 0.5 us range trades
-the parallel noise for series noise: at 10 pA it gives 26.8 e- at typ, and at 100 pA 39.2 e- at typ
-and 43.2 e- at slow_cold, the worst corner (the CI run of ``signoff run``, extracted).
+electron, at the channel's own peaking time at each corner. In the 1 us range it is 28.6 e- at typ
+and 31.2 e- at slow_hot, where it binds (the CI run of 14f423e, extracted). The largest
+contributions at 1 us are Mf's shot noise, then M1's channel noise, then the anode's shot noise at
+10 pA (run ``noise`` of ``make datasheet``, on the channel before the split of the domains). The
+0.5 us range trades the parallel noise for series noise: at 10 pA it gives 26.7 e- at typ, and at
+100 pA 39.1 e- at typ and 43.2 e- at slow_cold, the worst corner (the same CI run).
 
 .. image:: datasheet_noise.png
 
@@ -255,8 +261,11 @@ preamplifier's decay: for 1 fC it is 49.9, 49.8 and 48.4 mV/fC at 1, 10 and 100 
 .. image:: datasheet_gain_leakage.png
 
 The preamplifier's decay constant is N·Cf·Ut/(I_L + I0) with N = 5 and I0 about 9.8 pA at typ. The
-run ``decay`` measured 202, 170, 105, 50.9 and 17.7 us at 1, 3, 10, 30 and 100 pA at typ, and 134 to
-13.3 us over the same range at fast_cold.
+run ``decay`` of ``make datasheet``, on the channel before the split of the domains and before its
+fit took the difference from a run with no injection, measured 202, 170, 105, 50.9 and 17.7 us at 1,
+3, 10, 30 and 100 pA at typ, and 134 to 13.3 us over the same range at fast_cold. The sign-off's
+``decay`` bench now gives 101.5 us at 10 pA at typ, within 1.4 % of its small-signal value of
+100.2 us.
 
 .. image:: datasheet_decay.png
 

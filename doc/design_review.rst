@@ -479,8 +479,16 @@ The review also noted three smaller points, acted on as follows.
 
 - The baseline error at ready grows steeply as I0 falls. The wake-up bench takes ``i0_force``, which
   widens the diode of bias_dist's second ib_mf divider stage and prints the I0 it gives, and the
-  stretch row ``wakeup_low_i0`` runs it at slow_hot, 100 pA, with I0 about 3 sigma of mismatch low.
+  stretch row ``wakeup_low_i0`` runs it at slow_hot, 100 pA, with I0 about 3 sigma of mismatch low:
+  I0 4.02 pA against 8.97 pA unforced (sigma of ln I0 taken as 0.27, the value at -20 C in
+  ``doc/i0_spread.rst``), and the shaper output 4.28 mV from settled at ready, inside 5 mV, while
+  pre_out is still 53 mV from its level.
 - ``doc/architecture.rst`` named the planted fault range_switch_body, which the configuration no
   longer plants; it now names range_switch_select.
 - The psrr rows ran at tsel = 0 and 10 pA only. ``psrr``, ``psrr_corners`` and ``psrr_vddi`` now run
   in both ranges at 10 and 100 pA.
+
+Seen while measuring RV12 and not repaired: the power-up bench also records every junction inside a
+domain, and the largest of those is servo_src in the own well of the vfp floor pair, forward-biased
+by up to 1.08 V (fast_cold) for about 0.3 us as the bias comes on (0.98 V from 4.02 to 4.31 us at
+typ). No row bounds it, and the channel before the split of the domains was not run for it.

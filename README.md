@@ -45,49 +45,60 @@ extracted from that layout, with the other blocks as schematics.
 ## Results
 
 The figures below come from `signoff run signoff/metsdd.toml` as `make check` runs it, here the run of
-`.ci/run` on a clean clone of commit 8f732c6 (spec check), with csa_core extracted from its layout and the other
-blocks schematic. "Corners" spans the five locked corners
-(typ, slow_cold, slow_hot, fast_cold, fast_hot).
+`.ci/run` on a clean clone of commit 14f423e (spec check), with csa_core extracted from its layout and the
+other blocks schematic. "Corners" spans the five locked corners (typ, slow_cold, slow_hot, fast_cold,
+fast_hot).
 
 | Row | Limit | typ | Worst over the corners |
 |---|---|---|---|
-| Shaper peak for 1 fC delivered (gain_typ, gain) | 45 to 55 at typ, 40 to 60 | 49.8 mV/fC | 45.6 (slow_hot) to 54.7 (fast_cold) |
+| Shaper peak for 1 fC delivered (gain_typ, gain) | 45 to 55 at typ, 40 to 60 | 50.0 mV/fC | 45.8 (slow_hot) to 55.0 (fast_cold) |
 | Peaking time for 1 fC (tpeak_typ, tpeak) | 0.9 to 1.1 us at typ, 0.55 to 1.7 us | 1.01 us | 0.69 (fast_hot) to 1.44 (slow_cold) |
-| ENC at 10 pA, from .noise (enc) | at most 60 e- | 28.7 e- | 31.3 (slow_hot) |
-| INL to 1.8 fC at 10 pA (inl) | at most 0.5 % | 0.038 % | 0.069 (slow_cold) |
-| Decay constant after 1 fC at 10 pA (decay) | 30 to 300 us | 105 us | 74 (fast_cold) to 129 (slow_hot); 59 in mismatch (fast_cold) |
-| Wake-up from power-down at 100 pA (wakeup) | at most 50 us | 46.0 us | 46.0 in every run, mismatch included |
+| ENC at 10 pA, from .noise (enc) | at most 60 e- | 28.6 e- | 31.2 (slow_hot) |
+| INL to 1.8 fC at 10 pA (inl) | at most 0.5 % | 0.037 % | 0.068 (slow_cold) |
+| Decay constant after 1 fC at 10 pA (decay) | 30 to 300 us | 102 us | 71 (fast_cold) to 133 (slow_hot); 55 in mismatch (fast_cold) |
+| Decay against its small-signal value, Cf times N*Ut/(I_L + I0) from the DC levels (the project's decay_small_signal) | at most 2 % at typ | 1.4 % | |
+| Wake-up from power-down at 100 pA (wakeup) | at most 50 us | 45.6 us | 45.6 in every run, mismatch included |
 | Supply ramp to ready at 100 pA (startup) | at most 50 us | 48.5 us | 48.5 |
-| Power (power) | at most 2 mW | 1.59 mW | |
-| Power-down current at fast_hot, routed sequencer on the kit's cell SPICE (pd_current) | at most 1 uA | | 0.408 uA (vddd 0.401, vdda 0.006, vddi 0.001) |
-| Charge amplifier phase margin, lower of awake and reset (stability_csa) | at least 45 deg | 63.2 deg | 54.8 (slow_cold, reset) |
+| The same with vddi 10 us after vdda and vdda 10 us after vddi, from the later supply (the project's supply_order) | at most 50 us | 47.0 us | 47.0 |
+| pre_out from its settled level at or after ready, 100 pA: wake-up, supply ramp, either order (wakeup_pre_out, startup_pre_out, supply_order_pre_out) | at most 20 mV | 3.7, 4.0, 4.3 mV | 9.7, 8.9, 9.1 (fast_hot) |
+| Largest forward voltage of a p+ diffusion in a well of one analog domain that the other can drive, both power-up orders (domain_forward_bias) | at most 300 mV | 180 mV | 212 (slow_hot, vddi late) |
+| Power (power) | at most 2 mW | 1.61 mW | |
+| Power-down current at fast_hot, routed sequencer on the kit's cell SPICE, 2.5 ns clock edges (pd_current) | at most 1 uA | | 0.493 uA (vddd 0.410, vdda 0.041, vddi 0.045) |
+| Charge amplifier phase margin, lower of awake and reset (stability_csa) | at least 45 deg | 60.5 deg | 52.5 (slow_cold, reset) |
 | Shaper phase margin (stability_shaper) | at least 45 deg | 80.2 deg | 78.6 (fast_cold) |
-| ENC, stretch (enc_stretch) | at most 35 e- at typ | 28.7 e- | |
-| INL, stretch (inl_stretch) | at most 0.1 % at typ | 0.038 % | |
-| INL at 1 and 100 pA (the project's inl_leakage) | at most 0.5 % | 0.021 / 0.19 % | 0.32 (slow_cold, 100 pA) |
-| Wake-up at 10 pA (the project's wakeup_leakage) | at most 50 us | 46.0 us | 46.0 |
-| Baseline error at or after ready, 100 pA (wakeup_after_ready) | at most 5 mV | 0.37 mV | 0.63 (slow_hot) |
-| The same at 10 pA (wakeup_after_ready_leakage) | at most 5 mV | 3.48 mV | 3.87 (slow_hot) |
-| The same over 8 mismatch samples at slow_cold and slow_hot, 10 and 100 pA (wakeup_after_ready_mismatch) | at most 5 mV | | 4.46 (slow_cold, 100 pA, sample 5) |
+| ENC, stretch (enc_stretch) | at most 35 e- at typ | 28.6 e- | |
+| INL, stretch (inl_stretch) | at most 0.1 % at typ | 0.037 % | |
+| INL at 1 and 100 pA (the project's inl_leakage) | at most 0.5 % | 0.020 / 0.18 % | 0.32 (slow_cold, 100 pA) |
+| Wake-up at 10 pA (the project's wakeup_leakage) | at most 50 us | 45.6 us | 45.6 |
+| Baseline error at or after ready, 100 pA (wakeup_after_ready) | at most 5 mV | 0.27 mV | 0.73 (slow_cold) |
+| The same at 10 pA (wakeup_after_ready_leakage) | at most 5 mV | 3.40 mV | 3.87 (slow_hot) |
+| The same over 8 mismatch samples at slow_cold and slow_hot, 10 and 100 pA (wakeup_after_ready_mismatch) | at most 5 mV | | 4.37 (slow_hot, 10 pA, sample 1) |
+| The same at slow_hot, 100 pA, with ib_mf lowered so that I0 is about 3 sigma low (stretch row wakeup_low_i0) | at most 5 mV | | 4.28 mV (I0 4.02 pA against 8.97 pA unforced) |
 | Overshoot of vfp after a 10 % step of the replica current (servo_overshoot) | at most 25 % | 0.01 % | 0.02 (fast_hot) |
-| Model against transistors, shaper peak for 1 fC (model) | at most 3 % | 0.42 % | 0.48 (slow_hot) |
-| 0.5 us range: shaper peak for 1 fC (gain_fast_typ, gain_fast) | 45 to 55 at typ, 40 to 60 | 47.6 mV/fC | 43.6 (slow_hot) to 52.3 (fast_cold) |
-| 0.5 us range: peaking time (tpeak_fast_typ, tpeak_fast) | 0.45 to 0.55 us at typ, 0.275 to 0.85 us | 0.500 us | 0.37 (fast_hot) to 0.67 (slow_cold) |
-| 0.5 us range: ENC at 10 and 100 pA, from .noise (enc_fast) | at most 60 e- | 26.8 / 39.2 e- | 43.2 (slow_cold, 100 pA) |
-| 0.5 us range: INL at 1 and 100 pA (inl_fast) | at most 0.5 % | 0.018 / 0.088 % | 0.14 (slow_cold, 100 pA) |
+| Model against transistors, shaper peak for 1 fC (model, and model_typ where the planted fault ota_mirror is judged) | at most 3 % | 0.39 % | 0.44 (slow_hot) |
+| 0.5 us range: shaper peak for 1 fC (gain_fast_typ, gain_fast) | 45 to 55 at typ, 40 to 60 | 47.8 mV/fC | 43.7 (slow_hot) to 52.5 (fast_cold) |
+| 0.5 us range: peaking time (tpeak_fast_typ, tpeak_fast) | 0.45 to 0.55 us at typ, 0.275 to 0.85 us | 0.501 us | 0.37 (fast_hot) to 0.67 (slow_cold) |
+| 0.5 us range: ENC at 10 and 100 pA, from .noise (enc_fast) | at most 60 e- | 26.7 / 39.1 e- | 43.2 (slow_cold, 100 pA) |
+| 0.5 us range: INL at 1 and 100 pA (inl_fast) | at most 0.5 % | 0.017 / 0.085 % | 0.13 (slow_cold, 100 pA) |
 | 0.5 us range: shaper phase margin (stability_shaper_fast) | at least 45 deg | 93.3 deg | 87.6 (fast_hot) |
-| 0.5 us range: model against transistors (model_fast) | at most 3 % | 0.52 % | 1.17 (fast_hot) |
+| 0.5 us range: model against transistors (model_fast) | at most 3 % | 0.51 % | 1.15 (fast_hot) |
 | tsel changed while awake, both ways, back within 5 mV, 10 and 100 pA (range_switch) | at most 20 us | 0 us | 0 (the output never leaves 5 mV) |
-| Output for 1 mV on vdda at 10 kHz, 100 kHz and 1 MHz, over the rms output noise (psrr) | at most 1 at typ | 0.22 | 0.26 (fast_cold, stretch row psrr_corners) |
-| Sequencer bench (seq_bench): failures, checks | 0, at least 20 | 0, 20388 | |
-| Sequencer reset test (seq_reset): unknown outputs, samples | 0, at least 10 | 0, 218 | |
-| Sequencer flow (seq_flow): setup and hold slack, slow and fast | at least 0 ns | | setup 149.9 ns; hold 0.242 (slow), 0.104 ns (fast) |
+| Output for 1 mV on vdda at 10 kHz, 100 kHz and 1 MHz, over the rms output noise, both ranges, 10 and 100 pA (psrr) | at most 1 at typ | 0.37 | 0.51 (fast_cold, stretch row psrr_corners) |
+| Output for 10 uV rms on vddi, alone or with vdda, the same frequencies, over the rms output noise (psrr_vddi) | at most 1 at typ | 0.62 | |
+| Sequencer bench (seq_bench): failures, checks | 0, at least 20 | 0, 29877 | |
+| Sequencer reset test (seq_reset): unknown outputs, samples | 0, at least 10 | 0, 222 | |
+| Sequencer flow (seq_flow): setup and hold slack, slow and fast | at least 0 ns | | setup 149.7 ns; hold 0.302 (slow), 0.127 ns (fast) |
 | Sequencer flow: derate, route violations | at least 5 %, 0 | 5 %, 0 | |
 
 The rows of the 1 us range run at tsel = 0 and those of the 0.5 us range at tsel = 1. The psrr bench
-also prints the gain from each supply pin: at typ, vdda to out is -26.1, -28.8 and -28.9 dB at
-10 kHz, 100 kHz and 1 MHz, and vddi, which carries the input stage, 5.0, 23.2 and 14.6 dB, so
-vddi needs a clean source (the datasheet's supply rejection section).
+also prints the gain from each supply pin: at typ, vdda to out is -25.8, -21.5 and -27.1 dB at
+10 kHz, 100 kHz and 1 MHz, and vddi, which carries the input stage, 4.9, 23.0 and 14.4 dB, so
+vddi needs a clean source (the datasheet's supply rejection section). The powerup bench lists 63 p+
+junctions from the schematics, four of them between the domains, and prints the largest forward
+voltage of each. The worst of any junction, 1.08 V (fast_cold), is servo_src in the own well of the
+vfp floor pair, a junction inside the vdda domain, for about 0.3 us as the bias comes on (0.98 V from
+4.02 to 4.31 us at typ). No row bounds it, and the channel before the split of the domains was not
+run for it.
 
 I0, the current of Mf in each direction at zero leakage, is fitted from the DC level of pre_out at
 10, 30 and 100 pA: 9.8 pA at typ and 9.0 to 11.0 pA over the corners (decay bench). The drawn core
@@ -95,10 +106,12 @@ alone is checked by `signoff run signoff/csa_core.toml`: DRC in both of the kit'
 decay row on the extracted core. Outside CI, `doc/crossings.rst` holds the crossings of the ranges,
 `doc/i0_spread.rst` the spread of I0 over mismatch (sigma of ln I0 0.22 at 27 C and 0.27 at -20 C)
 and `doc/wakeup_low_leakage.rst` the wake-up at 1 pA and over mismatch. These three were last run
-before ib_mf was raised from 0.2 to 0.3 nA and ready moved to 39 us after the release, so they do
-not describe the present channel; in particular the 1 pA wake-up has not been run since, and with
-the higher I0 it is expected to come out about 1 mV worse (4.6 mV at slow_hot, sample 1, in a
-partial run with ready still 36 us after the release). `doc/datasheet.rst` is the datasheet. The model row compares the behavioural model
+before ib_mf was raised from 0.2 to 0.3 nA, before ready moved to 39 us after the release and before
+the split of the supply domains, so they do not describe the present channel; in particular the 1 pA
+wake-up has not been run since, and with the higher I0 it is expected to come out about 1 mV worse
+(4.6 mV at slow_hot, sample 1, in a partial run with ready still 36 us after the release). The
+datasheet's plots from `make datasheet`, `make sweep-tau` and `make model-records` have not been
+redrawn since the split either. `doc/datasheet.rst` is the datasheet. The model row compares the behavioural model
 (`model/metsdd.va`), fitted at each corner from simulations of the extracted channel, with those
 transistors; the sequencer's rows come from its RTL in Icarus and its routed netlist.
 
