@@ -41,7 +41,7 @@ set wr_vecnames
 
 * Two windows of two whole periods each, from the middle of a high phase. They start 11.6 us after
 * the gate stops, because the analog nodes take that long to reach their power-down levels (pre_out
-* and the input rise to vdda), and the current that charges them falls with a time constant near 2 us
+* and the input rise to vddi), and the current that charges them falls with a time constant near 2 us
 * at fast_hot.
 let window_start = 21.1u
 let window = 1u
