@@ -64,29 +64,28 @@ let vddd_v = @vddd[dc]
 echo "t_start = $&t_later" >> figures.txt
 echo "vddd_v = $&vddd_v" >> figures.txt
 
-* Largest current pushed into the source of the supply that is still down (positive into the source)
-let into_vdda = 0
-let into_vddi = 0
-if t_later > 0
-  meas tran into_vdda_max max i(vdda) from=0 to=$&t_later
-  meas tran into_vddi_max max i(vddi) from=0 to=$&t_later
-  let into_vdda = into_vdda_max
-  let into_vddi = into_vddi_max
-end
-* current drawn from the supply that is up, over the last 2 us before the other comes
-let idle_vdda = 0
-let idle_vddi = 0
-if t_later > 0
+* With a skew, the current pushed into the source of the supply that is still down (largest sample,
+* positive into the source) and the current drawn from the one that is up over the last 2 us before
+* the other comes
+let skew_s = @vskew[dc]
+let into_late = 0
+let idle_early = 0
+if skew_s > 0
   let window_start = t_later - 2u
-  meas tran idle_vdda_avg avg i(vdda) from=$&window_start to=$&t_later
-  meas tran idle_vddi_avg avg i(vddi) from=$&window_start to=$&t_later
-  let idle_vdda = -idle_vdda_avg
-  let idle_vddi = -idle_vddi_avg
+  meas tran into_max max i(vddi) from=0 to=$&t_later
+  meas tran idle_avg avg i(vdda) from=$&window_start to=$&t_later
+  let into_late = into_max
+  let idle_early = -idle_avg
 end
-echo "idle_vdda_a = $&idle_vdda" >> figures.txt
-echo "idle_vddi_a = $&idle_vddi" >> figures.txt
-echo "into_vdda_a = $&into_vdda" >> figures.txt
-echo "into_vddi_a = $&into_vddi" >> figures.txt
+if skew_s < 0
+  let window_start = t_later - 2u
+  meas tran into_max max i(vdda) from=0 to=$&t_later
+  meas tran idle_avg avg i(vddi) from=$&window_start to=$&t_later
+  let into_late = into_max
+  let idle_early = -idle_avg
+end
+echo "into_late_a = $&into_late" >> figures.txt
+echo "idle_early_a = $&idle_early" >> figures.txt
 .include benches/junctions.inc
 .endc
 .end

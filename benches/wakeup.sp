@@ -7,6 +7,7 @@
 * settled check at its end.
 .param t_run = {t_start + 130u + min(800u, max(0, 2e-15 / ileak - 20u))}
 Vt_run t_run 0 {t_run}
+Vt_start t_start 0 {t_start}
 * i0_force below 1 widens the diode of bias_dist's second ib_mf divider stage (5.4 um over i0_force),
 * which lowers ib_mf and I0 as a low mismatch sample would; 1 leaves the channel as drawn
 .param i0_force = 1
@@ -74,7 +75,7 @@ end
 let t_run = @vt_run[dc]
 tran 10n $&t_run 0 20n
 wrdata wake.txt v(out) v(ready) v(pre_out)
-let t_start = 9.885u
+let t_start = @vt_start[dc]
 let vddd_v = @vddd[dc]
 echo "t_start = $&t_start" >> figures.txt
 echo "vddd_v = $&vddd_v" >> figures.txt

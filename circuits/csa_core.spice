@@ -132,7 +132,7 @@ XMfloortail floor_tail ib_core vdda vdda sg13_hv_pmos w=6u l=2u
 XMfloorref floor_drain est floor_tail floor_tail sg13_hv_pmos w=4u l=1u
 * est is on vddi, so with vddi down it turns the reference side fully on against the power-down
 * pull-up of floor_tail; the switch opens that path in power-down.
-XMfloorsw floor_drain en vss vss sg13_hv_nmos w=1u l=0.45u
+XMfloorsw floor_drain en vss vss sg13_hv_nmos w=1u l=0.45u $ minimum switch; its drop sits in the reference side's drain, outside the pair's balance
 XMfloorin servo_src vfp floor_tail floor_tail sg13_hv_pmos w=4u l=1u
 
 * bias input and references
@@ -186,7 +186,7 @@ XMpdhigh high_z en vdda vdda sg13_hv_pmos w=1u l=0.4u
 * the other domain's supply still down.
 XMpdout pre_out en_i vddi vddi sg13_hv_pmos w=1u l=0.4u
 XMpdrep vrep en_i vddi vddi sg13_hv_pmos w=1u l=0.4u
-XMpdfolg fol_gate en_i vddi vddi sg13_hv_pmos w=1u l=0.4u
+XMpdfolg fol_gate en_i vddi vddi sg13_hv_pmos w=1u l=0.4u $ holds the follower's gate line off, a DC level only
 XMpdvfp vfp en vdda vdda sg13_hv_pmos w=0.3u l=1u
 XMpdest est en_i vddi vddi sg13_hv_pmos w=1u l=0.4u
 XMpdfloor floor_tail en vdda vdda sg13_hv_pmos w=1u l=0.4u
@@ -197,7 +197,7 @@ XMpdcasn casn_gate en_b vss vss sg13_hv_nmos w=1u l=0.45u
 XMpdcasnr casn_raw en_b vss vss sg13_hv_nmos w=1u l=0.45u
 * fold is M1's drain on vddi and the cascode's source on the vdda side, so either domain clamps it
 XMpdfold fold en_i_b vss vss sg13_hv_nmos w=1u l=0.45u
-XMpdfolda fold en_b vss vss sg13_hv_nmos w=1u l=0.45u
+XMpdfolda fold en_b vss vss sg13_hv_nmos w=1u l=0.45u $ same as XMpdfold, for the vdda side
 * long channel keeps its leakage well below ib_mf when awake
 * This clamp stays on en_b. With vdda down vfp sits low and the whole replica bank conducts, so a clamp
 * driven from vddi drew 50 uA from vddi; unclamped, ib_mf rises to vddi and draws nothing.

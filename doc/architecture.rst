@@ -155,12 +155,14 @@ the input stage is working, and no p+ diffusion may be forward-biased into a wel
 domain.
 
 The supply monitor (supply_mon, on vddd) raises supply_ok once vdda and vddi are both above about
-1.9 to 2.2 V, with about 0.35 V of hysteresis. Each supply has a PMOS detector with its gate on vddd
+1.9 to 2.2 V, with about 0.35 V of hysteresis (a ramp of vddi up and down on supply_mon alone,
+schematic, at the five corners, run while the block was designed; that deck is not kept). Each supply has a PMOS detector with its gate on vddd
 and a long NMOS sink of a few tens of nA, and a NAND and inverter on vddd combine the two. The
 sequencer treats a low supply_ok exactly as a high pd: it holds the channel in power-down, and it
 starts the wake-up through its synchroniser when supply_ok rises. ready therefore comes the same
 T_BIAS and T_SETTLE cycles after the later supply as after a fall of pd. The monitor draws about
-0.04 uA from each analog supply at fast_hot and nothing from vddd while both are up.
+0.04 uA from each analog supply at fast_hot and nothing from vddd while both are up (the same runs;
+the pd bench's 0.041 uA from vdda at fast_hot, extracted, is mostly this).
 
 The domains are split along the nets. Every net with a p+ diffusion on the input, the divider, vrep,
 ib_mf, est or pre_out sits in a well on vddi: M1, MN1, Mf and its 32 replica copies, est's device,
@@ -178,12 +180,13 @@ The power-up bench ramps vddd at once and each analog supply after its own delay
 that is still down held at 0 V by its source, which is the harshest case for a forward bias.
 ``metsdd.junctions`` reads every PMOS of the schematics and lists each p+ diffusion with its well,
 and marks a junction as lying between the domains when its well is on one analog supply and the
-other can drive its diffusion through transistor channels and resistors. On the channel before this
-change that gave 15 junctions, among them pre_out, vrep and the input in vdda wells. Now it gives
+other can drive its diffusion through transistor channels and resistors. On the schematics of the
+channel before this change (commit 7b87c51) that listing gave 15 junctions, among them pre_out, vrep and the input in vdda wells. Now it gives
 four: the folding node in M1's vddi well, and high_z, load_mid and comp_sw in vdda wells, which the
 folded cascode's channels join to the input stage. The bench records the largest forward voltage of
 every junction over the whole run, and the row domain_forward_bias holds those four to 300 mV in
-both orders at every corner.
+both orders at every corner: at most 212 mV (slow_hot, vddi late) in the CI run of 14f423e, csa_core
+extracted.
 
 Verification
 ------------

@@ -152,14 +152,15 @@ Power-up
 --------
 
 vdda, vddi and vddd may come up in any order. The channel's supply monitor raises ``supply_ok`` once
-vdda and vddi are both above about 1.9 to 2.2 V (about 0.35 V of hysteresis), and the sequencer holds
+vdda and vddi are both above about 1.9 to 2.2 V (about 0.35 V of hysteresis; supply_mon alone,
+schematic, five corners, a design run whose deck is not kept), and the sequencer holds
 the channel in power-down until then, so the sequence above starts from the later of the two. Until
 vddd and ``rst_n`` are up the sequencer does nothing, and the system releases ``rst_n`` once vddd is
 up. Each analog domain has its own power-down clamps, driven from a level shifter on its own supply,
 so the domain that is up holds its nets at their power-down levels while the other is down, and no p+
 diffusion of one domain is forward-biased into a well of the other by more than 0.21 V.
 
-The run ``powerup`` (100 pA, every corner, csa_core extracted) ramps vddd at once and each analog
+The run ``powerup`` (100 pA, every corner, csa_core extracted, in the CI run of 14f423e) ramps vddd at once and each analog
 supply over 2 us, with the later one held at 0 V by its source for 10 us. The table gives the worst
 of the five corners.
 
@@ -278,8 +279,8 @@ Wake-up
 
 The wake-up below (run ``wakeup``, 100 pA) shows pd, the input reset, ready and the shaper output.
 The output is within 5 mV of its settled value at ready, about 46 us after pd falls, at typ and at
-slow_hot. The plot is from the channel before the split of the supply domains; ``signoff run`` of
-this channel gives 45.6 us at every corner, with the shaper output at most 0.73 mV and pre_out at
+slow_hot. The plot is from the channel before the split of the supply domains; the CI run of
+14f423e (``signoff run``, csa_core extracted) gives 45.6 us at every corner, with the shaper output at most 0.73 mV and pre_out at
 most 9.7 mV from settled at or after ready at 100 pA. At 10 pA the shaper output is at most 4.4 mV
 off at ready over mismatch, while pre_out is still 60 to 150 mV above its settled level, because Mf
 carries only I_L + I0 and the shaper does not pass the slow tail.
@@ -294,7 +295,7 @@ this takes from the anode capacitance reaches the output multiplied by about C_i
 runs from its own pin, ``vddi``, together with its replica, Mf and its replica bank, the follower, the
 wells and plates on the input and the reset shifter, and ``vdda`` feeds the rest. The run ``psrr``
 puts a small signal on each supply pin in turn, and on vdda and vddi together, and takes the gain to
-``out``, awake at 10 pA in the 1 us range (``signoff run``, every corner, extracted):
+``out``, awake at 10 pA in the 1 us range (the CI run of 14f423e, ``signoff run``, every corner, extracted):
 
 .. list-table::
    :header-rows: 1

@@ -490,5 +490,5 @@ The review also noted three smaller points, acted on as follows.
 
 Seen while measuring RV12 and not repaired: the power-up bench also records every junction inside a
 domain, and the largest of those is servo_src in the own well of the vfp floor pair, forward-biased
-by up to 1.08 V (fast_cold) for about 0.3 us as the bias comes on (0.98 V from 4.02 to 4.31 us at
-typ). No row bounds it, and the channel before the split of the domains was not run for it.
+by up to 1.08 V (fast_cold, the CI run of 14f423e) for about 0.3 us as the bias comes on (0.98 V
+from 4.02 to 4.31 us at typ, the powerup deck run by hand with those nets written out, extracted). No row bounds it, and the channel before the split of the domains was not run for it.

@@ -288,6 +288,9 @@ Two planted faults gave no figure
 Supply domains and power-up order
 ---------------------------------
 
+The figures in this section come from the channel benches with csa_core extracted from its layout
+and the other blocks schematic, at typ unless a corner is named.
+
 The shaper's range switch forward-biased its own well at the wake-up
    With pre_out driven from vddi alone, the input switch of the short range was first given a well
    on pre_out. With tsel = 0 the switch is off, and when pre_out fell by about a volt at the wake-up

@@ -78,19 +78,26 @@ def pulse_peak(t, v, t_edge, polarity=-1, baseline_span=0.5e-6, baseline_drift=5
     return float(amplitude), float(t_peak - t_edge), baseline
 
 
+def _crossings(t, v, level, rising):
+    above = v > level
+    hits = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    return t[hits] + (level - v[hits]) * (t[hits + 1] - t[hits]) / (v[hits + 1] - v[hits])
+
+
+def edge_times(t, v, level, rising=True):
+    """Every time a waveform crosses a level in one direction, linearly interpolated."""
+    t, v = _check_xy(t, v, "edge_times")
+    return _crossings(t, v, level, rising)
+
+
 def edge_time(t, v, level, rising=True, after=None):
     """First time a waveform crosses a level, linearly interpolated."""
     t, v = _check_xy(t, v, "edge_time")
     start = 0 if after is None else int(np.searchsorted(t, after))
-    above = v[start:] > level
-    if rising:
-        hits = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    hits = _crossings(t[start:], v[start:], level, rising)
     if hits.size == 0:
         raise MeasureError(f"edge_time: no {'rising' if rising else 'falling'} crossing of {level}")
-    k = start + int(hits[0])
-    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+    return float(hits[0])
 
 
 def rms_from_density(f, density):

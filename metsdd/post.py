@@ -17,6 +17,7 @@ from metsdd.measure import (
     MeasureError,
     delivered_charge,
     edge_time,
+    edge_times,
     enc_electrons,
     fit_decay,
     i0_from_levels,
@@ -255,12 +256,10 @@ def powerup(folder):
     emit("junctions_between", len(between))
     emit("forward_all_mv", max(record.values()) * 1e3)
     emit("forward_mv", max(record[(diffusion, well)] for diffusion, well, _ in between) * 1e3)
-    # current that the domain which is up pushes into the source of the one still down
-    emit("into_vdda_ua", max(figures["into_vdda_a"], 0.0) * 1e6)
-    emit("into_vddi_ua", max(figures["into_vddi_a"], 0.0) * 1e6)
-    # supply current of the domain that is up while the other is still down (zero with no skew)
-    emit("idle_vdda_ua", figures["idle_vdda_a"] * 1e6)
-    emit("idle_vddi_ua", figures["idle_vddi_a"] * 1e6)
+    # with a skew: the largest current into the source of the supply still down, and the current
+    # drawn from the one that is up before the other comes (both zero with no skew)
+    emit("into_late_ua", max(figures["into_late_a"], 0.0) * 1e6)
+    emit("idle_early_ua", figures["idle_early_a"] * 1e6)
 
 
 def stability(folder):
@@ -347,18 +346,11 @@ def rtl_parameter(name, path=RTL):
     return int(found[0])
 
 
-def rising_edges(t, clock, level):
-    """Times at which the clock crosses the level upwards, interpolated."""
-    below = clock < level
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    return t[index] + (level - clock[index]) * (t[index + 1] - t[index]) / (clock[index + 1] - clock[index])
-
-
 def check_sequence(t, clock, pd_level, bias_en, reset, vddd, t_bias):
     """The routed sequencer's steps: T_BIAS clock edges from bias_en to the release, and bias_en low
     within CLOSE_EDGES edges of pd. Returns (edges to the release, edges to bias_en low)."""
     middle = 0.5 * vddd
-    edges = rising_edges(t, clock, middle)
+    edges = edge_times(t, clock, middle, rising=True)
     t_bias_en = edge_time(t, bias_en, middle, rising=True)
     t_release = edge_time(t, reset, middle, rising=False, after=t_bias_en)
     t_pd = edge_time(t, pd_level, middle, rising=True, after=t_release)

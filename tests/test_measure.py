@@ -8,6 +8,7 @@ from metsdd.measure import (
     MeasureError,
     delivered_charge,
     edge_time,
+    edge_times,
     enc_electrons,
     fit_decay,
     i0_from_levels,
@@ -132,6 +133,16 @@ def test_edge_time_direction():
     v = np.sin(2 * np.pi * t)
     assert edge_time(t, v, 0.5, rising=True) == pytest.approx(1 / 12, abs=2e-3)
     assert edge_time(t, v, 0.5, rising=False) == pytest.approx(5 / 12, abs=2e-3)
+
+
+def test_edge_times_finds_every_crossing_in_one_direction():
+    t = np.linspace(0, 3, 3001)
+    v = np.sin(2 * np.pi * t)
+    assert edge_times(t, v, 0.5, rising=True) == pytest.approx([1 / 12, 13 / 12, 25 / 12], abs=1e-3)
+    assert edge_times(t, v, 0.5, rising=False) == pytest.approx([5 / 12, 17 / 12, 29 / 12], abs=1e-3)
+    assert edge_times(t, v, 2.0).size == 0
+    with pytest.raises(MeasureError):
+        edge_times(t[:2], v[:2], 0.5)
 
 
 def test_injection_edge_from_the_pulse_itself():

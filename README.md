@@ -97,7 +97,8 @@ vddi needs a clean source (the datasheet's supply rejection section). The poweru
 junctions from the schematics, four of them between the domains, and prints the largest forward
 voltage of each. The worst of any junction, 1.08 V (fast_cold), is servo_src in the own well of the
 vfp floor pair, a junction inside the vdda domain, for about 0.3 us as the bias comes on (0.98 V from
-4.02 to 4.31 us at typ). No row bounds it, and the channel before the split of the domains was not
+4.02 to 4.31 us at typ, the powerup deck of the same channel run by hand with those two nets written
+out, csa_core extracted). No row bounds it, and the channel before the split of the domains was not
 run for it.
 
 I0, the current of Mf in each direction at zero leakage, is fitted from the DC level of pre_out at
