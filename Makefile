@@ -2,7 +2,8 @@
 SIGNOFF   ?= signoff
 PYTHON    ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-GDS       := build/layout/csa_core.gds
+BLOCKS    := csa_core shaper bias_dist reset_sw level_shift
+GDS       := $(BLOCKS:%=build/layout/%.gds)
 CONFIG    := signoff/metsdd.toml
 COSIM     := build/cosim/metsdd_seq_cosim.so
 RTL       := rtl/metsdd_seq.sv rtl/metsdd_seq_cosim.v
@@ -26,19 +27,22 @@ $(COSIM): $(RTL)
 seq:
 	$(PYTHON) flow/seq_flow.py build/seq --spice build/seq/metsdd_seq.spice
 
-# drawn core, from its klayout.db script
+# drawn blocks, each from its own klayout.db script (layout/rows.py holds the steps they share)
 gds: $(GDS)
 
-$(GDS): layout/csa_core.py
+build/layout/%.gds: layout/%.py layout/rows.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make gds: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
 	@mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/csa_core.py $@
+	$(KLAYOUT_PYTHON) layout/$*.py $@
 
-# the drawn core: DRC in both of the kit's decks, Magic extraction and netgen LVS, one core
+# every drawn block: DRC in both of the kit's decks, Magic extraction and netgen LVS, one core, and a
+# picture of each layout in doc/
 layout: gds
-	$(SIGNOFF) extract signoff/csa_core.toml csa_core
-	$(SIGNOFF) run signoff/csa_core.toml --only drawn -v -j 1
-	$(KLAYOUT_PYTHON) layout/plot.py
+	@for block in $(BLOCKS); do \
+	  $(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; \
+	  $(SIGNOFF) run signoff/$$block.toml --only drawn -v -j 1 || exit 1; \
+	  $(KLAYOUT_PYTHON) layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # whole channel at typical: 1 fC at 10 pA, gain, peaking time and power
 typ: cosim gds

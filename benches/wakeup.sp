@@ -9,7 +9,10 @@
 Vt_run t_run 0 {t_run}
 Vt_start t_start 0 {t_start}
 * i0_force below 1 widens the diode of bias_dist's second ib_mf divider stage (5.4 um over i0_force),
-* which lowers ib_mf and I0 as a low mismatch sample would; 1 leaves the channel as drawn
+* which lowers ib_mf and I0 as a low mismatch sample would; 1 leaves the channel as drawn. The diode's
+* units are devices of the extracted bias_dist whose names only the netlist tells, so the forced run
+* is the command bench metsdd.wakeup_forced, which writes one alter line for each unit in place of
+* the marked block below.
 .param i0_force = 1
 Vi0_force i0_force 0 {i0_force}
 .include benches/supplies.inc
@@ -43,10 +46,12 @@ set wr_vecnames
 let leak_a = @ileak[dc]
 option abstol=1e-10
 let i0_force = @vi0_force[dc]
+* i0_force alter: begin
 if i0_force < 1
-  let mfd_w = 5.4e-6 / i0_force
-  alter @n.xch.xbias.xmmfd.nsg13_hv_nmos[w] = $&mfd_w
+  echo "wakeup.sp: i0_force below 1 runs only through metsdd.wakeup_forced, which alters the diode's units"
+  quit 1
 end
+* i0_force alter: end
 
 * settled output from a separate operating point of the awake channel
 alter rbias_en_drive = 1e12

@@ -10,8 +10,6 @@ XMcut iref en cas vss sg13_hv_nmos w=2u l=1u ng=1     $ Vgs near 2.4 V when on, 
 XMcas gate vss cas cas sg13_hv_pmos w=1.8u l=2u ng=1             $ about 0.35 V at 2 uA; sized for equal margins on XMdin and XMcin
 XMcin gate cas tail vss sg13_hv_nmos w=8u l=1u ng=2   $ input cascode at the output cascodes' density, so Vds copies exactly
 XMdin tail gate vss vss sg13_hv_nmos w=8u l=2u ng=2   $ two 4/2 units at 1 uA each, moderate inversion keeps Vdsat near 0.12 V
-Cw_gate gate vss 15f                                  $ gate line to both sinks and the ib_mf divider, about 150 um
-Cw_cas cas vss 15f                                    $ cascode line beside it
 
 * ib_core sink, 10 uA
 XMdcore core_mid gate vss vss sg13_hv_nmos w=40u l=2u ng=10     $ ten units, ratio 5
@@ -59,7 +57,6 @@ XMmfo5 mf_stack4 ngate_mf vss vss sg13_hv_nmos w=0.3u l=3u ng=1       $ series u
 * works against the stack's own drift.
 XMvsw vref_top en_b vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1     $ a few kohm in series with 420 kohm
 XRvref vref_top vref_sh vss rhigh w=0.5u l=154u b=0             $ about 420 kohm, 5 uA at typ; the current sets the white noise
-Cw_vref_top vref_top vss 5f                                      $ strap to the switch
 
 * vref_sh stack
 * Vsg of a PMOS on Vgs of an NMOS, both near weak inversion, so vref_sh is 1/gm-low and its noise is the shot

@@ -25,4 +25,13 @@ xcore   in pre_out pre_fb ib_core ib_mf en en_b en_i en_i_b rst vddi vdda vss cs
 xreset  in pre_fb rst rst_b vddi vss reset_sw
 xshaper pre_out out out_fb ib_ota vref_sh en en_b sel sel_b vddi vdda vss shaper
 
+* wiring between the blocks, estimated until the macro is drawn: the blocks' own wiring comes with
+* their extracted layouts
+Cw_pre_out pre_out vss 10f $ about 100 um from csa_core to the shaper
+Cw_ib_ota ib_ota vss 10f $ about 100 um from bias_dist to the shaper
+Cw_vref_sh vref_sh vss 10f $ about 100 um from bias_dist to the shaper
+Cw_out out vss 10f $ about 100 um from the shaper to the output pin
+Cw_sel sel vss 10f $ about 100 um from the level shifter to the shaper
+Cw_sel_b sel_b vss 10f $ beside sel
+
 .ends metsdd_channel

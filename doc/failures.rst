@@ -337,3 +337,53 @@ The planted OTA fault gave no figure at fast_cold
    by 75 to 85 %, and signoff counts a row without a figure as an error, not a catch. The fault is
    now judged by the project's row model_typ, the model row at typ alone, where it misses by 81 %.
    The nominal shaper's phase margin is unchanged (80.2 deg at typ, 78.6 at fast_cold).
+
+Drawn blocks
+------------
+
+Figures in this section come from the extracted blocks: ``signoff run signoff/BLOCK.toml --only
+drawn`` for the wiring, ``signoff sim`` on ``signoff/metsdd.toml`` at typ for the channel.
+
+bias_dist failed LVS on its wire loads
+   The schematic still held the estimated wire capacitors (``Cw_gate``, ``Cw_cas``, ``Cw_vref_top``),
+   which LVS refuses as ideal elements. They are removed from every drawn block, whose extraction now
+   carries its wiring; the estimates of the wires between blocks (pre_out, ib_ota, vref_sh, out, sel
+   and sel_b) moved to the top level, ``circuits/metsdd_channel.spice``, until the macro is drawn.
+
+reset_sw failed TM1.a on the slope capacitor's strap
+   The MIM strap is 1.64 um wide (TM1.a) and began at the middle of the plate, but the top plate of
+   the 1.92 um slope capacitor is only 1.26 um wide, so the union left a notch under 1.64 um. On a
+   plate narrower than 2.3 um the strap now covers the whole plate.
+
+reset and reset_b stubs beside the input's
+   In the first reset_sw layout the preset's gate stub (the input) ran 0.6 um from its own source
+   stub (reset), and the switch's drain stub (the input) 0.6 um from its gate stub (reset_b): 1.93 fF
+   from the input to reset and 1.43 fF to reset_b. The input's stubs now stand 1.8 um from those of
+   reset and reset_b (0.91 and 0.40 fF; 0.89 fF of the first is the preset device's own long gate,
+   which a layout without it showed at 0.02 fF).
+
+out_fb beside series cut the gain by 3 %
+   In the shaper's capacitor array the tracks of out_fb and series ran side by side in every
+   channel, 43 fF apart, which adds to C2 as seen from summing: the channel's gain fell from 49.6
+   (shaper schematic) to 48.0 mV/fC and the peaking time rose from 1.009 to 1.040 us. out_fb and
+   series now lie on opposite sides of vss and summing (7 fF): 48.3 mV/fC and 1.032 us with every
+   block drawn.
+
+The forced low-I0 wake-up could not find its device
+   The wake-up deck forced I0 low by altering ``@n.xch.xbias.xmmfd.nsg13_hv_nmos[w]``, a schematic
+   device. Drawn as 18 single-finger units, the diode has numbered names in the extracted netlist.
+   The forced run is now a command bench, ``metsdd.wakeup_forced``, which finds the units in the
+   netlist by their connections and alters each; the deck itself stops if asked to force I0.
+
+decay_small_signal missed at 2.23 %
+   With every block drawn the fitted decay (101.9 us at typ) stood 2.23 % above Cf N Ut/(I_L + I0),
+   where Cf came from the charge over the peak of pre_out. The peak, 0.18 us after the injection,
+   holds the preamplifier's overshoot (65.4 against 62.9 mV settled), which is no charge on Cf. The
+   step is now read 1 us after the injection, when the preamplifier has settled, and taken back to
+   the injection with the fitted constant: 1.75 % at typ on the same run.
+
+Planted faults that changed only a schematic
+   ``ota_mirror`` and ``range_switch_select`` patched ``circuits/shaper.spice`` alone. With the
+   shaper drawn the benches simulate its extracted layout, so the slip would not have reached the
+   simulation, and LVS would have failed first. Both patches now change the layout script as well,
+   and the faults rebuild the layouts (``build = "make gds"``).

@@ -2,10 +2,8 @@
 import os
 import sys
 
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
-sys.path[:0] = [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from rows import STUB_PITCH, Sheet  # noqa: E402
 
 PORTS = "in pre_out pre_fb ib_core ib_mf en en_b en_i en_i_b reset vddi vdda vss".split()
 
@@ -106,164 +104,20 @@ ROWS = [
                      "XMloadbyp", "XMinvp", "XCloadfilt"])]),
 ]
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-          "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-          "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
-LABEL = (30, 25)
-STUB_PITCH = 0.6
-TRACK_PITCH = 0.5
-TAP_PITCH = 20.0
-GRID = 0.005
 # a free track on either side: the input, and ib_mf, whose 0.3 nA cannot drive coupled charge
 SPACED = {"in", "ib_mf"}
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("csa_core")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-stubs = []
-tracks = {}
 
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x0, y0, x1, y1):
-    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
-    top.shapes(index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(layer, x, y, size):
-    x, y = snap(x), snap(y)
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def place(name, x, y, rotation=0, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None or cell.bbox().empty():
-        sys.exit(f"csa_core.py: PCell {name} {params} came back empty")
-    trans = db.DCplxTrans(1, rotation, False, snap(x), snap(y))
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return {layer: sorted((shape.dbbox().transformed(trans) for shape in cell.shapes(index[layer]).each()
-                           if not shape.is_text()), key=lambda box: (box.left, box.bottom))
-            for layer in ("Activ", "GatPoly", "Metal1")}
-
-
-def terminal(net, x, y, start):
-    """A via stack from start up to Metal3 at (x, y); the stub to the net's track is drawn with the row's channel."""
-    if start == "Metal1":
-        square("Metal1", x, y, 0.3)
-        square("Via1", x, y, 0.19)
-        square("Metal2", x, y, 0.38)
-    if start == "Metal5":
-        square("Via4", x, y, 0.19)
-        square("Metal4", x, y, 0.38)
-        square("Via3", x, y, 0.19)
-    else:
-        square("Via2", x, y, 0.19)
-    stubs.append((net, x, y))
-
-
-def transistor(name, x, y):
-    kind, nets, w, l, ng = MOS[name]
-    drain, gate, source, body = nets.split()
-    shapes = place(kind, x, y, w=w, l=l, ng=str(ng))
-    activ = shapes["Activ"][0]
-    for box in shapes["Activ"]:
-        activ += box
-    strips = [(box.left + box.right) / 2 for box in shapes["Metal1"]]
-    gates = shapes["GatPoly"]
-    top_y, middle = activ.top, snap((activ.bottom + activ.top) / 2)
-    xs = strips[0]
-    xg = xs + STUB_PITCH
-    xd = max(xg + STUB_PITCH, strips[1])
-
-    # sources to a bar under the Activ
-    for strip in strips[0::2]:
-        rect("Metal1", strip - 0.08, y - 0.6, strip + 0.08, y + 0.1)
-    rect("Metal1", xs - 0.15, y - 0.62, strips[0::2][-1] + 0.15, y - 0.32)
-    terminal(source, xs, y - 0.47, "Metal1")
-
-    # gates to a poly bar over the Activ
-    rect("GatPoly", gates[0].left, top_y + 0.1, gates[-1].right, top_y + 0.62)
-    contacts = [box.left + 0.2 for box in gates]
-    for contact in contacts:
-        square("Cont", contact, top_y + 0.41, 0.16)
-    rect("Metal1", min(contacts + [xg]) - 0.15, top_y + 0.27, max(contacts + [xg]) + 0.15, top_y + 0.55)
-    terminal(gate, xg, top_y + 0.41, "Metal1")
-
-    # drains to a Metal2 strap across the Activ
-    for strip in strips[1::2]:
-        square("Metal1", strip, middle, 0.3)
-        square("Via1", strip, middle, 0.19)
-    rect("Metal2", min(strips[1] - 0.15, xd - 0.6), middle - 0.1, max(strips[1::2][-1], xd) + 0.15, middle + 0.1)
-    terminal(drain, xd, middle, "Metal2")
-    return max(activ.right, xd + 0.2), top_y + 0.62, body
-
-
-def taps(kind, net, x0, x1, y):
-    """Taps every TAP_PITCH from x0 to x1 on one Metal1 rail; the first tap carries the stub."""
-    count = int((x1 - x0) // TAP_PITCH) + 1
-    step = (x1 - x0) / max(count - 1, 1)
-    for k in range(count):
-        place("ntap1" if kind == "p" else "ptap1", snap(x0 + k * step), y, w="1u", l="1u")
-    rect("Metal1", x0 + 0.08, y + 0.35, x1 + 0.92, y + 0.65)
-    terminal(net, x0 + 0.5, y + 0.5, "Metal1")
-
-
-def channel(y):
-    """Tracks for the nets of the stubs drawn since the last channel, and the stubs up to them."""
-    nets = sorted({net for net, _, _ in stubs}, key=NETS.index)
-    xs = sorted(x for _, x, _ in stubs)
-    if any(b - a < STUB_PITCH - 1e-6 for a, b in zip(xs, xs[1:])):
-        sys.exit(f"csa_core.py: stubs closer than {STUB_PITCH} um near y = {y:.2f}")
-    level, slot = {}, 0
-    for net in nets:
-        slot += 1 + (net in SPACED)
-        level[net] = y + TRACK_PITCH * slot
-        slot += net in SPACED
-    for net, x, y0 in stubs:
-        rect("Metal3", x - 0.1, y0 - 0.145, x + 0.1, level[net] + 0.145)
-        square("Via3", x, level[net], 0.19)
-    for net in nets:
-        end = max(x for name, x, _ in stubs if name == net)
-        rect("Metal4", RISER[net] - 0.15, level[net] - 0.1, end + 0.15, level[net] + 0.1)
-        square("Via3", RISER[net], level[net], 0.19)
-        tracks.setdefault(net, []).append(level[net])
-    stubs.clear()
-    return y + TRACK_PITCH * (slot + 1)
-
-
-def mos_row(kind, groups, x, y):
-    """One row of devices, taps above them, n-wells around the p groups."""
-    spans, tops = [], []
-    for net, names in groups:
-        start = x
-        x += 2.5
-        for name in names:
-            # The replica array and Cf sit high in the row, so that the stubs
-            # of the input and of the Mf bias up to the channel stay short.
-            if name == "replica":
-                right, top_y = replica_array(x + 2.0, y + 9.0)
-                body = "vddi"
-            elif name in CAPACITORS:
-                right, top_y = capacitor(name, x + 2.2, y + 5.0)
-                body = net
-            else:
-                right, top_y, body = transistor(name, x, y)
-            if body != (net if kind == "p" else "vss"):
-                sys.exit(f"csa_core.py: {name} has its body on {body}, not on {net}")
-            tops.append(top_y)
-            x = right + 1.0
-        spans.append((net, start, x - 0.38))
-        x += 2.5
-    tap_y = max(tops) + 1.0
-    for net, start, end in spans:
-        taps(kind, net, start + 1.24, end - 2.24, tap_y)
-        if kind == "p":
-            rect("NWell", start, y - 0.62, end, tap_y + 2.24)
-    return x, tap_y + 2.24
+def draw(name, x, y):
+    # The replica array and Cf sit high in the row, so that the stubs
+    # of the input and of the Mf bias up to the channel stay short.
+    if name == "replica":
+        right, top_y = replica_array(x + 2.0, y + 9.0)
+        return right, top_y, "vddi"
+    if name in CAPACITORS:
+        right, top_y = capacitor(name, x + 2.2, y + 5.0)
+        return right, top_y, "vddi"
+    return sheet.transistor(MOS[name], x, y)
 
 
 def replica_array(x, y):
@@ -271,55 +125,55 @@ def replica_array(x, y):
     pitch, row_pitch, middle = 2.89, 0.55, 5
     for c in range(11):
         for r in range(3):
-            place("pmosHV", x + c * pitch, y + r * row_pitch, w="0.3u", l="2u", ng="1")
+            sheet.place("pmosHV", x + c * pitch, y + r * row_pitch, w="0.3u", l="2u", ng="1")
     left = [x + c * pitch + 0.15 for c in range(11)]
     right = [x + c * pitch + 2.53 for c in range(11)]
     rows = [y + r * row_pitch + 0.15 for r in range(3)]
     for c in range(11):
         if c == middle:
             continue
-        rect("Metal1", left[c] - 0.13, y, left[c] + 0.13, rows[2] + 0.15)
-        rect("Metal1", right[c] - 0.13, y, right[c] + 0.13, rows[2] + 0.15)
-        square("Via1", left[c], rows[0], 0.19)
-        square("Via1", right[c], rows[2], 0.19)
+        sheet.rect("Metal1", left[c] - 0.13, y, left[c] + 0.13, rows[2] + 0.15)
+        sheet.rect("Metal1", right[c] - 0.13, y, right[c] + 0.13, rows[2] + 0.15)
+        sheet.square("Via1", left[c], rows[0], 0.19)
+        sheet.square("Via1", right[c], rows[2], 0.19)
 
     # The straps break in the middle column, where each strip of Mf and of
     # the copies above and below it takes a via stack of its own.
     for row in rows:
-        square("Metal1", left[middle], row, 0.3)
-        square("Metal1", right[middle], row, 0.3)
+        sheet.square("Metal1", left[middle], row, 0.3)
+        sheet.square("Metal1", right[middle], row, 0.3)
     for side, row in ((left, 0), (right, 0), (left, 1), (right, 1), (left, 2), (right, 2)):
-        square("Via1", side[middle], rows[row], 0.19)
-    rect("Metal2", left[0] - 0.15, rows[0] - 0.1, right[middle] - 0.35, rows[0] + 0.1)
-    rect("Metal2", right[middle] + 0.35, rows[0] - 0.1, left[-1] + 0.15, rows[0] + 0.1)
-    rect("Metal2", right[0] - 0.15, rows[2] - 0.1, left[middle] - 0.35, rows[2] + 0.1)
-    rect("Metal2", left[middle] + 0.35, rows[2] - 0.1, right[-1] + 0.15, rows[2] + 0.1)
-    rect("Metal2", right[middle] - 0.1, rows[0] - 0.65, right[middle] + 0.1, rows[0] + 0.145)
-    rect("Metal2", left[middle] - 0.1, rows[2] - 0.145, left[middle] + 0.1, rows[2] + 0.65)
-    rect("Metal2", left[middle] - 0.15, rows[1] - 0.1, left[middle] + 0.9, rows[1] + 0.1)
-    rect("Metal2", right[middle] - 1.0, rows[1] - 0.1, right[middle] + 0.15, rows[1] + 0.1)
+        sheet.square("Via1", side[middle], rows[row], 0.19)
+    sheet.rect("Metal2", left[0] - 0.15, rows[0] - 0.1, right[middle] - 0.35, rows[0] + 0.1)
+    sheet.rect("Metal2", right[middle] + 0.35, rows[0] - 0.1, left[-1] + 0.15, rows[0] + 0.1)
+    sheet.rect("Metal2", right[0] - 0.15, rows[2] - 0.1, left[middle] - 0.35, rows[2] + 0.1)
+    sheet.rect("Metal2", left[middle] + 0.35, rows[2] - 0.1, right[-1] + 0.15, rows[2] + 0.1)
+    sheet.rect("Metal2", right[middle] - 0.1, rows[0] - 0.65, right[middle] + 0.1, rows[0] + 0.145)
+    sheet.rect("Metal2", left[middle] - 0.1, rows[2] - 0.145, left[middle] + 0.1, rows[2] + 0.65)
+    sheet.rect("Metal2", left[middle] - 0.15, rows[1] - 0.1, left[middle] + 0.9, rows[1] + 0.1)
+    sheet.rect("Metal2", right[middle] - 1.0, rows[1] - 0.1, right[middle] + 0.15, rows[1] + 0.1)
     gate_centre = [x + c * pitch + 1.34 for c in range(11)]
-    terminal("vrep", gate_centre[2], rows[0], "Metal2")
-    terminal("vrep", gate_centre[8], rows[0], "Metal2")
-    terminal("ib_mf", gate_centre[1], rows[2], "Metal2")
-    terminal("ib_mf", gate_centre[9], rows[2], "Metal2")
-    terminal("ib_mf", right[middle], rows[0], "Metal2")
-    terminal("vrep", left[middle], rows[2], "Metal2")
-    terminal("tap", left[middle] + 0.75, rows[1], "Metal2")
-    terminal("in", right[middle] - 0.85, rows[1], "Metal2")
+    sheet.terminal("vrep", gate_centre[2], rows[0], "Metal2")
+    sheet.terminal("vrep", gate_centre[8], rows[0], "Metal2")
+    sheet.terminal("ib_mf", gate_centre[1], rows[2], "Metal2")
+    sheet.terminal("ib_mf", gate_centre[9], rows[2], "Metal2")
+    sheet.terminal("ib_mf", right[middle], rows[0], "Metal2")
+    sheet.terminal("vrep", left[middle], rows[2], "Metal2")
+    sheet.terminal("tap", left[middle] + 0.75, rows[1], "Metal2")
+    sheet.terminal("in", right[middle] - 0.85, rows[1], "Metal2")
 
     # gates of every column on one poly bar
     bar = rows[2] + 0.25
-    rect("GatPoly", x + 0.34, bar, x + 10 * pitch + 2.34, bar + 0.6)
-    square("Cont", gate_centre[3], bar + 0.35, 0.16)
-    terminal("vfp", gate_centre[3], bar + 0.35, "Metal1")
+    sheet.rect("GatPoly", x + 0.34, bar, x + 10 * pitch + 2.34, bar + 0.6)
+    sheet.square("Cont", gate_centre[3], bar + 0.35, 0.16)
+    sheet.terminal("vfp", gate_centre[3], bar + 0.35, "Metal1")
 
     # n-well taps at both ends
     end = x + 10 * pitch + 2.68
     for tap_x in (x - 2.0, end + 1.0):
-        place("ntap1", tap_x, y + 0.2, w="1u", l="1u")
-        terminal("vddi", tap_x + 0.5, y + 0.7, "Metal1")
-    rect("NWell", x - 3.24, y - 1.04, end + 2.24, y + 2.44)
+        sheet.place("ntap1", tap_x, y + 0.2, w="1u", l="1u")
+        sheet.terminal("vddi", tap_x + 0.5, y + 0.7, "Metal1")
+    sheet.rect("NWell", x - 3.24, y - 1.04, end + 2.24, y + 2.44)
     return end + 2.0, bar + 0.6
 
 
@@ -327,73 +181,41 @@ def resistors(x, y):
     pitch = 1.5
     for k, (name, nets, length) in enumerate(RESISTORS):
         row = y + k * pitch
-        pads = place("rhigh", x, row + 0.5, rotation=270, w="0.5u", l=length, b="0")["Metal1"]
+        pads = sheet.place("rhigh", x, row + 0.5, rotation=270, w="0.5u", l=length, b="0")["Metal1"]
         for pad, net, side in zip((pads[0], pads[-1]), nets.split(), (-1, 1)):
             centre = (pad.bottom + pad.top) / 2
             stub_x = (pad.left - 1.0 - STUB_PITCH * k) if side < 0 else (pad.right + 1.0 + STUB_PITCH * k)
-            rect("Metal1", min(stub_x - 0.15, pad.left), centre - 0.13, max(stub_x + 0.15, pad.right), centre + 0.13)
-            terminal(net, stub_x, centre, "Metal1")
+            sheet.rect("Metal1", min(stub_x - 0.15, pad.left), centre - 0.13, max(stub_x + 0.15, pad.right), centre + 0.13)
+            sheet.terminal(net, stub_x, centre, "Metal1")
     return x + 86 + STUB_PITCH * len(RESISTORS) + 1.0, y + len(RESISTORS) * pitch
 
 
 def capacitor(name, x, y):
     nets, side = CAPACITORS[name]
     upper, lower = nets.split()
-    size = f"{side}u"
-    place("cmim", x, y, w=size, l=size)
-
-    # bottom plate through a Metal5 tab on the side, away from the top plate's
-    rect("Metal5", x - 1.6, y + side / 2 - 0.3, x - 0.5, y + side / 2 + 0.3)
-    terminal(lower, x - 1.3, y + side / 2, "Metal5")
-
-    # top plate out over the edge in TopMetal1, down to a Metal5 island
-    centre = x + side / 2
-    rect("TopMetal1", centre - 0.82, y + side / 2, centre + 0.82, y + side + 2.6)
-    rect("Metal5", centre - 0.4, y + side + 1.3, centre + 0.4, y + side + 2.2)
-    square("TopVia1", centre, y + side + 1.85, 0.42)
-    terminal(upper, centre, y + side + 1.45, "Metal5")
-    return x + side + 0.6, y + side + 2.6
+    return sheet.capacitor(upper, lower, side, x, y)
 
 
 # The input runs between vss and vddi, in the risers and in every channel, because a few fF from
 # vdda to the input bring vdda's ripple to the output. pre_fb and pre_out follow vddi, away from the
 # vdda-side nodes that float while vdda is still down and vddi comes up.
-NETS = ["vss", "in", "vddi", "pre_fb", "pre_out", "vdda"]
 TERMINALS = [entry[1] for entry in MOS.values()] + [entry[1] for entry in RESISTORS] + \
     [entry[0] for entry in CAPACITORS.values()]
-NETS += sorted({net for nets in TERMINALS for net in nets.split()} - set(NETS))
-RISER, slot = {}, 0
-for net in NETS:
-    slot += net in SPACED
-    RISER[net] = 1.0 + TRACK_PITCH * slot
-    slot += 1 + (net in SPACED)
-LEFT = RISER[NETS[-1]] + 3.0
+sheet = Sheet("csa_core", ["vss", "in", "vddi", "pre_fb", "pre_out", "vdda"], TERMINALS, SPACED)
 
 # transistor rows
 y, right = 2.0, 0.0
 for kind, groups in ROWS:
-    end, row_top = mos_row(kind, groups, LEFT, y)
+    end, row_top = sheet.mos_row(kind, groups, sheet.left, y, draw)
     right = max(right, end)
-    y = channel(row_top + 0.5) + 2.5
-rect("ThickGateOx", LEFT - 1.0, 0.5, right + 1.0, y - 3.0)
+    y = sheet.channel(row_top + 0.5) + 2.5
+sheet.rect("ThickGateOx", sheet.left - 1.0, 0.5, right + 1.0, y - 3.0)
 
 # divider and compensation capacitor, tops level under their channel
 y += 2.0
 side = CAPACITORS["XCcomp"][1]
-x, _ = resistors(LEFT + 5.0, y + side + 2.6 - len(RESISTORS) * 1.5)
+x, _ = resistors(sheet.left + 5.0, y + side + 2.6 - len(RESISTORS) * 1.5)
 x, row_top = capacitor("XCcomp", x + 4.0, y)
-channel(row_top + 1.0)
+sheet.channel(row_top + 1.0)
 
-# risers and port labels
-for net, levels in tracks.items():
-    low, high = min(levels), max(max(levels), min(levels) + 0.6)
-    rect("Metal3", RISER[net] - 0.1, low - 0.145, RISER[net] + 0.1, high + 0.145)
-    if net in PORTS:
-        top.shapes(layout.layer(*LABEL)).insert(db.DText(net, RISER[net], low))
-missing = set(PORTS) - set(tracks)
-if missing:
-    sys.exit(f"csa_core.py: no track for {sorted(missing)}")
-
-layout.write(sys.argv[1])
-box = top.dbbox()
-print(f"csa_core: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
+sheet.finish(PORTS, sys.argv[1])

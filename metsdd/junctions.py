@@ -72,8 +72,11 @@ def flat_devices(folder=CIRCUITS):
     top_map = dict(zip(top_ports, BENCH_NETS))
     devices = []
     for fields in top_lines:
+        # the estimated loads of the wires between blocks are capacitors, with no junction and no DC path
+        if fields[0].lower().startswith("c"):
+            continue
         if not fields[0].lower().startswith("x"):
-            raise NetlistError(f"{TOP} holds a device ({fields[0]}); it only wires blocks")
+            raise NetlistError(f"{TOP} holds a device ({fields[0]}); it only wires blocks and loads wires")
         nets, cell = instance_nets(fields)
         if cell not in cells:
             raise NetlistError(f"{TOP}: no subcircuit {cell}")

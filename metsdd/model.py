@@ -45,8 +45,8 @@ def compile_model(folder):
     return target
 
 
-def write_spiceinit(folder, osdi):
-    """The kit's compact models, the project root as source path, one thread and the model."""
+def write_spiceinit(folder, osdi=None):
+    """The kit's compact models, the project root as source path, one thread and the model if any."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SimulationError("PDK_ROOT is not set")
@@ -55,7 +55,8 @@ def write_spiceinit(folder, osdi):
         raise SimulationError(f"no compiled kit models under {pdk}")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {path}" for path in kit]
-    lines += [f"osdi {osdi}", f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    lines += [f"osdi {osdi}"] if osdi else []
+    lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

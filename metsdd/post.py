@@ -188,6 +188,11 @@ def i0(folder):
     emit("n_ut_mv", n_ut * 1e3)
 
 
+# time after the injection at which the preamplifier's own response has settled (its loop crosses
+# unity near 30 MHz; the overshoot peaks about 0.2 us after the injection and is gone by 0.5 us)
+DECAY_SETTLE = 1e-6
+
+
 def decay(folder):
     figures = read_figures(folder / "figures.txt")
     data = read_columns(folder / "tail.txt", ["v(pre_out)", "i(vsense)", "v(pulse)"])
@@ -208,11 +213,15 @@ def decay(folder):
     step = float(np.max(v[t > t_inject]) - baseline)
     tau, used = fit_decay(t, v, baseline, step, t_after=t_inject)
     i0, n_ut = fitted_i0(figures)
-    # small-signal value: Cf from the step and the delivered charge, Mf's resistance N*Ut/(I_L + I0) from
-    # the DC levels
-    tau_small_signal = charge / step * n_ut / (figures["tail_leak_a"] + i0)
+    # small-signal value: Cf from the delivered charge and the settled step, Mf's resistance
+    # N*Ut/(I_L + I0) from the DC levels. The peak holds the preamplifier's overshoot, 1 to 2.5 mV of
+    # 66 mV in the drawn channel, which is no charge on Cf; the step is read once that has settled,
+    # 1 us after the injection, and taken back to the injection with the fitted constant.
+    settled = (float(np.interp(t_inject + DECAY_SETTLE, t, v)) - baseline) * math.exp(DECAY_SETTLE / tau)
+    tau_small_signal = charge / settled * n_ut / (figures["tail_leak_a"] + i0)
     emit("charge_fc", charge * 1e15)
     emit("step_mv", step * 1e3)
+    emit("step_settled_mv", settled * 1e3)
     emit("fit_samples", used)
     emit("tau_us", tau * 1e6)
     emit("tau_small_signal_us", tau_small_signal * 1e6)
