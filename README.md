@@ -37,10 +37,28 @@ between the two. The preset in reset_sw is a PMOS capacitor whose charge follows
 with a MIM that sets its temperature slope, so that pre_out lands just below its 100 pA level after
 the reset at any supply and temperature.
 
-csa_core is drawn (`layout/csa_core.py`, one klayout.db script) and every channel bench runs it
-extracted from that layout, with the other blocks as schematics.
+Five of the six leaf blocks are drawn, each by its own short klayout.db script in `layout/` on the
+kit's PCells (`layout/rows.py` holds the steps they share: devices in rows, a Metal4 track per net
+above each row, Metal3 risers at the left), and every channel bench runs them extracted from those
+layouts. The supply monitor, `supply_mon`, is not drawn yet and runs as its schematic.
+
+| Block | Area (BLOCK.area_um2) | What the layout holds |
+|---|---|---|
+| csa_core | 56,655 um2 | Mf at the centre of its 32 replica copies; the input between vss and vddi in every track set |
+| shaper | 65,975 um2 | the input pair (8 + 8 units) and the mirror load (2 + 2) interdigitated as common centroids with dummies; R1s, R2s, R1f and R2f as 32 unit resistors of 1 by 18.83 um side by side; C1 (13 units) and C2 (6) in one 5 by 5 MIM array, symmetric about its centre, with six dummies at the edges |
+| bias_dist | 35,301 um2 | the gate-line mirror (10 + 5 + 2 units) as one common-centroid row with the first ib_mf divider stage's ten units among them; the second stage's five series units interleaved with its 18 diode units |
+| reset_sw | 1,195 um2 | one 0.6 um drain of the switch on the input, an n-tap guard ring on vddi inside the well and a p-tap ring on vss around it |
+| level_shift | 922 um2 | one cell for the four shifters, its two cross-coupled halves placed mirrored about the input inverter |
+
+The areas are those that `signoff run` prints for each block (LVS's CELL.area_um2). Each block's
+own configuration, `signoff/BLOCK.toml`, runs its DRC in both of the kit's decks, LVS, extraction and
+its one row with that block alone drawn. The layouts:
 
 ![csa_core layout](doc/csa_core_layout.png)
+![shaper layout](doc/shaper_layout.png)
+![bias_dist layout](doc/bias_dist_layout.png)
+![reset_sw layout](doc/reset_sw_layout.png)
+![level_shift layout](doc/level_shift_layout.png)
 
 ## Results
 
