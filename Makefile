@@ -30,10 +30,14 @@ seq:
 # drawn blocks, each from its own klayout.db script (layout/rows.py holds the steps they share)
 gds: $(GDS)
 
+# The kit's PCell library writes and removes a fixed file in /tmp as it loads, so two scripts loading
+# it at once (the planted faults build their copies side by side) break each other: one lock for all.
+PCELL_LOCK ?= /tmp/metsdd-pcell.lock
+
 build/layout/%.gds: layout/%.py layout/rows.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make gds: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
 	@mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/$*.py $@
+	flock $(PCELL_LOCK) $(KLAYOUT_PYTHON) layout/$*.py $@
 
 # every drawn block: DRC in both of the kit's decks, Magic extraction and netgen LVS, one core, and a
 # picture of each layout in doc/

@@ -71,8 +71,9 @@ alter rbias_en_drive = 1k
 alter rreset_drive = 1k
 alter rbias_en_force = 1e12
 alter rreset_force = 1e12
+* 10 fA, as the configuration's own tolerance (see signoff/metsdd.toml)
 if leak_a >= 3e-12
-  option abstol=1e-15
+  option abstol=1e-14
 end
 
 * The d_cosim model is not evaluated in the operating point, so the transient starts with reset

@@ -71,6 +71,12 @@ The extracted Cf is 15.4 fF against 15 fF drawn, so with the shaper gain C1/C2 o
 of 2.18, and R2s grows with it so that R2s C2 still equals R1s C1. The channel then gives about
 50 mV/fC at typ.
 
+For the drawn shaper both ratios are made of whole units: C1 is 13 and C2 6 MIM units of 0.385 pF
+(5.0 and 2.31 pF, C1/C2 = 2.17), and R1s is 6 and R2s 13 unit resistors of 28.0 kohm (168 and 364
+kohm), so R2s C2 = R1s C1 holds by the unit counts alone, whatever the process does to a unit. The
+channel gave 49.6 mV/fC at typ with this shaper as a schematic and 48.3 mV/fC with all five blocks
+extracted (``signoff sim`` of the channel bench, typ, the layouts of this release).
+
 The error of the shaper baseline at ready grows with the shaper gain, because from a start above
 its settled level the output approaches G·τ·N·Ut/t. At 33 us between the release and ready the
 largest error over mismatch was 4.09 mV at slow_cold and 10 pA, which the higher gain would raise to
@@ -101,23 +107,24 @@ not help until I0 falls, so the second range is 0.5 us.
 tsel, a static 1.2 V input, goes through a third level_shift instance to sel and sel_b at vdda
 levels. In the shaper, sel closes a second resistor across each of R1s and R2s:
 
-- R1f (rhigh 1 x 70 um, about 104 kohm) is in series with a PMOS switch (4/0.45) on the pre_out side,
+- R1f (4 unit resistors, about 112 kohm) is in series with a PMOS switch (4/0.45) on the pre_out side,
   where the level is 2.0 to 2.9 V and a PMOS with its gate at 0 V has 2 V of overdrive. Its well is
   on vddi, like every other diffusion on pre_out (see below).
-- R2f (two rhigh 1 x 77 um, about 228 kohm) is in series with an NMOS switch (2/0.45) on the
+- R2f (9 unit resistors, about 252 kohm) is in series with an NMOS switch (2/0.45) on the
   summing-node side, where the level is vref_sh and nearly constant, so the switch resistance does
   not follow the signal. Its body is on vss.
 
 Each switch is about 2 kohm, 1 to 2 % of its branch, and its junctions hold well under 1 pA even
 at 70 C, which moves the summing node by microvolts. The resistors keep the ratio R1/R2 = C2/C1 in
-both ranges, so the gain changes only through the OTA's own delay. The resistors were set for a
+both ranges within 2 % (with both switches R2/R1 is 2.20 in the short range against C1/C2 = 2.17),
+so the gain changes only through the OTA's own delay. The resistors were set for a
 0.5 us peaking time at typ with the switches in place, because the OTA's closed loop adds about
 0.17 us that does not scale. Switching resistors rather than capacitors keeps the switches out of
 the signal path at high frequency. The OTA's feedback factor at its crossover falls from 0.86 to
 about 0.76 in the short range, so its phase margin rises.
 
 A change of tsel while awake couples the switch gates' charge into the summing node (a few fF on a
-3.3 V step over the 2.29 pF C2, about 3 mV at the output), which decays with the shaper's own time
+3.3 V step over the 2.31 pF C2, about 3 mV at the output), which decays with the shaper's own time
 constants.
 
 The model carries the range through its fit. The model bench characterises the transistors at the

@@ -378,9 +378,36 @@ this design.
 Layout
 ------
 
-csa_core is drawn (``layout/csa_core.py``): Mf at the centre of its 32 replica copies in a 3 by 11
-array, MN1 beside M1 in an n-well of their own on vddi, the five divider units interleaved, and Cf and
-the compensation as MIMs. The input's tracks run between vss and vddi, which leaves 0.77 fF from vdda
-to the input in the extraction. The rest of the channel is schematic in this release.
+Five of the six leaf blocks are drawn, each by its own klayout.db script in ``layout/`` on the kit's
+PCells, and each passes DRC in both of the kit's decks and LVS against its schematic
+(``signoff run signoff/BLOCK.toml``). The supply monitor is not drawn yet and runs as its schematic.
+
+- csa_core (``layout/csa_core.py``, 56,655 um2): Mf at the centre of its 32 replica copies in a 3 by
+  11 array, MN1 beside M1 in an n-well of their own on vddi, the five divider units interleaved, and
+  Cf and the compensation as MIMs. The input's tracks run between vss and vddi, which leaves 0.77 fF
+  from vdda to the input in the extraction.
+- shaper (``layout/shaper.py``, 65,975 um2): the input pair as sixteen 10/1 um units interleaved
+  ABBA with a dummy at each end, the mirror load as four 5/2 um units in the same way. R1s, R2s, R1f
+  and R2f are 6, 13, 4 and 9 unit resistors of 1 by 18.83 um, side by side in one orientation, so that
+  R2s/R1s = 13/6. C1 and C2 are 13 and 6 MIM units of 15.96 um in one 5 by 5 array, symmetric about
+  its centre, with six dummies at the edges, so that C1/C2 = 13/6 and the pole-zero cancellation
+  rests on ratios of whole units. The range switches have one diffusion each on pre_out and summing.
+- bias_dist (``layout/bias_dist.py``, 35,301 um2): the gate-line mirror's 17 units (ib_core 10, ib_ota
+  5, the input 2) in one row symmetric about its centre, with the first ib_mf divider stage's ten
+  series units among them; the cascodes above in the same order; the second stage's five series units
+  interleaved with its 18 diode units.
+- reset_sw (``layout/reset_sw.py``, 1,195 um2): the switch's one 0.6 um drain on the input, an n-tap
+  guard ring on vddi inside the well, a p-tap ring on vss around it, and the input's stubs 1.8 um from
+  those of reset and reset_b.
+- level_shift (``layout/level_shift.py``, 922 um2): one cell for the four shifters, its two
+  cross-coupled halves placed mirrored about the input inverter.
 
 .. image:: csa_core_layout.png
+
+.. image:: shaper_layout.png
+
+.. image:: bias_dist_layout.png
+
+.. image:: reset_sw_layout.png
+
+.. image:: level_shift_layout.png

@@ -387,3 +387,38 @@ Planted faults that changed only a schematic
    shaper drawn the benches simulate its extracted layout, so the slip would not have reached the
    simulation, and LVS would have failed first. Both patches now change the layout script as well,
    and the faults rebuild the layouts (``build = "make gds"``).
+
+pre_out 170 mV off at ready after power-up
+   With every block drawn, the powerup bench (typ) showed pre_out 170 mV above its settled level at
+   ready and still 1.2 mV off at the end of the record, so the post refused the run at four corners.
+   The second ib_mf divider stage's five series units were spread among its 18 diode units, and each
+   inner node of that 0.3 nA stack ran on a track from the row's left end to its units, 15 to 18 fF
+   beside the tracks of iref and vref_sh, which rise at power-up and lifted the nodes. Three
+   attempts, each a powerup run at typ (``signoff sim``, 100 pA, both supplies together):
+
+   1. The stack's inner nodes and the first stage's on tracks of their own length with no riser,
+      beside each other and a free track from the rest, and the chains in order along the row:
+      8 to 11 fF a node, pre_out 77 mV off at ready.
+   2. The five series units side by side at the centre of the diode units, their gate stubs 1.8 um
+      from the inner nodes' stubs, and ib_mf's track below vss, away from the gate line (4 fF before):
+      about 5 fF a node, pre_out 24.4 mV off.
+   3. The stack at the row's left end, nearest the risers, which halved ib_mf's 8.5 fF: 23.4 mV.
+      It left the two centroids 60 um apart for 1 mV, so the layout keeps the second attempt.
+
+   The row startup_pre_out (at most 20 mV) is missed at typ and stands on signoff/pending; before the
+   blocks were drawn it held 9.1 mV. What holds the remaining 15 mV has not been found.
+
+Newton at its rounding floor
+   The first clean-clone run of this layout took about 60 minutes in the channel's configuration
+   alone: a range_switch run at typ took 85 s for 12 us with about 15 Newton iterations a time point,
+   against 2 to 3 with any one block extracted. With abstol at 1 fA the rounding of the larger branch
+   currents in the bigger netlist left no node below the bound; at 10 fA (1 % of the smallest
+   leakage) the same run took 28 s with 2.9 iterations a point, and the powerup bench gave the same
+   figures at both tolerances. The configurations and the wake-up's transient now take 10 fA; the
+   decay's tail keeps 1 fA.
+
+The planted faults broke each other's layout builds
+   The faults run side by side, each building its layouts in its own copy, and the kit's PCell
+   library writes and removes one fixed file in /tmp as it loads: one build removed the file under
+   another, and range_switch_select ended as a failed build, which is no catch. The layout scripts
+   now run under one lock (``flock``) in the Makefile.

@@ -59,20 +59,22 @@ def mirrored(half, centre):
 
 # The mirror row is symmetric about its centre, so every group's centroid is the row's: ten C, five O
 # (one at the centre), two D, and the ten divider units V, which set ib_mf against D's current
-# density. The divider's units alternate from side to side down the chain.
+# density. The divider's chain runs along the row from its left end to its right, so that each of its
+# inner nodes joins two neighbouring units.
 MIRROR = mirrored(["V", "C", "O", "V", "C", "D", "V", "C", "O", "V", "C", "V", "C"], ["O"])
-left_units = [k for k in range(1, 11) if k % 2]
-right_units = [k for k in range(10, 0, -1) if not k % 2]
 slots = [i for i, unit in enumerate(MIRROR) if unit == "V"]
-for i, k in zip(slots, left_units + right_units):
+for k, i in enumerate(slots, 1):
     MIRROR[i] = f"V{k}"
 MIRROR = ["x"] + MIRROR + ["x"]
 # cascodes in the order of the units they sit on
 CASCODE = ["y"] + [{"C": "c", "O": "o", "D": "d"}[unit] for unit in MIRROR if unit in "COD"] + ["y"]
-# The second stage's five series units among its eighteen diode units, symmetric about the centre.
-SECOND = mirrored(["F", "F", "M", "F", "F", "F", "F", "M", "F", "F", "F"], ["M"])
-stack = iter(["M1", "M5", "M3", "M2", "M4"])
-SECOND = ["z"] + [next(stack) if unit == "M" else unit for unit in SECOND] + ["z"]
+# The second stage's five series units side by side at the centre of its eighteen diode units, so
+# both share one centroid. ib_mf and the stack's inner nodes carry 0.3 nA, and after power-up every
+# fF on them delays the replica's servo: spread among the diode units (at every fourth or fifth
+# place) the inner nodes' tracks held 8 to 11 fF each and pre_out was 77 mV off at ready at typ; side
+# by side they hold about 5 fF and pre_out was 24 mV off. The stack at the row's left end, nearest
+# the risers, halved ib_mf's 8.5 fF but gained only 1 mV, and left the two centroids 60 um apart.
+SECOND = ["z"] + ["F"] * 9 + ["M1", "M2", "M3", "M4", "M5"] + ["F"] * 9 + ["z"]
 
 ROWS = [
     ("n", [("vss", MIRROR)]),
@@ -87,10 +89,16 @@ CVREF = ("vref_sh vss", 26.0)
 
 TERMINALS = [entry[1] for entry in MOS.values()] + [RVREF[0], CVREF[0]]
 # ib_mf carries 0.3 nA and can drive no coupled charge, so its track has a free track on either side
-sheet = Sheet("bias_dist", ["vss", "ib_mf", "gate", "cas", "vdda"], TERMINALS, {"ib_mf"})
+LOCAL = [f"divider{k}" for k in range(1, 10)] + [f"mf_stack{k}" for k in range(1, 5)]
+STACK_UNITS = [f"M{k}" for k in range(1, 6)]
+# ib_mf takes the lowest track, with vss above it, away from the gate line, which rises at power-up
+sheet = Sheet("bias_dist", ["ib_mf", "vss", "gate", "cas", "vdda"], TERMINALS, {"ib_mf"}, LOCAL)
 
 
 def draw(name, x, y):
+    # the stack units' gate stubs midway along their 3 um gates, 1.8 um from the inner nodes' stubs
+    if name in STACK_UNITS:
+        return sheet.transistor(MOS[name], x, y, gate_offset=1.8)
     return sheet.transistor(MOS[name], x, y)
 
 

@@ -26,10 +26,11 @@ CAPACITORS = {"XCslope": ("in slope", 1.92)}
 # The input switch sits next to the slope plate and the preset, so the input's stubs stay short.
 ORDER = ["XMslopestep", "XMslopehold", "XMsw", "XCslope", "XMpre"]
 
-# NBL.a: an n-tap's Activ 1.24 um inside the n-well; NW.e: p-tap Activ well clear of the n-well
+# NBL.a: an n-tap's Activ 1.24 um inside the n-well
 WELL_MARGIN = 1.24
+# NW.f1 (0.62 um): the p-tap ring 1.5 um from the n-well
 PTAP_GAP = 1.5
-# Act.b and the implant edges: devices 1.2 um inside the guard ring
+# Act.b (0.21 um) with the taps' and the devices' implant edges between: devices 1.2 um inside the ring
 RING_GAP = 1.2
 RING = 1.0
 

@@ -12,7 +12,7 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), 
           "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
           "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
 LABEL = (30, 25)
-# M2.b (0.21 um) between the 0.38 um Metal2 pads of neighbouring stubs
+# Mn.b (0.21 um) between the 0.38 um Metal2 pads of neighbouring stubs
 STUB_PITCH = 0.6
 # Mn.b (0.21 um) between 0.2 um Metal4 tracks, with 0.09 um to spare
 TRACK_PITCH = 0.5
@@ -28,7 +28,9 @@ def snap(value):
 class Sheet:
     """One block's top cell. nets: the nets in track order, those named in first leading."""
 
-    def __init__(self, name, first, terminals, spaced=()):
+    def __init__(self, name, first, terminals, spaced=(), local=()):
+        """local: nets whose stubs all lie in one channel; their track runs between their own stubs and
+        has no riser, which keeps the capacitance of the nodes inside a stack small."""
         self.name = name
         self.layout = db.Layout()
         self.layout.dbu = 0.001
@@ -37,13 +39,20 @@ class Sheet:
         self.stubs = []
         self.tracks = {}
         self.spaced = set(spaced)
-        self.nets = list(first) + sorted({net for nets in terminals for net in nets.split()} - set(first))
+        self.local = set(local)
+        # local nets take the outermost tracks of each channel, beside each other and not beside the
+        # long tracks of the other nets
+        named = {net for nets in terminals for net in nets.split()} - set(first)
+        self.nets = list(first) + sorted(named - self.local) + sorted(named & self.local)
         self.riser, slot = {}, 0
         for net in self.nets:
+            if net in self.local:
+                continue
             slot += net in self.spaced
             self.riser[net] = 1.0 + TRACK_PITCH * slot
             slot += 1 + (net in self.spaced)
-        self.left = self.riser[self.nets[-1]] + 3.0
+        self.left = max(self.riser.values()) + 3.0
+        self.drawn_local = set()
 
     def fail(self, message):
         sys.exit(f"{self.name}.py: {message}")
@@ -68,7 +77,7 @@ class Sheet:
 
     def terminal(self, net, x, y, start):
         """A via stack from start up to Metal3 at (x, y); the stub to the net's track is drawn with the row's channel."""
-        if net not in self.riser:
+        if net not in self.riser and net not in self.local:
             self.fail(f"net {net} has no riser")
         if start == "Metal1":
             self.square("Metal1", x, y, 0.3)
@@ -137,8 +146,12 @@ class Sheet:
         xs = sorted(x for _, x, _ in self.stubs)
         if any(b - a < STUB_PITCH - 1e-6 for a, b in zip(xs, xs[1:])):
             self.fail(f"stubs closer than {STUB_PITCH} um near y = {y:.2f}")
-        level, slot = {}, 0
+        level, slot, apart = {}, 0, False
         for net in nets:
+            # a free track between the local nets and the rest
+            if net in self.local and not apart:
+                slot += 1
+                apart = True
             slot += 1 + (net in self.spaced)
             level[net] = y + TRACK_PITCH * slot
             slot += net in self.spaced
@@ -146,8 +159,14 @@ class Sheet:
             self.rect("Metal3", x - 0.1, y0 - 0.145, x + 0.1, level[net] + 0.145)
             self.square("Via3", x, level[net], 0.19)
         for net in nets:
-            end = max(x for name, x, _ in self.stubs if name == net)
-            self.rect("Metal4", self.riser[net] - 0.15, level[net] - 0.1, end + 0.15, level[net] + 0.1)
+            xs = [x for name, x, _ in self.stubs if name == net]
+            if net in self.local:
+                if net in self.drawn_local:
+                    self.fail(f"local net {net} has stubs in two channels")
+                self.drawn_local.add(net)
+                self.rect("Metal4", min(xs) - 0.15, level[net] - 0.1, max(xs) + 0.15, level[net] + 0.1)
+                continue
+            self.rect("Metal4", self.riser[net] - 0.15, level[net] - 0.1, max(xs) + 0.15, level[net] + 0.1)
             self.square("Via3", self.riser[net], level[net], 0.19)
             self.tracks.setdefault(net, []).append(level[net])
         self.stubs.clear()

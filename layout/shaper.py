@@ -45,7 +45,8 @@ UNIT_R = ("1u", "18.83u")
 CHAINS = [("pre_out_fast series", 4), ("pre_out series", 6), ("out_fb summing", 13), ("out_fb summing_fast", 9)]
 # single resistors: terminals, w, l, b
 SINGLES = [("ib_ota pbias", "0.5u", "42.3u", "1"), ("stage1 miller", "1u", "1.5u", "0")]
-# Rhigh units 1.4 um wide with their EXTBlock, 0.6 um apart
+# EXTB.b (0.31 um): the units' EXTBlock reaches 0.2 um beyond each 1 um body, so at a 2 um pitch the
+# blocks stand 0.6 um apart
 R_PITCH = 2.0
 
 # C1 (A, 13 units) and C2 (B, 6 units) in a 5 x 5 array, symmetric about its centre, dummies (D) at the
@@ -54,7 +55,8 @@ UNIT_C = 15.96
 ARRAY = ["DADAD", "ABABA", "BAAAB", "ABABA", "DADAD"]
 TOP = {"A": "series", "B": "out_fb", "D": "vss"}
 BOTTOM = {"A": "summing", "B": "summing", "D": "vss"}
-# MIM bottom plates (M5.b) and the tab to the left of each: units 3 um apart
+# MIM.b (0.6 um) between units, and room for the Metal5 tab to the left of each under M5.b: units
+# 3 um apart
 C_PITCH = UNIT_C + 3.0
 # MIMs: top, bottom, side
 OTHERS = [("pbias vdda", 36.5), ("miller out", 57.7), ("miller out", 57.7), ("out vss", 63.2)]
