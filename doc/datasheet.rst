@@ -392,10 +392,11 @@ PCells, and each passes DRC in both of the kit's decks and LVS against its schem
   R2s/R1s = 13/6. C1 and C2 are 13 and 6 MIM units of 15.96 um in one 5 by 5 array, symmetric about
   its centre, with six dummies at the edges, so that C1/C2 = 13/6 and the pole-zero cancellation
   rests on ratios of whole units. The range switches have one diffusion each on pre_out and summing.
-- bias_dist (``layout/bias_dist.py``, 35,301 um2): the gate-line mirror's 17 units (ib_core 10, ib_ota
+- bias_dist (``layout/bias_dist.py``, 36,196 um2): the gate-line mirror's 17 units (ib_core 10, ib_ota
   5, the input 2) in one row symmetric about its centre, with the first ib_mf divider stage's ten
-  series units among them; the cascodes above in the same order; the second stage's five series units
-  interleaved with its 18 diode units.
+  series units among them in the order of their chain; the cascodes above in the same order; the
+  second stage's five series units side by side at the centre of its 18 diode units, so that both
+  share one centroid and the inner nodes of that 0.3 nA stack stay short (doc/failures.rst).
 - reset_sw (``layout/reset_sw.py``, 1,195 um2): the switch's one 0.6 um drain on the input, an n-tap
   guard ring on vddi inside the well, a p-tap ring on vss around it, and the input's stubs 1.8 um from
   those of reset and reset_b.

@@ -405,8 +405,11 @@ pre_out 170 mV off at ready after power-up
    3. The stack at the row's left end, nearest the risers, which halved ib_mf's 8.5 fF: 23.4 mV.
       It left the two centroids 60 um apart for 1 mV, so the layout keeps the second attempt.
 
-   The row startup_pre_out (at most 20 mV) is missed at typ and stands on signoff/pending; before the
-   blocks were drawn it held 9.1 mV. What holds the remaining 15 mV has not been found.
+   Runs with the extracted bias_dist stripped of the wiring of chosen nets then pointed at the gate
+   nets: without that of ngate_mf, pgate_mf and the first stage's inner nodes pre_out was 3.1 mV off,
+   without the stack's inner nodes' 7.5 mV, without ib_mf's 20.2 mV. ngate_mf, the stack's gate, ran
+   beside iref and vref_mid, 22 fF to each, and both rise at power-up. ngate_mf now lies between vss
+   and vdda and pgate_mf above vdda, each with a free track on either side: 4.7 mV at typ.
 
 Newton at its rounding floor
    The first clean-clone run of this layout took about 60 minutes in the channel's configuration

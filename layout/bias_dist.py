@@ -91,8 +91,13 @@ TERMINALS = [entry[1] for entry in MOS.values()] + [RVREF[0], CVREF[0]]
 # ib_mf carries 0.3 nA and can drive no coupled charge, so its track has a free track on either side
 LOCAL = [f"divider{k}" for k in range(1, 10)] + [f"mf_stack{k}" for k in range(1, 5)]
 STACK_UNITS = [f"M{k}" for k in range(1, 6)]
-# ib_mf takes the lowest track, with vss above it, away from the gate line, which rises at power-up
-sheet = Sheet("bias_dist", ["ib_mf", "vss", "gate", "cas", "vdda"], TERMINALS, {"ib_mf"}, LOCAL)
+# ib_mf takes the lowest track, with vss above it, away from the gate line, which rises at power-up.
+# ngate_mf, the gate of the ib_mf stack, lies between vss and vdda, and pgate_mf, the 25 nA
+# turn-around, above vdda, each with a free track on either side: beside iref and vref_mid, which
+# rise at power-up, ngate_mf held 22 fF to each and pre_out was 24 mV off at ready after power-up
+# at typ.
+sheet = Sheet("bias_dist", ["ib_mf", "vss", "ngate_mf", "vdda", "pgate_mf", "gate", "cas"], TERMINALS,
+              {"ib_mf", "ngate_mf", "pgate_mf"}, LOCAL)
 
 
 def draw(name, x, y):

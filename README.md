@@ -46,7 +46,7 @@ layouts. The supply monitor, `supply_mon`, is not drawn yet and runs as its sche
 |---|---|---|
 | csa_core | 56,655 um2 | Mf at the centre of its 32 replica copies; the input between vss and vddi in every track set |
 | shaper | 65,975 um2 | the input pair (8 + 8 units) and the mirror load (2 + 2) interdigitated as common centroids with dummies; R1s, R2s, R1f and R2f as 32 unit resistors of 1 by 18.83 um side by side; C1 (13 units) and C2 (6) in one 5 by 5 MIM array, symmetric about its centre, with six dummies at the edges |
-| bias_dist | 35,301 um2 | the gate-line mirror (10 + 5 + 2 units) as one common-centroid row with the first ib_mf divider stage's ten units among them; the second stage's five series units interleaved with its 18 diode units |
+| bias_dist | 36,196 um2 | the gate-line mirror (10 + 5 + 2 units) as one common-centroid row with the first ib_mf divider stage's ten units among them; the second stage's five series units side by side at the centre of its 18 diode units, so that both share one centroid and the 0.3 nA stack's inner nodes stay short |
 | reset_sw | 1,195 um2 | one 0.6 um drain of the switch on the input, an n-tap guard ring on vddi inside the well and a p-tap ring on vss around it |
 | level_shift | 922 um2 | one cell for the four shifters, its two cross-coupled halves placed mirrored about the input inverter |
 
@@ -140,8 +140,8 @@ transistors; the sequencer's rows come from its RTL in Icarus and its routed net
     make check    # builds everything from source, runs pytest, then signoff run on each configuration
 
 `make enc` prints the ENC from .noise, `make wakeup` runs power-down to ready with the sequencer in
-d_cosim, and `make test` runs the unit tests of the measurement code. `make gds` draws csa_core and
-`make layout` also runs its DRC, extraction and LVS on one core and redraws the PNG. `make seq` takes
+d_cosim, and `make test` runs the unit tests of the measurement code. `make gds` draws the five drawn blocks
+and `make layout` also runs each one's DRC, extraction and LVS on one core and redraws its PNG. `make seq` takes
 the sequencer through the kit's stock OpenROAD flow into `build/seq/` and writes its routed gate
 netlist as CDL (OpenROAD's `write_cdl` on the kit's cell masters) for the power-down bench. `make model` fits the behavioural model at each corner and
 prints its 1 fC peak against the transistors'.
@@ -156,8 +156,11 @@ datasheet's curves).
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs
 every bench of `signoff/metsdd.toml` at the five locked corners and mismatch samples, and holds each
 figure to the specification's rows in `signoff/metsdd.limits.toml`, a copy of the locked file.
-`signoff/csa_core.toml` does the same for the drawn core against `signoff/csa_core.limits.toml`, with
-its DRC and LVS. Its
+`signoff/csa_core.toml`, `signoff/shaper.toml`, `signoff/bias_dist.toml`, `signoff/reset_sw.toml` and
+`signoff/level_shift.toml` do the same for each drawn block against its own locked limits file, with
+its DRC, LVS and extraction and its one row on that block alone drawn (shaper_pm on the shaper's loop
+gain, bias_pd_current and shift_pd_current on the block alone in power-down, reset_decay on the decay
+bench). Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, `signoff/pending`, which CI prints; every row that is not met yet and
 every part that is not built yet stands there with its reason.
@@ -184,14 +187,14 @@ every part that is not built yet stands there with its reason.
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit for each leaf block, and `metsdd_channel.spice`, the top level (wiring only) |
-| `layout/` | `csa_core.py`, the klayout.db script of the drawn core, and `plot.py`, which draws its PNG |
+| `circuits/` | one SPICE subcircuit for each leaf block, and `metsdd_channel.spice`, the top level (wiring, and the estimated loads of the wires between blocks) |
+| `layout/` | one klayout.db script for each drawn block, `rows.py` with the steps they share, and `plot.py`, which draws each layout's PNG |
 | `rtl/` | `metsdd_seq.sv`, the sequencer, and its d_cosim wrapper |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints, the flow script and the routed netlist's clock-gate check |
 | `model/` | `metsdd.va`, the behavioural model in Verilog-A |
 | `benches/` | ngspice decks of the channel, one for each bench of the sign-off configurations, the model bench's decks in `model/`, and `crossings.toml` and `datasheet.toml` for the runs outside CI |
 | `scripts/` | the runs outside CI that write tables into `doc/` |
-| `metsdd/` | measurement code (charge, peaks, ENC, decay fit, I0, INL, loop gain, wake-up time, power-down current and sequence), the listing of the channel's p+ junctions and their domains (`junctions.py`, which also writes `benches/junctions.inc` and `benches/junctions_save.inc`), the model bench (`model.py`) and the model's records |
+| `metsdd/` | measurement code (charge, peaks, ENC, decay fit, I0, INL, loop gain, wake-up time, power-down current and sequence), the listing of the channel's p+ junctions and their domains (`junctions.py`, which also writes `benches/junctions.inc` and `benches/junctions_save.inc`), the model bench (`model.py`), the wake-up with I0 forced low (`wakeup_forced.py`, which finds bias_dist's diode units in the extracted netlist) and the model's records |
 | `tests/` | pytest, with its own inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the sequencer's Icarus bench and reset test in `tests/seq/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the datasheet, the design review table, the design failures met, the tables and plots of the runs outside CI and the layout's PNG |
+| `signoff/` | the sign-off configurations (the channel and each drawn block), the locked limits and the pending list |
+| `doc/` | the datasheet, the design review table, the design failures met, the tables and plots of the runs outside CI and the layouts' PNGs |
