@@ -80,17 +80,25 @@ wakeup-low-leakage: cosim gds
 datasheet: cosim gds
 	$(PYTHON) scripts/datasheet.py 2
 
-# everything from source, the unit tests, then every configuration whole
-# Only PASS or OPEN (every failure listed in signoff/pending) lets the check through.
+# everything from source, the unit tests, then every configuration whole, all at once: the block
+# configurations are short and fill the cores that the channel's long runs leave idle. Each log is
+# printed whole afterwards, and only PASS or OPEN (every failure listed in signoff/pending) lets the
+# check through.
 check: cosim gds seq test
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1 ) & \
+	done; wait
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  cat build/signoff-$$name.log; \
 	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
-	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "check: $$config ended with '$$verdict'"; exit 1;; esac; \
-	done
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "check: $$config ended with '$$verdict'"; status=1;; esac; \
+	done; \
+	exit $$status
 
 # behavioural model: fitted from block simulations and checked at 1 fC at every corner
 model: gds

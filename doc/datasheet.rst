@@ -13,12 +13,14 @@ supply stays below the channel's noise. The bias comes from a 2 uA reference thr
 block with power-down switches, and a small sequencer brings the channel from power-down to ready in
 about 46 us.
 
-Every figure below names the run that made it and its netlist. "Extracted" means csa_core simulated
-from its drawn layout with the other blocks as schematics, which is how every channel bench runs.
-The plots, and the figures quoted beside them from ``make datasheet``, ``make sweep-tau`` and
-``make model-records``, were made on the channel before the split of the supply domains and have not
-been redrawn; the table of rows and the power-up, supply rejection and power-down figures come from
-the CI run of 14f423e.
+Every figure below names the run that made it and its netlist. Every channel bench now runs the five
+drawn blocks (csa_core, shaper, bias_dist, reset_sw, level_shift) extracted from their layouts, with
+supply_mon as its schematic. The table of rows (``doc/datasheet_table.rst``) comes from the CI run of
+8307516, which ran them so. Figures in the text that name the CI run of 14f423e, and the ones marked
+"extracted" beside them, come from the channel of that commit, in which csa_core alone was extracted
+and the other blocks ran as schematics with estimated wire loads. The plots, and the figures quoted
+beside them from ``make datasheet``, ``make sweep-tau`` and ``make model-records``, were made on the
+channel before the split of the supply domains and have not been redrawn.
 
 Connecting the channel
 ----------------------

@@ -87,7 +87,7 @@ def main(jobs):
         "",
         "Each block's shortest bench was run once at the six crossings of the specification's ranges, and",
         "at one more with the passives at opposite corners, by ``make crossings`` (``scripts/crossings.py``,",
-        "which also wrote this file), with csa_core extracted from its layout and every other block",
+        "which also wrote this file), with the five drawn blocks extracted from their layouts and supply_mon",
         "schematic. Decay and wake-up ran at the two crossings named in the script. Every figure is held",
         "to the limit of the row that names it at the locked corners. The margins, from the schematic",
         "because they name devices, are the least saturation margin (vds - vdss) among the bias and core",

@@ -65,10 +65,14 @@ def schematic_cells(text):
     return cells
 
 
+DRAWN = ("csa_core", "shaper", "bias_dist", "reset_sw", "level_shift")
+
+
 def netlist_words(cells):
-    if "csa_core" in cells:
-        raise RunError("csa_core ran as a schematic, not extracted")
-    return "csa_core extracted, other blocks schematic"
+    schematic = [cell for cell in DRAWN if cell in cells]
+    if schematic:
+        raise RunError(f"{', '.join(schematic)} ran as a schematic, not extracted")
+    return "five blocks extracted, supply_mon schematic"
 
 
 def variant_folders(run, bench, corners, sweep):
@@ -360,7 +364,7 @@ def write_doc(infos, figures, results):
         "These are the runs behind the datasheet's curves, made outside CI by ``make datasheet``",
         "(``scripts/datasheet.py``, which also wrote this file and the figures). Each is one",
         "``signoff sim`` of a bench listed in ``benches/datasheet.toml`` into ``build/datasheet/RUN``,",
-        "with csa_core extracted from its layout and every other block schematic, as signoff reported",
+        "with the five drawn blocks extracted from their layouts and supply_mon schematic, as signoff reported",
         "for each run. Nothing is taken from the model. Most of the curves show behaviour that the",
         "specification does not bound, so they carry no limit. The decay tails below 5 pA ran with",
         "abstol=1e-10, because the operating point at 1e-15 fails there.",

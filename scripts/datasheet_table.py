@@ -14,13 +14,14 @@ OUTPUT = Path("doc/datasheet_table.rst")
 
 # what each bench simulates
 NETLISTS = {
-    "model": "model against csa_core extracted",
+    "model": "model against the five blocks extracted",
     "seq_bench": "RTL in Icarus",
     "seq_reset": "RTL in Icarus",
     "seq_flow": "routed gates, OpenROAD",
-    "pd": "csa_core extracted, routed sequencer on the kit's cells",
+    "pd": "five blocks extracted, routed sequencer on the kit's cells",
+    "wakeup_forced": "five blocks extracted, bias_dist's ib_mf diode widened",
 }
-CHANNEL = "csa_core extracted, other blocks schematic"
+CHANNEL = "five blocks extracted, supply_mon schematic"
 
 # command benches that run once, which signoff files under typ
 NO_CORNERS = {"seq_bench", "seq_reset", "seq_flow"}

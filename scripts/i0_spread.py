@@ -33,7 +33,7 @@ def main(jobs):
         "",
         f"I0, the current of Mf in each direction at zero leakage, was fitted from the DC level of pre_out at",
         f"10, 30 and 100 pA for {SAMPLES} mismatch samples at the typical process and supply, at 27 and -20 C, with",
-        "csa_core extracted from its layout and every other block schematic (``make i0-spread``,",
+        "the five drawn blocks extracted from their layouts and supply_mon schematic (``make i0-spread``,",
         "``scripts/i0_spread.py``, which also wrote this file). The samples carry the same seeds at both",
         "temperatures.",
         "",

@@ -144,7 +144,7 @@ def write_doc(results, path, command):
         "",
         "These records are too long for the transistor channel, so they run on the behavioural model",
         "alone. At each corner the model is fitted by the model bench from block simulations of the",
-        "transistor channel (csa_core extracted from its layout, every other block schematic) and then",
+        "transistor channel (the five drawn blocks extracted from their layouts, supply_mon schematic) and then",
         "driven by ideal triangular current pulses with 20 ns edges. The model's only nonlinearity is",
         "Mf's exponential law, so the INL here is Mf's share and leaves out that of the follower and",
         "the shaper.",

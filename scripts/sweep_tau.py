@@ -178,7 +178,7 @@ def write_doc(results, path, command):
         "a first pass on the model alone maps the scale to the peaking time.",
         "",
         "Two ENC columns are given for each corner. The first is ngspice .noise at pre_out of the",
-        "transistor channel (csa_core extracted from its layout, every other block schematic) through",
+        "transistor channel (the five drawn blocks extracted from their layouts, supply_mon schematic) through",
         "the model's shaper, over the peak of a 1 fC transient through the bench's injection capacitor.",
         "The second is the behavioural model alone, with its fitted noise densities and an ideal 1 fC",
         "pulse. Neither includes the noise of the shaper itself, which the enc bench does include, so",

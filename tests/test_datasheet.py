@@ -332,11 +332,12 @@ def test_figure_lines_take_numbers_only():
     assert datasheet.figure_lines(text) == {"tau_us": 120.5}
 
 
-def test_netlist_words_need_the_extracted_core():
-    line = "Not a sign-off. Schematic of level_shift, bias_dist, reset_sw and shaper; runs in build/x/spec"
-    assert datasheet.netlist_words(datasheet.schematic_cells(line)) == "csa_core extracted, other blocks schematic"
-    with pytest.raises(datasheet.RunError):
-        datasheet.netlist_words(datasheet.schematic_cells(line.replace("level_shift", "csa_core")))
+def test_netlist_words_need_every_drawn_block_extracted():
+    line = "Not a sign-off. Schematic of supply_mon; runs in build/x/spec"
+    assert datasheet.netlist_words(datasheet.schematic_cells(line)) == "five blocks extracted, supply_mon schematic"
+    for block in ("csa_core", "shaper", "bias_dist", "reset_sw", "level_shift"):
+        with pytest.raises(datasheet.RunError):
+            datasheet.netlist_words(datasheet.schematic_cells(line.replace("supply_mon", f"supply_mon and {block}")))
     with pytest.raises(datasheet.RunError):
         datasheet.schematic_cells("no closing line")
     with pytest.raises(datasheet.RunError):
