@@ -16,7 +16,7 @@ about 46 us.
 Every figure below names the run that made it and its netlist. Every channel bench now runs the five
 drawn blocks (csa_core, shaper, bias_dist, reset_sw, level_shift) extracted from their layouts, with
 supply_mon as its schematic. The table of rows (``doc/datasheet_table.rst``) comes from the CI run of
-8307516, which ran them so. Figures in the text that name the CI run of 14f423e, and the ones marked
+91dd4a1, which ran them so. Figures in the text that name the CI run of 14f423e, and the ones marked
 "extracted" beside them, come from the channel of that commit, in which csa_core alone was extracted
 and the other blocks ran as schematics with estimated wire loads. The plots, and the figures quoted
 beside them from ``make datasheet``, ``make sweep-tau`` and ``make model-records``, were made on the

@@ -35,3 +35,14 @@ def test_missing_columns_fail(tmp_path):
     path.write_text("name,value\ngain,1\n")
     with pytest.raises(SystemExit):
         datasheet_table.read_values(path)
+
+
+def test_readme_rows_go_between_the_markers_only():
+    text = f"intro\n{datasheet_table.README_BEGIN}\nold rows\n{datasheet_table.README_END}\nafter\n"
+    result = datasheet_table.replace_readme(text, "| new |\n")
+    assert result == f"intro\n{datasheet_table.README_BEGIN}\n| new |\n{datasheet_table.README_END}\nafter\n"
+
+
+def test_readme_without_markers_fails():
+    with pytest.raises(SystemExit):
+        datasheet_table.replace_readme("no markers\n", "| new |\n")

@@ -62,53 +62,90 @@ its one row with that block alone drawn. The layouts:
 
 ## Results
 
-The figures below come from `signoff run signoff/metsdd.toml` as `make check` runs it, here the run of
-`.ci/run` on a clean clone of commit 14f423e (spec check), with csa_core extracted from its layout and the
-other blocks schematic. "Corners" spans the five locked corners (typ, slow_cold, slow_hot, fast_cold,
-fast_hot).
+The table below comes from `signoff run signoff/metsdd.toml` as `make check` runs it, here the run of
+`.ci/run` on a clean clone of commit 91dd4a1, with the five drawn blocks extracted from their layouts and
+supply_mon schematic. `scripts/datasheet_table.py` wrote it, and `doc/datasheet_table.rst`, from that
+run's values.csv. "typ" is the typical corner without mismatch; "Worst" is the value nearest a bound over
+the five locked corners (typ, slow_cold, slow_hot, fast_cold, fast_hot), their variants and mismatch
+samples. The rows marked "own row" are the project's, beside the specification's. That run ended
+SIGNOFF FAIL for the channel: decay_small_signal missed (2.05 % against 2) and the planted fault
+range_switch_select failed to build. Both were then put on signoff/pending with their reasons; no CI
+run has been made with those entries.
 
-| Row | Limit | typ | Worst over the corners |
-|---|---|---|---|
-| Shaper peak for 1 fC delivered (gain_typ, gain) | 45 to 55 at typ, 40 to 60 | 50.0 mV/fC | 45.8 (slow_hot) to 55.0 (fast_cold) |
-| Peaking time for 1 fC (tpeak_typ, tpeak) | 0.9 to 1.1 us at typ, 0.55 to 1.7 us | 1.01 us | 0.69 (fast_hot) to 1.44 (slow_cold) |
-| ENC at 10 pA, from .noise (enc) | at most 60 e- | 28.6 e- | 31.2 (slow_hot) |
-| INL to 1.8 fC at 10 pA (inl) | at most 0.5 % | 0.037 % | 0.068 (slow_cold) |
-| Decay constant after 1 fC at 10 pA (decay) | 30 to 300 us | 102 us | 71 (fast_cold) to 133 (slow_hot); 55 in mismatch (fast_cold) |
-| Decay against its small-signal value, Cf times N*Ut/(I_L + I0) from the DC levels (the project's decay_small_signal) | at most 2 % at typ | 1.4 % | |
-| Wake-up from power-down at 100 pA (wakeup) | at most 50 us | 45.6 us | 45.6 in every run, mismatch included |
-| Supply ramp to ready at 100 pA (startup) | at most 50 us | 48.5 us | 48.5 |
-| The same with vddi 10 us after vdda and vdda 10 us after vddi, from the later supply (the project's supply_order) | at most 50 us | 47.0 us | 47.0 |
-| pre_out from its settled level at or after ready, 100 pA: wake-up, supply ramp, either order (wakeup_pre_out, startup_pre_out, supply_order_pre_out) | at most 20 mV | 3.7, 4.0, 4.3 mV | 9.7, 8.9, 9.1 (fast_hot) |
-| Largest forward voltage of a p+ diffusion in a well of one analog domain that the other can drive, both power-up orders (domain_forward_bias) | at most 300 mV | 180 mV | 212 (slow_hot, vddi late) |
-| Power (power) | at most 2 mW | 1.61 mW | |
-| Power-down current at fast_hot, routed sequencer on the kit's cell SPICE, 2.5 ns clock edges (pd_current) | at most 1 uA | | 0.493 uA (vddd 0.410, vdda 0.041, vddi 0.045) |
-| Charge amplifier phase margin, lower of awake and reset (stability_csa) | at least 45 deg | 60.5 deg | 52.5 (slow_cold, reset) |
-| Shaper phase margin (stability_shaper) | at least 45 deg | 80.2 deg | 78.6 (fast_cold) |
-| ENC, stretch (enc_stretch) | at most 35 e- at typ | 28.6 e- | |
-| INL, stretch (inl_stretch) | at most 0.1 % at typ | 0.037 % | |
-| INL at 1 and 100 pA (the project's inl_leakage) | at most 0.5 % | 0.020 / 0.18 % | 0.32 (slow_cold, 100 pA) |
-| Wake-up at 10 pA (the project's wakeup_leakage) | at most 50 us | 45.6 us | 45.6 |
-| Baseline error at or after ready, 100 pA (wakeup_after_ready) | at most 5 mV | 0.27 mV | 0.73 (slow_cold) |
-| The same at 10 pA (wakeup_after_ready_leakage) | at most 5 mV | 3.40 mV | 3.87 (slow_hot) |
-| The same over 8 mismatch samples at slow_cold and slow_hot, 10 and 100 pA (wakeup_after_ready_mismatch) | at most 5 mV | | 4.37 (slow_hot, 10 pA, sample 1) |
-| The same at slow_hot, 100 pA, with ib_mf lowered so that I0 is about 3 sigma low (stretch row wakeup_low_i0) | at most 5 mV | | 4.28 mV (I0 4.02 pA against 8.97 pA unforced) |
-| Overshoot of vfp after a 10 % step of the replica current (servo_overshoot) | at most 25 % | 0.01 % | 0.02 (fast_hot) |
-| Model against transistors, shaper peak for 1 fC (model, and model_typ where the planted fault ota_mirror is judged) | at most 3 % | 0.39 % | 0.44 (slow_hot) |
-| 0.5 us range: shaper peak for 1 fC (gain_fast_typ, gain_fast) | 45 to 55 at typ, 40 to 60 | 47.8 mV/fC | 43.7 (slow_hot) to 52.5 (fast_cold) |
-| 0.5 us range: peaking time (tpeak_fast_typ, tpeak_fast) | 0.45 to 0.55 us at typ, 0.275 to 0.85 us | 0.501 us | 0.37 (fast_hot) to 0.67 (slow_cold) |
-| 0.5 us range: ENC at 10 and 100 pA, from .noise (enc_fast) | at most 60 e- | 26.7 / 39.1 e- | 43.2 (slow_cold, 100 pA) |
-| 0.5 us range: INL at 1 and 100 pA (inl_fast) | at most 0.5 % | 0.017 / 0.085 % | 0.13 (slow_cold, 100 pA) |
-| 0.5 us range: shaper phase margin (stability_shaper_fast) | at least 45 deg | 93.3 deg | 87.6 (fast_hot) |
-| 0.5 us range: model against transistors (model_fast) | at most 3 % | 0.51 % | 1.15 (fast_hot) |
-| tsel changed while awake, both ways, back within 5 mV, 10 and 100 pA (range_switch) | at most 20 us | 0 us | 0 (the output never leaves 5 mV) |
-| Output for 1 mV on vdda at 10 kHz, 100 kHz and 1 MHz, over the rms output noise, both ranges, 10 and 100 pA (psrr) | at most 1 at typ | 0.37 | 0.51 (fast_cold, stretch row psrr_corners) |
-| Output for 10 uV rms on vddi, alone or with vdda, the same frequencies, over the rms output noise (psrr_vddi) | at most 1 at typ | 0.62 | |
-| Sequencer bench (seq_bench): failures, checks | 0, at least 20 | 0, 29877 | |
-| Sequencer reset test (seq_reset): unknown outputs, samples | 0, at least 10 | 0, 222 | |
-| Sequencer flow (seq_flow): setup and hold slack, slow and fast | at least 0 ns | | setup 149.7 ns; hold 0.302 (slow), 0.127 ns (fast) |
-| Sequencer flow: derate, route violations | at least 5 %, 0 | 5 %, 0 | |
+<!-- rows: generated by scripts/datasheet_table.py; do not edit -->
+| Row | Limit | Unit | typ | Worst (where) | Status |
+|---|---|---|---|---|---|
+| Shaper peak for 1 fC, typical (gain_typ) | 45 to 55 | mV/fC | 48.3 | 48.3 (typ) | met |
+| Peaking time for 1 fC, typical (tpeak_typ) | 0.9 to 1.1 | us | 1.032 | 1.032 (typ) | met |
+| Shaper peak for 1 fC (gain) | 40 to 60 | mV/fC | 48.3 | 44.35 (slow_hot) | met |
+| Peaking time for 1 fC (tpeak) | 0.55 to 1.7 | us | 1.032 | 0.704 (fast_hot) | met |
+| ENC at 1 us peaking, 200 fF, 10 pA, from .noise (enc) | ≤ 60 | e- | 29 | 31.67 (slow_hot) | met |
+| Integral nonlinearity to 1.8 fC at the shaper peak (inl) | ≤ 0.5 | % | 0.03815 | 0.06914 (slow_cold) | met |
+| Preamplifier decay constant after 1 fC, 10 pA (decay) | 30 to 300 | us | 101.8 | 74.42 (fast_cold) | met |
+| Preamplifier decay constant, mismatch (decay_mismatch) | 30 to 300 | us |  | 56.85 (fast_cold sample 10) | met |
+| Power-down to ready, shaper baseline within 5 mV, 100 pA (wakeup) | ≤ 50 | us | 45.64 | 45.64 (typ) | met |
+| Power-down to ready, mismatch (wakeup_mismatch) | ≤ 50 | us |  | 45.64 (typ sample 1) | met |
+| Power-down supply current, bias distribution included (pd_current) | ≤ 1 | uA |  | 0.4918 (fast_hot) | met |
+| Power, active (power) | ≤ 2 | mW | 1.607 | 1.607 (typ) | met |
+| ENC at 1 us peaking, typical, 27 C (enc_stretch) | ≤ 35 | e- | 29 | 29 (typ) | met, stretch |
+| Integral nonlinearity to 1.8 fC, typical (inl_stretch) | ≤ 0.1 | % | 0.03815 | 0.03815 (typ) | met, stretch |
+| Charge amplifier loop phase margin (stability_csa) | ≥ 45 | deg | 59.11 | 51.17 (slow_cold) | met |
+| Shaper amplifier loop phase margin (stability_shaper) | ≥ 45 | deg | 79.89 | 78.3 (fast_cold) | met |
+| Supply ramp to ready, shaper baseline within 5 mV, 100 pA (startup) | ≤ 50 | us | 48.52 | 48.52 (typ) | met |
+| Model against transistors, shaper peak for 1 fC (model) | ≤ 3 | % | 0.5354 | 0.6416 (slow_hot) | met |
+| Sequencer bench failures (seq_bench) | ≤ 0 |  | 0 | 0 (one run, no corner) | met |
+| Sequencer bench checks made (seq_bench_checks) | ≥ 20 |  | 2.988e+04 | 2.988e+04 (one run, no corner) | met |
+| Unknown outputs after reset, Icarus (seq_reset) | ≤ 0 |  | 0 | 0 (one run, no corner) | met |
+| Output samples checked after reset, Icarus (seq_reset_samples) | ≥ 10 |  | 222 | 222 (one run, no corner) | met |
+| Sequencer setup slack, slow corner (seq_setup_slow) | ≥ 0 | ns | 149.7 | 149.7 (one run, no corner) | met |
+| Sequencer hold slack, slow corner (seq_hold_slow) | ≥ 0 | ns | 0.302 | 0.302 (one run, no corner) | met |
+| Sequencer setup slack, fast corner (seq_setup_fast) | ≥ 0 | ns | 149.9 | 149.9 (one run, no corner) | met |
+| Sequencer hold slack, fast corner (seq_hold_fast) | ≥ 0 | ns | 0.127 | 0.127 (one run, no corner) | met |
+| Timing derate applied by the flow (seq_derate) | ≥ 5 | % | 5 | 5 (one run, no corner) | met |
+| Sequencer routing violations (seq_route) | ≤ 0 |  | 0 | 0 (one run, no corner) | met |
+| Charge amplifier loop phase margin with the input reset closed (unity feedback) (stability_csa_reset) | ≥ 45 | deg | 59.11 | 51.17 (slow_cold) | met, own row |
+| Integral nonlinearity to 1.8 fC at 1 and 100 pA (inl_leakage) | ≤ 0.5 | % | 0.02072 | 0.3261 (slow_cold ileak=100p) | met, own row |
+| Power-down to ready, shaper baseline within 5 mV, at 10 pA (wakeup_leakage) | ≤ 50 | us | 45.64 | 45.64 (typ ileak=10p) | met, own row |
+| Largest shaper baseline error at or after ready, 100 pA (wakeup_after_ready) | ≤ 5 | mV | 0.1478 | 1.023 (slow_cold) | met, own row |
+| Largest shaper baseline error at or after ready, 10 and 100 pA, mismatch (wakeup_after_ready_mismatch) | ≤ 5 | mV |  | 4.025 (slow_hot ileak=10p sample 8) | met, own row |
+| Overshoot of vfp after a 10 % step of the replica current (about 45 degrees of phase margin for two poles) (servo_overshoot) | ≤ 25 | % | 0.02959 | 0.06663 (slow_hot) | met, own row |
+| Largest shaper baseline error at or after ready, 10 pA (wakeup_after_ready_leakage) | ≤ 5 | mV | 3.355 | 3.774 (slow_hot ileak=10p) | met, own row |
+| Model against transistors, shaper peak for 1 fC, typical; the planted fault ota_mirror is judged here (model_typ) | ≤ 3 | % | 0.5354 | 0.5354 (typ) | met, own row |
+| Shaper peak for 1 fC, typical, 0.5 us range (gain_fast_typ) | 45 to 55 | mV/fC | 47.13 | 47.13 (typ tsel=1) | met, own row |
+| Peaking time for 1 fC, typical, 0.5 us range (tpeak_fast_typ) | 0.45 to 0.55 | us | 0.5299 | 0.5299 (typ tsel=1) | met, own row |
+| Shaper peak for 1 fC, 0.5 us range (gain_fast) | 40 to 60 | mV/fC | 47.13 | 43.18 (slow_hot tsel=1) | met, own row |
+| Peaking time for 1 fC, 0.5 us range (tpeak_fast) | 0.275 to 0.85 | us | 0.5299 | 0.3951 (fast_hot tsel=1) | met, own row |
+| ENC at 0.5 us peaking, 200 fF, 10 and 100 pA, from .noise (enc_fast) | ≤ 60 | e- | 27.01 | 44.14 (slow_cold ileak=100p tsel=1) | met, own row |
+| Integral nonlinearity to 1.8 fC at 1 and 100 pA, 0.5 us range (inl_fast) | ≤ 0.5 | % | 0.01518 | 0.1444 (slow_cold ileak=100p tsel=1) | met, own row |
+| Shaper amplifier loop phase margin, 0.5 us range (stability_shaper_fast) | ≥ 45 | deg | 91.04 | 86.46 (fast_hot tsel=1) | met, own row |
+| tsel changed while awake, both ways: shaper baseline back within 5 mV of settled, 10 and 100 pA (range_switch) | ≤ 20 | us | 0.4733 | 0.6963 (slow_cold ileak=10p) | met, own row |
+| Model against transistors, shaper peak for 1 fC, 0.5 us range (model_fast) | ≤ 3 | % | 0.4594 | 1.098 (fast_hot tsel=1) | met, own row |
+| Shaper output for 1 mV on vdda at 10 kHz, 100 kHz and 1 MHz, over its rms noise, both ranges, 10 and 100 pA (psrr) | ≤ 1 |  | 0.3891 | 0.3891 (typ ileak=10p tsel=0) | met, own row |
+| The same at every corner, against that corner's noise (psrr_corners) | ≤ 1 |  | 0.3891 | 0.554 (fast_cold ileak=10p tsel=1) | met, stretch, own row |
+| Shaper output for the 10 uV rms that the datasheet allows on vddi, alone or with vdda, at the worst of 10 kHz, 100 kHz and 1 MHz, over its rms noise (psrr_vddi) | ≤ 1 |  | 0.6296 | 0.6296 (typ ileak=10p tsel=0) | met, own row |
+| Largest shaper baseline error at or after ready, 100 pA, with ib_mf lowered so that I0 lies 3 sigma of mismatch (sigma of ln I0 0.27) below its nominal 9.0 pA (wakeup_low_i0) | ≤ 5 | mV |  | 4.475 (slow_hot i0_force=0.46) | met, stretch, own row |
+| Largest error of pre_out against its settled level at or after ready, 100 pA (wakeup_pre_out) | ≤ 20 | mV | 2.514 | 7.829 (fast_hot) | met, own row |
+| Largest error of pre_out against its settled level at or after ready after the supply ramp, 100 pA (startup_pre_out) | ≤ 20 | mV | 4.701 | 8.837 (fast_hot) | met, own row |
+| Later supply to ready, shaper baseline within 5 mV, with vddi 10 us after vdda and vdda 10 us after vddi, 100 pA (supply_order) | ≤ 50 | us | 47.02 | 47.02 (slow_cold skew=10u) | met, own row |
+| Largest error of pre_out at or after ready, with vddi 10 us after vdda and vdda 10 us after vddi, 100 pA (supply_order_pre_out) | ≤ 20 | mV | 5.144 | 10.75 (slow_hot skew=-10u) | met, own row |
+| Largest forward voltage of a p+ diffusion in a well of one analog domain that the other domain can drive, both power-up orders (domain_forward_bias) | ≤ 300 | mV | 144.1 | 199.1 (slow_cold skew=-10u) | met, own row |
+| Fitted decay constant against Cf times N*Ut/(I_L + I0) from the DC levels, 10 pA (decay_small_signal) | ≤ 2 | % | 2.052 | 2.052 (typ) | missed, own row |
+<!-- rows: end -->
 
-The rows of the 1 us range run at tsel = 0 and those of the 0.5 us range at tsel = 1. The psrr bench
+The rows of the 1 us range run at tsel = 0 and those of the 0.5 us range at tsel = 1.
+
+Each drawn block's own configuration holds its one row with that block alone drawn (the same CI run):
+
+| Configuration | Row | Limit | typ | Worst (where) | Verdict |
+|---|---|---|---|---|---|
+| signoff/csa_core.toml | core_decay, decay after 1 fC at 10 pA | 30 to 300 us | 101.5 us | 71.4 (fast_cold) | SIGNOFF PASS, with the planted fault replica_contact caught by LVS |
+| signoff/shaper.toml | shaper_pm, shaper loop phase margin, tsel 0 and 1 | at least 45 deg | 79.8 / 91.0 deg | 78.2 (fast_cold, tsel 0) | SIGNOFF PASS |
+| signoff/bias_dist.toml | bias_pd_current, bias_dist alone in power-down | at most 1 uA at fast_hot | | 0.032 nA (fast_hot) | SIGNOFF PASS, with the planted fault rvref_via caught by LVS |
+| signoff/reset_sw.toml | reset_decay, decay after 1 fC at 10 pA | 30 to 300 us | 99.3 us | 71.5 (fast_cold) | SIGNOFF PASS |
+| signoff/level_shift.toml | shift_pd_current, one shifter in each power-down input state | at most 1 uA at fast_hot | | 0.13 nA (fast_hot) | SIGNOFF PASS |
+
+The figures in the next two paragraphs come from the CI run of 14f423e, in which csa_core alone was
+extracted, and have not been read again from the run above. The psrr bench
 also prints the gain from each supply pin: at typ, vdda to out is -25.8, -21.5 and -27.1 dB at
 10 kHz, 100 kHz and 1 MHz, and vddi, which carries the input stage, 4.9, 23.0 and 14.4 dB, so
 vddi needs a clean source (the datasheet's supply rejection section). The powerup bench lists 63 p+
@@ -120,9 +157,7 @@ out, csa_core extracted). No row bounds it, and the channel before the split of 
 run for it.
 
 I0, the current of Mf in each direction at zero leakage, is fitted from the DC level of pre_out at
-10, 30 and 100 pA: 9.8 pA at typ and 9.0 to 11.0 pA over the corners (decay bench). The drawn core
-alone is checked by `signoff run signoff/csa_core.toml`: DRC in both of the kit's decks, LVS, and the
-decay row on the extracted core. Outside CI, `doc/crossings.rst` holds the crossings of the ranges,
+10, 30 and 100 pA: 9.8 pA at typ and 9.0 to 11.0 pA over the corners (decay bench). Outside CI, `doc/crossings.rst` holds the crossings of the ranges,
 `doc/i0_spread.rst` the spread of I0 over mismatch (sigma of ln I0 0.22 at 27 C and 0.27 at -20 C)
 and `doc/wakeup_low_leakage.rst` the wake-up at 1 pA and over mismatch. These three were last run
 before ib_mf was raised from 0.2 to 0.3 nA, before ready moved to 39 us after the release and before
