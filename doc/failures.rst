@@ -425,3 +425,13 @@ The planted faults broke each other's layout builds
    library writes and removes one fixed file in /tmp as it loads: one build removed the file under
    another, and range_switch_select ended as a failed build, which is no catch. The layout scripts
    now run under one lock (``flock``) in the Makefile.
+
+decay_small_signal at 2.05 % on the final layout (not repaired)
+   The clean-clone CI run of 91dd4a1, with the final bias_dist, gave 2.05 % at typ against at most
+   2 %, after 1.75 % on the earlier bias_dist with the settled step. The row stands on
+   signoff/pending.
+
+range_switch_select no longer builds (not repaired)
+   With XMsel2's gate on sel_b, the drawn shaper's port sel has no device left, so the layout script
+   stops ("no track for sel") and the fault's build fails, which signoff counts as no catch (CI run of
+   91dd4a1). The fault needs a slip that still builds; it stands on signoff/pending.
