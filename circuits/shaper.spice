@@ -7,65 +7,65 @@
 * one MIM unit, 15.96 um square (0.385 pF), so that the gain rests on C1/C2 = 13/6 and the pole-zero
 * cancellation R2s C2 = R1s C1 on R2s/R1s = 13/6, both ratios of whole units.
 XR1s_1 pre_out r1s_1 vss rhigh w=1u l=18.83u b=0 $ R1s = 6 units, 168k: R1s*C1 = 0.84 us, the OTA loop adds the rest of the 1 us peaking time
-XR1s_2 r1s_1 r1s_2 vss rhigh w=1u l=18.83u b=0 $ unit
-XR1s_3 r1s_2 r1s_3 vss rhigh w=1u l=18.83u b=0 $ unit
-XR1s_4 r1s_3 r1s_4 vss rhigh w=1u l=18.83u b=0 $ unit
-XR1s_5 r1s_4 r1s_5 vss rhigh w=1u l=18.83u b=0 $ unit
-XR1s_6 r1s_5 series vss rhigh w=1u l=18.83u b=0 $ unit
+XR1s_2 r1s_1 r1s_2 vss rhigh w=1u l=18.83u b=0 $ unit of R1s, as the first
+XR1s_3 r1s_2 r1s_3 vss rhigh w=1u l=18.83u b=0 $ unit of R1s, as the first
+XR1s_4 r1s_3 r1s_4 vss rhigh w=1u l=18.83u b=0 $ unit of R1s, as the first
+XR1s_5 r1s_4 r1s_5 vss rhigh w=1u l=18.83u b=0 $ unit of R1s, as the first
+XR1s_6 r1s_5 series vss rhigh w=1u l=18.83u b=0 $ unit of R1s, as the first
 XC1_1 series summing cap_cmim w=15.96u l=15.96u $ C1 = 13 units, 5.0 pF, large for low R1s noise
-XC1_2 series summing cap_cmim w=15.96u l=15.96u $ unit
-XC1_3 series summing cap_cmim w=15.96u l=15.96u $ unit
-XC1_4 series summing cap_cmim w=15.96u l=15.96u $ unit
-XC1_5 series summing cap_cmim w=15.96u l=15.96u $ unit
-XC1_6 series summing cap_cmim w=15.96u l=15.96u $ unit
-XC1_7 series summing cap_cmim w=15.96u l=15.96u $ unit
-XC1_8 series summing cap_cmim w=15.96u l=15.96u $ unit
-XC1_9 series summing cap_cmim w=15.96u l=15.96u $ unit
-XC1_10 series summing cap_cmim w=15.96u l=15.96u $ unit
-XC1_11 series summing cap_cmim w=15.96u l=15.96u $ unit
-XC1_12 series summing cap_cmim w=15.96u l=15.96u $ unit
-XC1_13 series summing cap_cmim w=15.96u l=15.96u $ unit
+XC1_2 series summing cap_cmim w=15.96u l=15.96u $ unit of C1, as the first
+XC1_3 series summing cap_cmim w=15.96u l=15.96u $ unit of C1, as the first
+XC1_4 series summing cap_cmim w=15.96u l=15.96u $ unit of C1, as the first
+XC1_5 series summing cap_cmim w=15.96u l=15.96u $ unit of C1, as the first
+XC1_6 series summing cap_cmim w=15.96u l=15.96u $ unit of C1, as the first
+XC1_7 series summing cap_cmim w=15.96u l=15.96u $ unit of C1, as the first
+XC1_8 series summing cap_cmim w=15.96u l=15.96u $ unit of C1, as the first
+XC1_9 series summing cap_cmim w=15.96u l=15.96u $ unit of C1, as the first
+XC1_10 series summing cap_cmim w=15.96u l=15.96u $ unit of C1, as the first
+XC1_11 series summing cap_cmim w=15.96u l=15.96u $ unit of C1, as the first
+XC1_12 series summing cap_cmim w=15.96u l=15.96u $ unit of C1, as the first
+XC1_13 series summing cap_cmim w=15.96u l=15.96u $ unit of C1, as the first
 XR2s_1 out_fb r2s_1 vss rhigh w=1u l=18.83u b=0 $ R2s = 13 units, 364k, for R2s*C2 = R1s*C1
-XR2s_2 r2s_1 r2s_2 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2s_3 r2s_2 r2s_3 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2s_4 r2s_3 r2s_4 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2s_5 r2s_4 r2s_5 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2s_6 r2s_5 r2s_6 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2s_7 r2s_6 r2s_7 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2s_8 r2s_7 r2s_8 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2s_9 r2s_8 r2s_9 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2s_10 r2s_9 r2s_10 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2s_11 r2s_10 r2s_11 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2s_12 r2s_11 r2s_12 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2s_13 r2s_12 summing vss rhigh w=1u l=18.83u b=0 $ unit
+XR2s_2 r2s_1 r2s_2 vss rhigh w=1u l=18.83u b=0 $ unit of R2s, as the first
+XR2s_3 r2s_2 r2s_3 vss rhigh w=1u l=18.83u b=0 $ unit of R2s, as the first
+XR2s_4 r2s_3 r2s_4 vss rhigh w=1u l=18.83u b=0 $ unit of R2s, as the first
+XR2s_5 r2s_4 r2s_5 vss rhigh w=1u l=18.83u b=0 $ unit of R2s, as the first
+XR2s_6 r2s_5 r2s_6 vss rhigh w=1u l=18.83u b=0 $ unit of R2s, as the first
+XR2s_7 r2s_6 r2s_7 vss rhigh w=1u l=18.83u b=0 $ unit of R2s, as the first
+XR2s_8 r2s_7 r2s_8 vss rhigh w=1u l=18.83u b=0 $ unit of R2s, as the first
+XR2s_9 r2s_8 r2s_9 vss rhigh w=1u l=18.83u b=0 $ unit of R2s, as the first
+XR2s_10 r2s_9 r2s_10 vss rhigh w=1u l=18.83u b=0 $ unit of R2s, as the first
+XR2s_11 r2s_10 r2s_11 vss rhigh w=1u l=18.83u b=0 $ unit of R2s, as the first
+XR2s_12 r2s_11 r2s_12 vss rhigh w=1u l=18.83u b=0 $ unit of R2s, as the first
+XR2s_13 r2s_12 summing vss rhigh w=1u l=18.83u b=0 $ unit of R2s, as the first
 XC2_1 out_fb summing cap_cmim w=15.96u l=15.96u $ C2 = 6 units, 2.31 pF: C1/C2 = 2.17 puts the channel gain near 50 mV/fC at typ
-XC2_2 out_fb summing cap_cmim w=15.96u l=15.96u $ unit
-XC2_3 out_fb summing cap_cmim w=15.96u l=15.96u $ unit
-XC2_4 out_fb summing cap_cmim w=15.96u l=15.96u $ unit
-XC2_5 out_fb summing cap_cmim w=15.96u l=15.96u $ unit
-XC2_6 out_fb summing cap_cmim w=15.96u l=15.96u $ unit
+XC2_2 out_fb summing cap_cmim w=15.96u l=15.96u $ unit of C2, as the first
+XC2_3 out_fb summing cap_cmim w=15.96u l=15.96u $ unit of C2, as the first
+XC2_4 out_fb summing cap_cmim w=15.96u l=15.96u $ unit of C2, as the first
+XC2_5 out_fb summing cap_cmim w=15.96u l=15.96u $ unit of C2, as the first
+XC2_6 out_fb summing cap_cmim w=15.96u l=15.96u $ unit of C2, as the first
 
 * short range
 * sel parallels each resistor with a second one for 0.5 us peaking. The input switch is a PMOS because
 * pre_out sits at 2.0 to 2.9 V, the feedback switch an NMOS at the summing node, where the level is vref_sh
 * and nearly constant, so its resistance does not follow the signal.
 XR1f_1 pre_out_fast r1f_1 vss rhigh w=1u l=18.83u b=0 $ R1f = 4 units, 112k, with the switch for 0.5 us at typ
-XR1f_2 r1f_1 r1f_2 vss rhigh w=1u l=18.83u b=0 $ unit
-XR1f_3 r1f_2 r1f_3 vss rhigh w=1u l=18.83u b=0 $ unit
-XR1f_4 r1f_3 series vss rhigh w=1u l=18.83u b=0 $ unit
+XR1f_2 r1f_1 r1f_2 vss rhigh w=1u l=18.83u b=0 $ unit of R1f, as the first
+XR1f_3 r1f_2 r1f_3 vss rhigh w=1u l=18.83u b=0 $ unit of R1f, as the first
+XR1f_4 r1f_3 series vss rhigh w=1u l=18.83u b=0 $ unit of R1f, as the first
 * The input switch's well is on vddi, not vdda, because pre_out is driven from vddi alone and would
 * forward-bias a vdda well while vdda is still low. A well on pre_out itself was forward-biased by
 * 0.57 V at the wake-up, when pre_out falls by a volt while the switch is off.
 XMsel1 pre_out sel_b pre_out_fast vddi sg13_hv_pmos w=4u l=0.45u ng=1 $ about 2 kohm, 2 % of the branch; its charge lands on the follower's output
 XR2f_1 out_fb r2f_1 vss rhigh w=1u l=18.83u b=0 $ R2f = 9 units, 252k: with both switches R2/R1 is 2.20 in this range, against C1/C2 = 2.17
-XR2f_2 r2f_1 r2f_2 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2f_3 r2f_2 r2f_3 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2f_4 r2f_3 r2f_4 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2f_5 r2f_4 r2f_5 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2f_6 r2f_5 r2f_6 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2f_7 r2f_6 r2f_7 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2f_8 r2f_7 r2f_8 vss rhigh w=1u l=18.83u b=0 $ unit
-XR2f_9 r2f_8 summing_fast vss rhigh w=1u l=18.83u b=0 $ unit
+XR2f_2 r2f_1 r2f_2 vss rhigh w=1u l=18.83u b=0 $ unit of R2f, as the first
+XR2f_3 r2f_2 r2f_3 vss rhigh w=1u l=18.83u b=0 $ unit of R2f, as the first
+XR2f_4 r2f_3 r2f_4 vss rhigh w=1u l=18.83u b=0 $ unit of R2f, as the first
+XR2f_5 r2f_4 r2f_5 vss rhigh w=1u l=18.83u b=0 $ unit of R2f, as the first
+XR2f_6 r2f_5 r2f_6 vss rhigh w=1u l=18.83u b=0 $ unit of R2f, as the first
+XR2f_7 r2f_6 r2f_7 vss rhigh w=1u l=18.83u b=0 $ unit of R2f, as the first
+XR2f_8 r2f_7 r2f_8 vss rhigh w=1u l=18.83u b=0 $ unit of R2f, as the first
+XR2f_9 r2f_8 summing_fast vss rhigh w=1u l=18.83u b=0 $ unit of R2f, as the first
 XMsel2 summing_fast sel summing vss sg13_hv_nmos w=2u l=0.45u ng=1 $ about 2 kohm at 1.2 V; 2 fF of gate on the summing node, about 3 mV at out per change, pA of leakage
 
 * bias and its filter

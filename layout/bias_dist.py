@@ -1,6 +1,7 @@
 # bias_dist layout: the gate-line mirror as one common-centroid row with the first divider stage's
-# units among its own, the cascodes in the same order above it, the second divider stage interleaved
-# with its master, then the turn-around pair, the vref_sh stack, Rvref and Cvref.
+# units among its own, the cascodes in the same order above it, the second divider stage's series
+# units side by side at the centre of its diode units, then the turn-around pair, the vref_sh stack,
+# Rvref and Cvref.
 import os
 import sys
 
@@ -23,7 +24,6 @@ UNITS = {
     "x": ("nmosHV", "vss vss vss vss", "4u", "2u", 1),
     "y": ("nmosHV", "vss vss vss vss", "4u", "1u", 1),
     "z": ("nmosHV", "vss vss vss vss", "0.3u", "3u", 1),
-    "v": ("nmosHV", "vss vss vss vss", "1u", "2u", 1),
     "p": ("pmosHV", "vdda vdda vdda vdda", "1u", "8u", 1),
 }
 # the first divider stage, ten 1/2 units in series from pgate_mf down to vss
@@ -88,7 +88,7 @@ RVREF = ("vref_top vref_sh", "0.5u", "154u")
 CVREF = ("vref_sh vss", 26.0)
 
 TERMINALS = [entry[1] for entry in MOS.values()] + [RVREF[0], CVREF[0]]
-# ib_mf carries 0.3 nA and can drive no coupled charge, so its track has a free track on either side
+# the two stacks' inner nodes, each joining neighbouring units
 LOCAL = [f"divider{k}" for k in range(1, 10)] + [f"mf_stack{k}" for k in range(1, 5)]
 STACK_UNITS = [f"M{k}" for k in range(1, 6)]
 # ib_mf takes the lowest track, with vss above it, away from the gate line, which rises at power-up.
