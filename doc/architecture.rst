@@ -74,8 +74,9 @@ of 2.18, and R2s grows with it so that R2s C2 still equals R1s C1. The channel t
 For the drawn shaper both ratios are made of whole units: C1 is 13 and C2 6 MIM units of 0.385 pF
 (5.0 and 2.31 pF, C1/C2 = 2.17), and R1s is 6 and R2s 13 unit resistors of 28.0 kohm (168 and 364
 kohm), so R2s C2 = R1s C1 holds by the unit counts alone, whatever the process does to a unit. The
-channel gave 49.6 mV/fC at typ with this shaper as a schematic and 48.3 mV/fC with all five blocks
-extracted (``signoff sim`` of the channel bench, typ, the layouts of this release).
+channel gave 49.6 mV/fC at typ with this shaper as a schematic (``signoff sim`` of the channel bench,
+csa_core extracted, the other blocks schematic) and 48.3 mV/fC with all five blocks extracted (the
+clean-clone CI run of 91dd4a1).
 
 The error of the shaper baseline at ready grows with the shaper gain, because from a start above
 its settled level the output approaches G·τ·N·Ut/t. At 33 us between the release and ready the
