@@ -5,7 +5,7 @@
 * supply detectors
 * Each PMOS conducts once its supply is a threshold above vddd, and then overpowers its sinks, so
 * the node rises with the supply at about 1.9 to 2.2 V. The 40 um sink helps only while the
-* output is low, which gives about 0.35 V of hysteresis and leaves the 200 um sink, a few tens of
+* output is low, which gives the trip some hysteresis and leaves the 200 um sink, a few tens of
 * nA, as the only current once both supplies are up.
 XMdeti vddi_up vddd vddi vddi sg13_hv_pmos w=1u l=1u $ microamps once on, far above its sinks, so the trip sits near vddd plus its threshold
 XMholdi vddi_up supply_low vss vss sg13_hv_nmos w=0.3u l=40u $ about 0.2 uA at fast_hot, only while supply_ok is low

@@ -125,8 +125,9 @@ the signal path at high frequency. The OTA's feedback factor at its crossover fa
 about 0.76 in the short range, so its phase margin rises.
 
 A change of tsel while awake couples the switch gates' charge into the summing node (a few fF on a
-3.3 V step over the 2.31 pF C2, about 3 mV at the output), which decays with the shaper's own time
-constants.
+3.3 V step over the 2.31 pF C2). It moves the output by several millivolts, most on the change back
+to the 1 us range, and decays with the shaper's own time constants, so the baseline is back within
+5 mV of its settled value in under 1 us (row range_switch).
 
 The model carries the range through its fit. The model bench characterises the transistors at the
 variant's tsel, so the fitted R1 C1 and R2 C2 are those of the selected range.
@@ -157,20 +158,29 @@ the output as about 14 mV, and an off-chip filter needs about 1.3 kHz (1.2 uF be
 Supply domains and power-up order
 ---------------------------------
 
-A real chip brings vdda, vddi and vddd up in any order, and either analog supply may sit at 0 V, or
-float, while the other is up. Two things must then hold. The channel must not report ready before
-the input stage is working, and no p+ diffusion may be forward-biased into a well of the other
-domain.
+A real chip brings vdda and vddi up in either order, and either may sit at 0 V, or float, while the
+other is up. vddd comes first or together with them: until vddd is up the level shifters have no
+input supply, their cross-coupled pull-ups lift both shift nodes, en and en_b are both low, and the
+PMOS clamps fight the half-on bias, so the channel is not held in power-down and draws current from
+both analog supplies. While vddi is down, the input relies on a junction to vss outside the macro
+(the anode's own or the pad's protection), as the power-up bench models it. Without such a junction,
+vddi left at 0 V or floating while vdda is up and leakage flows drives the input far below vss. Two
+things must hold while the supplies come up. The channel must not report ready before the input
+stage is working, and no p+ diffusion may be forward-biased into a well of the other domain.
 
 The supply monitor (supply_mon, on vddd) raises supply_ok once vdda and vddi are both above about
-1.9 to 2.2 V, with about 0.35 V of hysteresis (a ramp of vddi up and down on supply_mon alone,
-schematic, at the five corners, run while the block was designed; that deck is not kept). Each supply has a PMOS detector with its gate on vddd
-and a long NMOS sink of a few tens of nA, and a NAND and inverter on vddd combine the two. The
-sequencer treats a low supply_ok exactly as a high pd: it holds the channel in power-down, and it
-starts the wake-up through its synchroniser when supply_ok rises. ready therefore comes the same
-T_BIAS and T_SETTLE cycles after the later supply as after a fall of pd. The monitor draws about
-0.04 uA from each analog supply at fast_hot and nothing from vddd while both are up (the same runs;
-the pd bench's 0.041 uA from vdda at fast_hot, extracted, is mostly this).
+1.9 to 2.2 V (a ramp of vddi up and down on supply_mon alone, schematic, at the five corners, run
+while the block was designed; that deck is not kept). Each supply has a PMOS detector with its gate
+on vddd and a long NMOS sink of a few tens of nA, and a NAND and inverter on vddd combine the two; a
+second sink that acts only while supply_ok is low gives the trip some hysteresis. The monitor draws
+about 0.04 uA from each analog supply at fast_hot and nothing from vddd while both are up (the same
+runs; the pd bench's 0.041 uA from vdda at fast_hot, extracted, is mostly this). The sequencer
+treats a low supply_ok exactly as a high pd: it holds the channel in power-down, and it starts the
+wake-up through its synchroniser when supply_ok rises. ready therefore comes the same T_BIAS and
+T_SETTLE cycles after the later supply as after a fall of pd. supply_ok rises near 2 V, below the
+operating range, so ready marks a settled channel only after ramps as fast as those of the power-up
+runs (2 us). With slower ramps, ready can rise before the baseline has settled, or before the
+supplies are up, and the system must hold pd high until vdda and vddi are within 3.0 to 3.6 V.
 
 The domains are split along the nets. Every net with a p+ diffusion on the input, the divider, vrep,
 ib_mf, est or pre_out sits in a well on vddi: M1, MN1, Mf and its 32 replica copies, est's device,

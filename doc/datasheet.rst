@@ -34,6 +34,9 @@ Connecting the channel
    * - ``in``
      - analog input
      - Anode. The channel is designed for 200 fF of anode and 1 to 100 pA of leakage drawn out of the node.
+       While vddi is down, the input relies on a junction to vss outside the macro (the anode's own or
+       the pad's protection), as the power-up runs model it. Without such a junction, vddi left at 0 V
+       or floating while vdda is up and leakage flows drives the input far below vss.
    * - ``out``, ``out_fb``
      - analog output
      - Shaper output and its feedback strap. Join them at the level above. Baseline at about 1.19 V (channel bench, typ, extracted),
@@ -62,7 +65,8 @@ Connecting the channel
      - supply
      - The input stage's supply, at the voltage of vdda, about 0.3 mA. Its ripple reaches the output
        multiplied by about 14, so it must come from a clean source (see supply rejection below).
-       vdda, vddi and vddd may come up in any order (see power-up below).
+       vdda and vddi may come up in either order, with vddd first or together with them (see
+       power-up below).
    * - ``vddd``
      - supply
      - 1.08 to 1.32 V logic supply of the level shifters and the sequencer.
@@ -135,7 +139,8 @@ bias_en to the release, bias_en low on the fourth edge after pd).
    * - ``pd`` falls
      - 0
    * - ``bias_en`` rises, after the two-stage synchroniser
-     - 1.0 to 1.5 us
+     - 1.0 to 1.5 us; one or two clock cycles sooner after a ``pd`` pulse too short to start the
+       sequence
    * - ``reset`` falls (input reset released), T_BIAS cycles later
      - about 7 us
    * - ``ready`` rises, T_SETTLE cycles later
@@ -153,14 +158,21 @@ longer one runs the sequence to its end or back to power-down.
 Power-up
 --------
 
-vdda, vddi and vddd may come up in any order. The channel's supply monitor raises ``supply_ok`` once
-vdda and vddi are both above about 1.9 to 2.2 V (about 0.35 V of hysteresis; supply_mon alone,
-schematic, five corners, a design run whose deck is not kept), and the sequencer holds
-the channel in power-down until then, so the sequence above starts from the later of the two. Until
-vddd and ``rst_n`` are up the sequencer does nothing, and the system releases ``rst_n`` once vddd is
-up. Each analog domain has its own power-down clamps, driven from a level shifter on its own supply,
-so the domain that is up holds its nets at their power-down levels while the other is down, and no p+
+vdda and vddi may come up in either order, with vddd first or together with them. Until vddd is up
+the level shifters have no input supply, so the channel is not held in power-down, and it draws
+current from both analog supplies. The channel's supply monitor raises ``supply_ok`` once vdda and
+vddi are both above about 1.9 to 2.2 V (supply_mon alone, schematic, five corners, a design run
+whose deck is not kept), with some hysteresis, and the sequencer holds the channel in power-down
+until then, so the sequence above starts from the later of the two. Until vddd and ``rst_n`` are up
+the sequencer does nothing, and the system releases ``rst_n`` once vddd is up. Each analog domain
+has its own power-down clamps, driven from a level shifter on its own supply, so with vddd up the
+domain that is up holds its nets at their power-down levels while the other is down, and no p+
 diffusion of one domain is forward-biased into a well of the other by more than 0.21 V.
+
+``supply_ok`` rises near 2 V, below the operating range, so ``ready`` marks a settled channel only
+after supply ramps as fast as those of the power-up runs (2 us). With slower ramps, ``ready`` can
+rise before the baseline has settled, or before the supplies are up. In that case hold ``pd`` high
+until vdda and vddi are within 3.0 to 3.6 V.
 
 The run ``powerup`` (100 pA, every corner, csa_core extracted, in the CI run of 14f423e) ramps vddd at once and each analog
 supply over 2 us, with the later one held at 0 V by its source for 10 us. The table gives the worst
@@ -195,9 +207,12 @@ of the five corners.
      - 0.4 to 0.5 uA from vddi
 
 The peak current into the source of the supply that is down is the largest sample over its 10 us at
-0 V, and comes while the other supply ramps; the bench does not print its steady value. Power-down
-with one supply left off for good has not been run, nor a supply that is down modelled as a
-regulator's open or 1 kohm output.
+0 V, and comes while the other supply ramps; the bench does not print its steady value.
+
+While vddi is down, the input relies on a junction to vss outside the macro (the anode's own or the
+pad's protection), as the power-up runs model it. Without such a junction, vddi left at 0 V or
+floating while vdda is up and leakage flows drives the input far below vss. A supply that is down
+modelled as a regulator's open or 1 kohm output has not been run.
 
 Performance
 -----------
@@ -224,9 +239,11 @@ cent lower because the OTA's own delay, which does not scale with the range, is 
 
 .. image:: datasheet_pulse_fast.png
 
-``tsel`` may change while the channel is awake. The switch gates' charge moves the output by about
-2.4 mV, which decays with the shaper's time constants, so the baseline never leaves 5 mV of its
-settled value (run ``range_switch`` of ``signoff/metsdd.toml``, typ, 10 and 100 pA, extracted).
+``tsel`` may change while the channel is awake. The switch gates' charge moves the output by several
+millivolts, most on the change back to the 1 us range, and decays with the shaper's time constants,
+so the baseline is back within 5 mV of its settled value in under 1 us (row ``range_switch``, 10 and
+100 pA, every corner: 0.47 us at typ and at most 0.70 us, slow_cold at 10 pA, in the CI run of
+91dd4a1, extracted).
 
 Noise
 -----

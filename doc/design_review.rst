@@ -332,8 +332,8 @@ schematic, at typ unless a corner is named.
    * - S6
      - Changing tsel while awake puts the switch gates' charge on the summing node.
      - minor
-     - About 3 mV at the output, which decays with the shaper's own time constants (2.4 mV at typ,
-       never outside 5 mV).
+     - Several millivolts at the output, most on the change back to the 1 us range, which decay
+       with the shaper's own time constants; the baseline is back within 5 mV in under 1 us.
      - ``range_switch``.
    * - S7
      - The OTA loop changes with the resistors in parallel.
@@ -429,9 +429,11 @@ corner, csa_core extracted, the other blocks schematic) unless a run is named.
        stops the input near vss while the input stage is unpowered.
      - Row ``domain_forward_bias`` (powerup, both orders, every corner, the supply that is down held
        at 0 V); ``tests/test_junctions.py`` checks the listing on a small netlist with a known
-       answer and that the bench's generated includes match the schematics. Power-down with one
-       supply left off for good, and the supply modelled as a regulator's 1 kohm or open output,
-       have not been run.
+       answer and that the bench's generated includes match the schematics. While vddi is down,
+       the input relies on a junction to vss outside the macro (the anode's own or the pad's
+       protection), as the power-up runs model it; without one, vddi left at 0 V or floating while
+       vdda is up and leakage flows drives the input far below vss. The supply modelled as a
+       regulator's 1 kohm or open output has not been run.
    * - RV13
      - psrr moved vdda alone, while the datasheet offered a filtered branch of vdda as vddi, with
        which 1 mV on vdda gives about 14 mV at the output.
