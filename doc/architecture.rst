@@ -160,13 +160,13 @@ Supply domains and power-up order
 
 A real chip brings vdda and vddi up in either order, and either may sit at 0 V, or float, while the
 other is up. vddd comes first or together with them: until vddd is up the level shifters have no
-input supply, their cross-coupled pull-ups lift both shift nodes, en and en_b are both low, and the
-PMOS clamps fight the half-on bias, so the channel is not held in power-down and draws current from
-both analog supplies. While vddi is down, the input relies on a junction to vss outside the macro
-(the anode's own or the pad's protection), as the power-up bench models it. Without such a junction,
-vddi left at 0 V or floating while vdda is up and leakage flows drives the input far below vss. Two
-things must hold while the supplies come up. The channel must not report ready before the input
-stage is working, and no p+ diffusion may be forward-biased into a well of the other domain.
+input supply, their cross-coupled pull-ups lift both shift nodes, and en and en_b are both low, so
+the channel is not held in power-down and draws current from both analog supplies. While vddi is
+down, the input relies on a junction to vss outside the macro (the anode's own or the pad's
+protection), as the power-up bench models it. Without such a junction, vddi left at 0 V or floating
+while vdda is up and leakage flows drives the input far below vss. Two things must hold while the
+supplies come up. The channel must not report ready before the input stage is working, and no p+
+diffusion may be forward-biased into a well of the other domain.
 
 The supply monitor (supply_mon, on vddd) raises supply_ok once vdda and vddi are both above about
 1.9 to 2.2 V (a ramp of vddi up and down on supply_mon alone, schematic, at the five corners, run

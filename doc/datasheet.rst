@@ -34,9 +34,7 @@ Connecting the channel
    * - ``in``
      - analog input
      - Anode. The channel is designed for 200 fF of anode and 1 to 100 pA of leakage drawn out of the node.
-       While vddi is down, the input relies on a junction to vss outside the macro (the anode's own or
-       the pad's protection), as the power-up runs model it. Without such a junction, vddi left at 0 V
-       or floating while vdda is up and leakage flows drives the input far below vss.
+       While vddi is down, the input needs a junction to vss outside the macro (see power-up below).
    * - ``out``, ``out_fb``
      - analog output
      - Shaper output and its feedback strap. Join them at the level above. Baseline at about 1.19 V (channel bench, typ, extracted),
