@@ -10,10 +10,10 @@ chosen by the static input tsel, and the input stage runs from its own supply pi
 ripple on vdda stays below the channel's noise. vdda and vddi may come up in either order, with vddd
 first or together with them: the sequencer holds the channel in power-down until the monitor sees
 both analog supplies up, and each domain keeps its own nets and wells. Until vddd is up the channel
-is not held in power-down, and it draws current from both analog supplies. The monitor trips near
-2 V, so ready marks a settled channel only after ramps as fast as those of the power-up runs (2 us);
-with slower ramps ready can rise before the baseline has settled, or before the supplies are up, so
-hold pd high until vdda and vddi are within 3.0 to 3.6 V. Everything analog is hand-written SPICE
+is not held in power-down, and it draws current from both analog supplies. The monitor trips below
+the operating range, so ready marks a settled channel only after ramps as fast as those of the
+power-up runs (2 us); with slower ramps ready can rise before the baseline has settled, or before
+the supplies are up, so hold pd high until vdda and vddi are within 3.0 to 3.6 V. Everything analog is hand-written SPICE
 on sg13_hv MOS, cap_cmim and rhigh, for 3.0 to 3.6 V and -20 to 70 C.
 
 ```
